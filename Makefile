@@ -29,12 +29,14 @@ build/schematic/%.spice: xschem/%.sch
 xschem/dac_array.sch: scripts/write_dac_array.py
 	$(PYTHON) scripts/write_dac_array.py > $@.tmp && mv $@.tmp $@
 
+# vlnggen names its library after a .v source only, so from .sv files it writes ".so"
 $(LOGIC_LIB): rtl/kusan_logic.sv rtl/sar_control.sv
-	@mkdir -p build/logic
+	@rm -rf build/logic && mkdir -p build/logic
 	cd build/logic && cp ../../rtl/sar_control.sv ../../rtl/kusan_logic.sv . && \
-	  ngspice vlnggen -- --top-module kusan_logic kusan_logic.sv sar_control.sv > vlnggen.log 2>&1 || \
+	  ngspice vlnggen -- -Wall --top-module kusan_logic kusan_logic.sv sar_control.sv > vlnggen.log 2>&1 || \
 	  { cat vlnggen.log >&2; exit 1; }
-	@test -s $@ || { echo "vlnggen wrote no library" >&2; exit 1; }
+	@test -s build/logic/.so || { cat build/logic/vlnggen.log >&2; echo "vlnggen wrote no library" >&2; exit 1; }
+	mv build/logic/.so $@
 
 convert: all
 	signoff sim signoff/kusan_column.toml transfer --corner typical --samples 0

@@ -1,0 +1,40 @@
+* whole-column bench: supplies, references, controls, pixel, column line, bias generator
+
+.include bench/pixel.spice
+.include bench/column_line.spice
+.include bench/bias_source.spice
+.include bench/level_replica.spice
+.include spice/kusan_column.spice
+
+* supplies and references
+vdd vdd 0 {vdd}
+vpix vpix 0 {vpix}
+vrefp vrefp 0 {0.21+0}
+vrefn vrefn 0 {0+0}
+vdd_bias vdd_bias 0 {vdd}
+
+* controls through 1 kOhm, 1 ns edges
+vclk clk_source 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
+rclk clk_source clk 1k
+vpd pd_source 0 pwl(0 {vdd} {t_release} {vdd} {t_release+1n} 0)
+rpd pd_source pd 1k
+vstart start_source 0 pwl(0 0 {t_start} 0 {t_start+1n} {vdd} {t_stop} {vdd} {t_stop+1n} 0)
+rstart start_source start 1k
+
+* pixel and column line
+xpixel drive pixel_out vpix 0 pixel_follower
+xline pixel_out col 0 column_line
+
+* chip bias generator, its pin current metered
+xbias_source ibias_source vdd_bias 0 bias_source
+vibias ibias_source ibias 0
+
+* column
+xcolumn vdd 0 col ibias vrefp vrefn clk start pd
++ code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 valid kusan_column
+
+* level replica on its own supplies
+vdd_replica vdd_replica 0 {vdd}
+vpix_replica vpix_replica 0 {vpix}
+vdrive_replica drive_replica 0 pwl(0 0.8 10u 2.0)
+xreplica drive_replica col_replica vdd_replica vpix_replica 0 level_replica

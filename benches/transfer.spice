@@ -1,0 +1,113 @@
+Transfer at 16 levels
+
+* timing: release, then frames back to back from the eighth rising edge
+.param tclk = 625n
+.param tframe = {16*tclk}
+.param t_release = 0.5u
+.param t_start = 5.0u
+.param tfirst = {tclk/2 + 8*tclk}
+.param t_stop = {tfirst + 16*tframe - tclk}
+
+.include bench/column_bench.spice
+.model kusan_logic d_cosim simulation="$ROOT/build/logic/kusan_logic.so"
+
+* pixel drive, rewritten once the replica has given the levels
+vdrive drive 0 pwl(0 1.2 1 1.2)
+
+.save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(valid) v(drive) v(col) v(xcolumn.xcore.gate_p) v(xcolumn.xcore.gate_n) v(xcolumn.xcore.bn9)
++ v(col_replica) v(drive_replica)
+
+.control
+set wr_singlescale
+let tclk = 625n
+let tframe = 16*tclk
+let tfirst = tclk/2 + 8*tclk
+let reset_level = 0.65
+let levels = 0.015 + 0.0244*vector(16)
+let order = vector(16)
+let slot = 0
+while slot < 8
+  let order[2*slot] = slot
+  let order[2*slot+1] = slot + 8
+  let slot = slot + 1
+end
+
+* pixel drive for each column level: a slow ramp on the replica while the column is powered down
+alter @vdrive_replica[pwl] = [ 0 0.8 10u 2.0 ]
+tran 5n 10u 0 5n
+meas tran drive_reset find v(drive_replica) when v(col_replica)=$&reset_level
+let drives = vector(16)
+let k = 0
+while k < 16
+  let target = reset_level - levels[k]
+  meas tran drive_level find v(drive_replica) when v(col_replica)=$&target
+  let drives[k] = drive_level
+  let k = k + 1
+end
+
+* drive waveform: reset in clock 0, transfer at the start of clock 3
+let points = vector(4 + 16*8)
+let points[0] = 0
+let points[1] = drive_reset
+let points[2] = tfirst
+let points[3] = drive_reset
+let slot = 0
+while slot < 16
+  let start = tfirst + slot*tframe
+  let level = order[slot]
+  let base = 4 + slot*8
+  let points[base] = start + 1n
+  let points[base+1] = drive_reset
+  let points[base+2] = start + 3*tclk
+  let points[base+3] = drive_reset
+  let points[base+4] = start + 3*tclk + 10n
+  let points[base+5] = drives[level]
+  let points[base+6] = start + tframe
+  let points[base+7] = drives[level]
+  let slot = slot + 1
+end
+alter @vdrive[pwl] = points
+
+let tstop = tfirst + 16*tframe
+tran 1n $&tstop 0 2n
+
+* guards in the first frame: P's gate off to the transfer gate, N's gate off to the first plate move
+let half = @vdd[dc]/2
+let t_transfer = tfirst + 3*tclk
+let t_window = tfirst + tclk
+meas tran t_gate_p when v(xcolumn.xcore.gate_p)=0.2 fall=1 from=$&t_window
+let guard_p = (t_transfer - t_gate_p)*1e9
+let t_window = tfirst + 4.5*tclk
+meas tran t_gate_n when v(xcolumn.xcore.gate_n)=0.2 fall=1 from=$&t_window
+meas tran t_plate_n when v(xcolumn.xcore.bn9)=0.001 rise=1 from=$&t_window
+let guard_n = (t_plate_n - t_gate_n)*1e9
+echo "guard_p_ns = $&guard_p"
+echo "guard_n_ns = $&guard_n"
+
+* codes in each output slot
+echo "* slot level_v code valid" > codes.txt
+let slot = 0
+while slot < 16
+  let t_read = tfirst + slot*tframe + 15.5*tclk
+  let level = order[slot]
+  let level_v = levels[level]
+  meas tran valid_level find v(valid) at=$&t_read
+  let code = 0
+  let weight = 512
+  let bit = 9
+  while bit >= 0
+    meas tran bit_level find v(code$&bit) at=$&t_read
+    if bit_level > half
+      let code = code + weight
+    end
+    let weight = weight/2
+    let bit = bit - 1
+  end
+  let flag = valid_level > half
+  echo "$&slot $&level_v $&code $&flag" >> codes.txt
+  echo "code_level$&level = $&code"
+  let slot = slot + 1
+end
+.endc
+.end

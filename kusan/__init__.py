@@ -1,0 +1,1 @@
+"""Measurement and model code of kusan-column."""

@@ -1,0 +1,27 @@
+* kusan_column_core: the column's analog leaves, wired by hand
+
+.subckt kusan_column_core vdd vss col ibias vrefp vrefn sample_p sample_n compare bias_on
++ bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 decision
+
+* bias and column load
+xbias ibias vg vc bias_on vdd vss bias_mirror
+xload col vg vc bias_on vdd vss column_load
+
+* sampling switches, P takes the reset level and N the signal level
+xsample col mp lp mn ln sample_p sample_n gate_p gate_n vdd vss sample_switch
+
+* DAC array, top plates mp/lp and mn/ln
+xarray mp lp mn ln bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
++ bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vss dac_array
+
+* bottom-plate switches
+* A set bit moves a P plate from vrefp to vrefn and an N plate from vrefn to vrefp.
+xswitchp bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 gate_p
++ bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vrefn vrefp vdd vss dac_switches
+xswitchn bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 gate_n
++ bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vrefp vrefn vdd vss dac_switches
+
+* comparator on the MSB top plates
+xcomparator mp mn compare decision vdd vss comparator
+
+.ends kusan_column_core
