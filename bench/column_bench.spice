@@ -13,13 +13,9 @@ vrefp vrefp 0 {0.21+0}
 vrefn vrefn 0 {0+0}
 vdd_bias vdd_bias 0 {vdd}
 
-* controls through 1 kOhm, 1 ns edges
-vclk clk_source 0 pulse(0 {vdd} {tclk/2} 1n 1n {tclk/2-1n} {tclk})
-rclk clk_source clk 1k
+* power-down through 1 kOhm, released at t_release
 vpd pd_source 0 pwl(0 {vdd} {t_release} {vdd} {t_release+1n} 0)
 rpd pd_source pd 1k
-vstart start_source 0 pwl(0 0 {t_start} 0 {t_start+1n} {vdd} {t_stop} {vdd} {t_stop+1n} 0)
-rstart start_source start 1k
 
 * pixel and column line
 xpixel drive pixel_out vpix 0 pixel_follower
@@ -38,3 +34,7 @@ vdd_replica vdd_replica 0 {vdd}
 vpix_replica vpix_replica 0 {vpix}
 vdrive_replica drive_replica 0 pwl(0 0.8 10u 2.0)
 xreplica drive_replica col_replica vdd_replica vpix_replica 0 level_replica
+
+* The comparator's SR latch is symmetric, so the operating point can leave it at its metastable
+* point, where the logic's input bridge never settles. It starts from a decided state instead.
+.nodeset v(xcolumn.xcore.xcomparator.q)=0 v(xcolumn.xcore.xcomparator.qb)={vdd}

@@ -9,6 +9,7 @@ Transfer at 16 levels
 .param t_stop = {tfirst + 16*tframe - tclk}
 
 .include bench/column_bench.spice
+.include bench/frame_controls.spice
 .model kusan_logic d_cosim simulation="$ROOT/build/logic/kusan_logic.so"
 
 * pixel drive, rewritten once the replica has given the levels

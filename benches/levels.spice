@@ -1,0 +1,120 @@
+Level shift at mid-scale difference
+
+* Each pair is converted with both levels at 0.60/0.40 V and at 0.70/0.50 V. The four pairs step the
+* difference by a quarter LSB, so a shift that straddles a code edge is seen at least once.
+.param tclk = 625n
+.param tframe = {16*tclk}
+.param t_release = 0.5u
+.param t_start = 5.0u
+.param tfirst = {tclk/2 + 8*tclk}
+.param t_stop = {tfirst + 8*tframe - tclk}
+
+.include bench/column_bench.spice
+.include bench/frame_controls.spice
+.model kusan_logic d_cosim simulation="$ROOT/build/logic/kusan_logic.so"
+
+vdrive drive 0 pwl(0 1.2 1 1.2)
+
+.save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(valid) v(drive) v(col) v(col_replica) v(drive_replica)
+
+.control
+let tclk = 625n
+let tframe = 16*tclk
+let tfirst = tclk/2 + 8*tclk
+let lsb = 0.4/1024
+let resets = vector(8)
+let signals = vector(8)
+let step = 0
+while step < 4
+  let resets[2*step] = 0.60
+  let signals[2*step] = 0.40 - step*lsb/4
+  let resets[2*step+1] = 0.70
+  let signals[2*step+1] = 0.50 - step*lsb/4
+  let step = step + 1
+end
+
+* pixel drive for each column level: a slow ramp on the replica while the column is powered down
+alter @vdrive_replica[pwl] = [ 0 0.8 10u 2.0 ]
+tran 5n 10u 0 5n
+let reset_drives = vector(8)
+let signal_drives = vector(8)
+let slot = 0
+while slot < 8
+  let target = resets[slot]
+  meas tran drive_level find v(drive_replica) when v(col_replica)=$&target
+  let reset_drives[slot] = drive_level
+  let target = signals[slot]
+  meas tran drive_level find v(drive_replica) when v(col_replica)=$&target
+  let signal_drives[slot] = drive_level
+  let slot = slot + 1
+end
+
+* drive waveform: reset in clock 0, transfer at the start of clock 3
+let points = vector(4 + 8*8)
+let points[0] = 0
+let points[1] = reset_drives[0]
+let points[2] = tfirst
+let points[3] = reset_drives[0]
+let slot = 0
+while slot < 8
+  let start = tfirst + slot*tframe
+  let base = 4 + slot*8
+  let points[base] = start + 10n
+  let points[base+1] = reset_drives[slot]
+  let points[base+2] = start + 3*tclk
+  let points[base+3] = reset_drives[slot]
+  let points[base+4] = start + 3*tclk + 10n
+  let points[base+5] = signal_drives[slot]
+  let points[base+6] = start + tframe
+  let points[base+7] = signal_drives[slot]
+  let slot = slot + 1
+end
+alter @vdrive[pwl] = points
+
+let tstop = tfirst + 8*tframe
+tran 1n $&tstop 0 2n
+
+* codes in each output slot
+let half = @vdd[dc]/2
+let codes = vector(8)
+let missing = 0
+let slot = 0
+while slot < 8
+  let t_read = tfirst + slot*tframe + 15.5*tclk
+  meas tran valid_level find v(valid) at=$&t_read
+  if valid_level < half
+    let missing = missing + 1
+  end
+  let code = 0
+  let weight = 512
+  let bit = 9
+  while bit >= 0
+    meas tran bit_level find v(code$&bit) at=$&t_read
+    if bit_level > half
+      let code = code + weight
+    end
+    let weight = weight/2
+    let bit = bit - 1
+  end
+  let codes[slot] = code
+  echo "code_pair$&slot = $&code"
+  let slot = slot + 1
+end
+
+* largest code change over the four pairs
+let shift = 0
+let step = 0
+while step < 4
+  let change = abs(codes[2*step+1] - codes[2*step])
+  if change > shift
+    let shift = change
+  end
+  let step = step + 1
+end
+echo "missing_valid = $&missing"
+if missing = 0
+  echo "shift_lsb = $&shift"
+end
+.endc
+.end

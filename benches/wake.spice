@@ -1,0 +1,106 @@
+Wake from power-down
+
+* The clock is stopped in power-down and starts one period after release, the worst phase, so its
+* eighth rising edge comes 5.0 us after release. The first frame is requested on that edge and a
+* second one 20 us later, with the pixel at the same levels.
+.param tclk = 625n
+.param tframe = {16*tclk}
+.param t_release = 2u
+.param t_first = {t_release + 8*tclk}
+.param t_second = {t_first + 32*tclk}
+
+.include bench/column_bench.spice
+.model kusan_logic d_cosim simulation="$ROOT/build/logic/kusan_logic.so"
+
+* stopped clock and two single requests, through 1 kOhm with 1 ns edges
+vclk_wake clk_wake 0 pulse(0 {vdd} {t_release + tclk} 1n 1n {tclk/2-1n} {tclk})
+rclk_wake clk_wake clk 1k
+vstart_wake start_wake 0 pwl(0 0 {t_first-0.3u} 0 {t_first-0.3u+1n} {vdd} {t_first+0.3u} {vdd}
++ {t_first+0.3u+1n} 0 {t_second-0.3u} 0 {t_second-0.3u+1n} {vdd} {t_second+0.3u} {vdd} {t_second+0.3u+1n} 0)
+rstart_wake start_wake start 1k
+
+vdrive drive 0 pwl(0 1.2 1 1.2)
+
+* plates leaked high during a long power-down
+.ic v(xcolumn.xcore.mp)=1.1 v(xcolumn.xcore.lp)=1.1 v(xcolumn.xcore.mn)=1.1 v(xcolumn.xcore.ln)=1.1
+
+.save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
++ v(valid) v(col) v(col_replica) v(drive_replica)
+
+.control
+let tclk = 625n
+let t_release = 2u
+let t_first = t_release + 8*tclk
+let t_second = t_first + 32*tclk
+let reset_level = 0.65
+let signal_level = 0.35
+
+* pixel drive from the replica
+alter @vdrive_replica[pwl] = [ 0 0.8 10u 2.0 ]
+tran 5n 10u 0 5n
+meas tran drive_reset find v(drive_replica) when v(col_replica)=$&reset_level
+meas tran drive_signal find v(drive_replica) when v(col_replica)=$&signal_level
+
+let points = vector(16)
+let frame = 0
+while frame < 2
+  let start = t_first
+  if frame = 1
+    let start = t_second
+  end
+  let base = frame*8
+  let points[base] = start + 10n
+  let points[base+1] = drive_reset
+  let points[base+2] = start + 3*tclk
+  let points[base+3] = drive_reset
+  let points[base+4] = start + 3*tclk + 10n
+  let points[base+5] = drive_signal
+  let points[base+6] = start + 10*tclk
+  let points[base+7] = drive_signal
+  let frame = frame + 1
+end
+let points[0] = 0
+alter @vdrive[pwl] = points
+
+let tstop = t_second + 16*tclk
+tran 1n $&tstop 0 2n
+
+* codes in both output slots
+let half = @vdd[dc]/2
+let codes = vector(2)
+let missing = 0
+let frame = 0
+while frame < 2
+  let t_read = t_first + 15.5*tclk
+  if frame = 1
+    let t_read = t_second + 15.5*tclk
+  end
+  meas tran valid_level find v(valid) at=$&t_read
+  if valid_level < half
+    let missing = missing + 1
+  end
+  let code = 0
+  let weight = 512
+  let bit = 9
+  while bit >= 0
+    meas tran bit_level find v(code$&bit) at=$&t_read
+    if bit_level > half
+      let code = code + weight
+    end
+    let weight = weight/2
+    let bit = bit - 1
+  end
+  let codes[frame] = code
+  let frame = frame + 1
+end
+let first_code = codes[0]
+let settled_code = codes[1]
+let error = abs(first_code - settled_code)
+echo "first_code = $&first_code"
+echo "settled_code = $&settled_code"
+echo "missing_valid = $&missing"
+if missing = 0
+  echo "error_lsb = $&error"
+end
+.endc
+.end

@@ -1,0 +1,81 @@
+"""Running a whole-column deck from a command bench, inside signoff's run folder."""
+
+import os
+import re
+import subprocess
+
+OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+class RunError(RuntimeError):
+    pass
+
+
+def environment():
+    """The run folder, header and netlist that signoff hands a command bench."""
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER", "SIGNOFF_VDD")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RunError("not run by signoff: " + ", ".join(missing) + " unset")
+    return {name: os.environ[name] for name in names}
+
+
+def write_spiceinit(folder, root):
+    pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    osdi = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
+    lines = ["set num_threads=1", "set ng_nomodcheck", "set numdgt=10"]
+    lines += [f"osdi {os.path.join(osdi, name)}" for name in OSDI_MODELS]
+    lines.append(f"setcs sourcepath = ( $sourcepath '{root}' )")
+    with open(os.path.join(folder, ".spiceinit"), "w", encoding="ascii") as handle:
+        handle.write("\n".join(lines) + "\n")
+
+
+def column_deck(title, body_file, root, header, netlist):
+    """Deck text: signoff's header and cells, the logic model, then the bench body."""
+    library = os.path.join(root, "build", "logic", "kusan_logic.so")
+    if not os.path.isfile(library):
+        raise RunError(f"{library} is missing: run make first")
+    return "\n".join([
+        title,
+        f".include {header}",
+        f".include {netlist}",
+        f".model kusan_logic d_cosim simulation=\"{library}\"",
+        f".include {os.path.join(root, body_file)}",
+        ".end",
+        "",
+    ])
+
+
+def run_ngspice(folder, deck_name, deck_text):
+    path = os.path.join(folder, deck_name)
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write(deck_text)
+    log_path = os.path.splitext(path)[0] + ".log"
+    with open(log_path, "w", encoding="ascii") as log:
+        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=log,
+                                stderr=subprocess.STDOUT, check=False)
+    with open(log_path, encoding="ascii", errors="replace") as log:
+        text = log.read()
+    if result.returncode != 0:
+        raise RunError(f"ngspice exited {result.returncode}, see {log_path}")
+    for marker in ("Error", "simulation(s) aborted", "Simulation interrupted"):
+        if marker in text:
+            raise RunError(f"ngspice reported '{marker}', see {log_path}")
+    return parse_figures(text)
+
+
+def parse_figures(text):
+    figures = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            figures[match.group(1)] = float(match.group(2))
+    return figures
+
+
+def require(figures, names, source):
+    missing = [name for name in names if name not in figures]
+    if missing:
+        raise RunError(f"{source} printed no " + ", ".join(missing))
+    return [figures[name] for name in names]

@@ -1,0 +1,153 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {compare inverter, minimum size, drives the tail and the four reset gates} -20 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 -150 0 1 {name=l1 lab=vdd}
+C {lab_pin.sym} -20 -120 0 0 {name=l2 lab=compare}
+C {lab_pin.sym} 20 -90 0 1 {name=l3 lab=clkb}
+C {lab_pin.sym} 20 -120 0 1 {name=l4 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l5 lab=clkb}
+C {lab_pin.sym} -20 0 0 0 {name=l6 lab=compare}
+C {lab_pin.sym} 20 30 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=l8 lab=vss}
+T {tail switch. L=0.5u limits the current at slow_hot and 0.40 V common mode, which keeps the pair near weak inversion for noise, and still drops only a few mV at slow_cold} 280 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=MT l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -230 0 1 {name=l9 lab=vdd}
+C {lab_pin.sym} 280 -200 0 0 {name=l10 lab=clkb}
+C {lab_pin.sym} 320 -170 0 1 {name=l11 lab=tail}
+C {lab_pin.sym} 320 -200 0 1 {name=l12 lab=vdd}
+T {input pair. L=0.2u gives the most current per um2 of gate at slow_cold, 0.70 V common mode (|Vth| falls with L only up to about 0.5u). 2 um fingers, because wide single fingers carry far less current per um. Body on vdd keeps the reset input capacitance flat with common mode at slow_hot} 280 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M1 l=0.2u w=28u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 -30 0 1 {name=l13 lab=tail}
+C {lab_pin.sym} 280 0 0 0 {name=l14 lab=inp}
+C {lab_pin.sym} 320 30 0 1 {name=l15 lab=xa}
+C {lab_pin.sym} 320 0 0 1 {name=l16 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 550 0 0 0 {name=M2 l=0.2u w=28u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 570 -30 0 1 {name=l17 lab=tail}
+C {lab_pin.sym} 530 0 0 0 {name=l18 lab=inn}
+C {lab_pin.sym} 570 30 0 1 {name=l19 lab=xb}
+C {lab_pin.sym} 570 0 0 1 {name=l20 lab=vdd}
+T {integration caps, about 63 fF each. They set the noise at slow_hot and the decision time at slow_cold} 280 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 220 0 0 {name=C1 model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 190 0 1 {name=l21 lab=xa}
+C {lab_pin.sym} 300 250 0 1 {name=l22 lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 550 220 0 0 {name=C2 model=cap_cmim w=6.5e-6 l=6.5e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 550 190 0 1 {name=l23 lab=xb}
+C {lab_pin.sym} 550 250 0 1 {name=l24 lab=vss}
+T {latch PMOS, each in its own n-well tied to its source, so that they turn on early at slow_cold} 830 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 850 0 0 0 {name=M3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 870 -30 0 1 {name=l25 lab=xa}
+C {lab_pin.sym} 830 0 0 0 {name=l26 lab=outp}
+C {lab_pin.sym} 870 30 0 1 {name=l27 lab=outn}
+C {lab_pin.sym} 870 0 0 1 {name=l28 lab=xa}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1100 0 0 0 {name=M4 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1120 -30 0 1 {name=l29 lab=xb}
+C {lab_pin.sym} 1080 0 0 0 {name=l30 lab=outn}
+C {lab_pin.sym} 1120 30 0 1 {name=l31 lab=outp}
+C {lab_pin.sym} 1120 0 0 1 {name=l32 lab=xb}
+T {latch NMOS} 830 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 850 200 0 0 {name=M5 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 870 170 0 1 {name=l33 lab=outn}
+C {lab_pin.sym} 830 200 0 0 {name=l34 lab=outp}
+C {lab_pin.sym} 870 230 0 1 {name=l35 lab=vss}
+C {lab_pin.sym} 870 200 0 1 {name=l36 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 200 0 0 {name=M6 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 170 0 1 {name=l37 lab=outp}
+C {lab_pin.sym} 1080 200 0 0 {name=l38 lab=outn}
+C {lab_pin.sym} 1120 230 0 1 {name=l39 lab=vss}
+C {lab_pin.sym} 1120 200 0 1 {name=l40 lab=vss}
+T {reset switches, minimum width to keep the integration nodes light} 1380 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 1 {name=l41 lab=xa}
+C {lab_pin.sym} 1380 0 0 0 {name=l42 lab=clkb}
+C {lab_pin.sym} 1420 30 0 1 {name=l43 lab=vss}
+C {lab_pin.sym} 1420 0 0 1 {name=l44 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=l45 lab=xb}
+C {lab_pin.sym} 1580 0 0 0 {name=l46 lab=clkb}
+C {lab_pin.sym} 1620 30 0 1 {name=l47 lab=vss}
+C {lab_pin.sym} 1620 0 0 1 {name=l48 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MR3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 170 0 1 {name=l49 lab=outn}
+C {lab_pin.sym} 1380 200 0 0 {name=l50 lab=clkb}
+C {lab_pin.sym} 1420 230 0 1 {name=l51 lab=vss}
+C {lab_pin.sym} 1420 200 0 1 {name=l52 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=MR4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 170 0 1 {name=l53 lab=outp}
+C {lab_pin.sym} 1580 200 0 0 {name=l54 lab=clkb}
+C {lab_pin.sym} 1620 230 0 1 {name=l55 lab=vss}
+C {lab_pin.sym} 1620 200 0 1 {name=l56 lab=vss}
+T {NOR SR latch, minimum size. outp sets and outn resets, and both rest low in reset} 1880 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -200 0 0 {name=MP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 -230 0 1 {name=l57 lab=vdd}
+C {lab_pin.sym} 1880 -200 0 0 {name=l58 lab=outn}
+C {lab_pin.sym} 1920 -170 0 1 {name=l59 lab=q_stack}
+C {lab_pin.sym} 1920 -200 0 1 {name=l60 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -80 0 0 {name=MP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1920 -110 0 1 {name=l61 lab=q_stack}
+C {lab_pin.sym} 1880 -80 0 0 {name=l62 lab=qb}
+C {lab_pin.sym} 1920 -50 0 1 {name=l63 lab=q}
+C {lab_pin.sym} 1920 -80 0 1 {name=l64 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 60 0 0 {name=MN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 30 0 1 {name=l65 lab=q}
+C {lab_pin.sym} 1880 60 0 0 {name=l66 lab=outn}
+C {lab_pin.sym} 1920 90 0 1 {name=l67 lab=vss}
+C {lab_pin.sym} 1920 60 0 1 {name=l68 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1900 180 0 0 {name=MN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1920 150 0 1 {name=l69 lab=q}
+C {lab_pin.sym} 1880 180 0 0 {name=l70 lab=qb}
+C {lab_pin.sym} 1920 210 0 1 {name=l71 lab=vss}
+C {lab_pin.sym} 1920 180 0 1 {name=l72 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -200 0 0 {name=MP3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2170 -230 0 1 {name=l73 lab=vdd}
+C {lab_pin.sym} 2130 -200 0 0 {name=l74 lab=outp}
+C {lab_pin.sym} 2170 -170 0 1 {name=l75 lab=qb_stack}
+C {lab_pin.sym} 2170 -200 0 1 {name=l76 lab=vdd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -80 0 0 {name=MP4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2170 -110 0 1 {name=l77 lab=qb_stack}
+C {lab_pin.sym} 2130 -80 0 0 {name=l78 lab=q}
+C {lab_pin.sym} 2170 -50 0 1 {name=l79 lab=qb}
+C {lab_pin.sym} 2170 -80 0 1 {name=l80 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2150 60 0 0 {name=MN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2170 30 0 1 {name=l81 lab=qb}
+C {lab_pin.sym} 2130 60 0 0 {name=l82 lab=outp}
+C {lab_pin.sym} 2170 90 0 1 {name=l83 lab=vss}
+C {lab_pin.sym} 2170 60 0 1 {name=l84 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2150 180 0 0 {name=MN4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2170 150 0 1 {name=l85 lab=qb}
+C {lab_pin.sym} 2130 180 0 0 {name=l86 lab=q}
+C {lab_pin.sym} 2170 210 0 1 {name=l87 lab=vss}
+C {lab_pin.sym} 2170 180 0 1 {name=l88 lab=vss}
+T {output buffer, decision = q} 2430 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2450 -120 0 0 {name=MB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2470 -150 0 1 {name=l89 lab=vdd}
+C {lab_pin.sym} 2430 -120 0 0 {name=l90 lab=qb}
+C {lab_pin.sym} 2470 -90 0 1 {name=l91 lab=decision}
+C {lab_pin.sym} 2470 -120 0 1 {name=l92 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2450 0 0 0 {name=MB1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2470 -30 0 1 {name=l93 lab=decision}
+C {lab_pin.sym} 2430 0 0 0 {name=l94 lab=qb}
+C {lab_pin.sym} 2470 30 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 2470 0 0 1 {name=l96 lab=vss}
+T {est. wire, to the logic's bridge} 2680 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2700 0 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
+C {lab_pin.sym} 2700 -30 0 1 {name=l97 lab=decision}
+C {lab_pin.sym} 2700 30 0 1 {name=l98 lab=vss}
+T {est. wire, latch outputs} 2680 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2700 220 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2700 190 0 1 {name=l99 lab=outp}
+C {lab_pin.sym} 2700 250 0 1 {name=l100 lab=vss}
+C {sg13g2_pr/cap_cpara.sym} 2900 220 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 2900 190 0 1 {name=l101 lab=outn}
+C {lab_pin.sym} 2900 250 0 1 {name=l102 lab=vss}
+C {ipin.sym} -300 -300 0 0 {name=p1 lab=inp}
+C {ipin.sym} -300 -260 0 0 {name=p2 lab=inn}
+C {ipin.sym} -300 -220 0 0 {name=p3 lab=compare}
+C {opin.sym} -200 -180 0 0 {name=p4 lab=decision}
+C {iopin.sym} -200 -140 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -200 -100 0 0 {name=p6 lab=vss}
