@@ -27,7 +27,8 @@ build/schematic/%.spice: xschem/%.sch
 	@mkdir -p build/schematic $(HOME)/.xschem
 	xschem --rcfile $(XSCHEMRC) -n -s -q -x -o build/schematic --tcl 'set undo_type memory' $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<" >&2; exit 1; }
-	sed -i -e 's/^\*\*\.subckt /.subckt /' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
+	sed -i -e '/^\*\*\.subckt /,/^\*\.[io]*pin /s/^\*+/+/' -e 's/^\*\*\.subckt /.subckt /' \
+	  -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $@
 	@grep -q '^\.subckt $*\b' $@ || { echo "no subcircuit $* in $@" >&2; exit 1; }
 
 xschem/dac_array.sch: scripts/write_dac_array.py

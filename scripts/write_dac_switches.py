@@ -85,24 +85,26 @@ def bit_slice(sheet, bit, x):
 
 def common(sheet, x):
     sheet.text(x - 400, -190, "gate detector: plates are released once the gate is below 0.3 V")
-    sheet.text(x - 400, -160, "The trip (0.02 V fast_hot to 0.26 V slow_cold) follows the NMOS threshold, so the")
+    sheet.text(x - 400, -160, "The trip (0.03 V fast_hot to 0.28 V slow_cold) follows the NMOS threshold, so the")
     sheet.text(x - 400, -130, "sampling NMOS, with its top plate at 0.2 V or more, is well below threshold by then.")
-    sheet.mos("nmos", "Mdetect_n", x, 0, "gate_low", "gate", "vss", ("4u", "0.5u"))
-    sheet.text(x + 60, -10, "wide for a low trip, L = 0.5u for its lower threshold")
+    sheet.mos("nmos", "Mdetect_n", x, 0, "gate_low", "gate", "vss", ("2u", "0.5u"))
+    sheet.text(x + 60, -10, "L = 0.5u for its lower threshold, W limited by leakage in power-down")
     sheet.mos("pmos", "Mdetect_switch", x, PITCH_Y, "gate_low", "gate", "detect_load", ("0.15u", "0.13u"))
     sheet.text(x + 60, PITCH_Y - 10, "cuts the load off while sampling")
-    sheet.mos("pmos", "Mdetect_load_a", x, 2 * PITCH_Y, "detect_load", "vss", "detect_stack", ("0.15u", "20u"))
-    sheet.mos("pmos", "Mdetect_load_b", x, 3 * PITCH_Y, "detect_stack", "vss", "vdd", ("0.15u", "20u"))
-    sheet.text(x + 60, 2 * PITCH_Y - 10, "weak load sets the trip, tens of nA")
+    stack = ["detect_load", "detect_stack1", "detect_stack2", "detect_stack3", "vdd"]
+    for index in range(4):
+        sheet.mos("pmos", f"Mdetect_load{index}", x + 500, index * PITCH_Y,
+                  stack[index], "vss", stack[index + 1], ("0.15u", "20u"))
+    sheet.text(x + 560, 4 * PITCH_Y - 60, "weak load sets the trip, a few nA")
     sheet.mos("pmos", "Mdetect_keep", x + 250, 0, "gate_low", "gate_on", "vdd", ("0.15u", "1u"))
     sheet.text(x + 310, 40, "keeper: gate_low would otherwise rest near mid-rail at fast_hot")
-    sheet.mos("nmos", "Mgate_on_n", x, 4 * PITCH_Y, "gate_on", "gate_low", "vss", ("0.3u", "0.13u"))
-    sheet.mos("pmos", "Mgate_on_p", x, 5 * PITCH_Y, "gate_on", "gate_low", "vdd", ("0.6u", "0.13u"))
-    sheet.text(x + 60, 4 * PITCH_Y - 10, "drives twenty gates")
-    sheet.parasitic("Cgate", x, 6 * PITCH_Y, "gate", "3f")
-    sheet.parasitic("Cgate_on", x, 7 * PITCH_Y, "gate_on", "5f")
-    sheet.text(x - 400, 8 * PITCH_Y + 40, "logic gates minimum size")
-    sheet.text(x - 400, 8 * PITCH_Y + 70, "set and clear NORs: weak 0.5u PMOS, so turn-on trails turn-off")
+    sheet.mos("nmos", "Mgate_on_n", x, 2 * PITCH_Y, "gate_on", "gate_low", "vss", ("0.3u", "0.13u"))
+    sheet.mos("pmos", "Mgate_on_p", x, 3 * PITCH_Y, "gate_on", "gate_low", "vdd", ("0.6u", "0.13u"))
+    sheet.text(x + 60, 2 * PITCH_Y - 10, "drives twenty gates")
+    sheet.parasitic("Cgate", x, 4 * PITCH_Y, "gate", "3f")
+    sheet.parasitic("Cgate_on", x, 5 * PITCH_Y, "gate_on", "5f")
+    sheet.text(x - 400, 6 * PITCH_Y + 40, "logic gates minimum size, each drives a few fF")
+    sheet.text(x - 400, 6 * PITCH_Y + 70, "set and clear NORs: 0.3u NMOS turns one switch off fast, weak 0.5u PMOS turns the other on late")
 
 
 def main():
