@@ -35,6 +35,9 @@ vpix_replica vpix_replica 0 {vpix}
 vdrive_replica drive_replica 0 pwl(0 0.8 10u 2.0)
 xreplica drive_replica col_replica vdd_replica vpix_replica 0 level_replica
 
-* The comparator's SR latch is symmetric, so the operating point can leave it at its metastable
-* point, where the logic's input bridge never settles. It starts from a decided state instead.
+* The operating point can leave the comparator's SR latch at its metastable point, where the logic's
+* input bridge never settles, and the interlock detectors halfway through their slow release. Both
+* start from their power-down state instead.
 .nodeset v(xcolumn.xcore.xcomparator.q)=0 v(xcolumn.xcore.xcomparator.qb)={vdd}
+.nodeset v(xcolumn.xcore.xswitchp.gate_low)={vdd} v(xcolumn.xcore.xswitchp.gate_on)=0
+.nodeset v(xcolumn.xcore.xswitchn.gate_low)={vdd} v(xcolumn.xcore.xswitchn.gate_on)=0

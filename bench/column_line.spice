@@ -2,6 +2,9 @@
 
 * Metal wire resistance (the kit has no metal resistor device), kit parasitic capacitance
 .subckt column_line near far vss
+* Leakage of the array's other pixels, about 7 nA. It also keeps the follower conducting while the
+* load is powered down, where the simulator otherwise loses its timestep.
+rleakage far vss 100meg
 r1 near n1 200
 x1 n1 vss cparasitic c=250f
 r2 n1 n2 200

@@ -15,7 +15,7 @@ Level shift at mid-scale difference
 
 vdrive drive 0 pwl(0 1.2 1 1.2)
 
-.save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.save v(vdd) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(valid) v(drive) v(col) v(col_replica) v(drive_replica)
 
 .control
@@ -76,7 +76,7 @@ let tstop = tfirst + 8*tframe
 tran 1n $&tstop 0 2n
 
 * codes in each output slot
-let half = @vdd[dc]/2
+let half = vecmax(v(vdd))/2
 let codes = vector(8)
 let missing = 0
 let slot = 0

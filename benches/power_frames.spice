@@ -12,7 +12,7 @@
 
 vdrive drive 0 pwl(0 1.2 1 1.2)
 
-.save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.save v(vdd) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(valid) v(col_replica) v(drive_replica) i(vdd) i(vpix) i(vrefp) i(vrefn) i(vibias)
 
 .control
@@ -70,7 +70,7 @@ meas tran vrefp_a avg i(vrefp) from=$&tfirst to=$&tend
 meas tran vrefn_a avg i(vrefn) from=$&tfirst to=$&tend
 meas tran ibias_a avg i(vibias) from=$&tfirst to=$&tend
 let column_uw = -vpix_a*@vpix[dc]*1e6
-let analog_uw = -vdd_a*@vdd[dc]*1e6
+let analog_uw = -vdd_a*vecmax(v(vdd))*1e6
 let vrefp_uw = -vrefp_a*@vrefp[dc]*1e6
 let vrefn_uw = -vrefn_a*@vrefn[dc]*1e6
 let ibias_uw = ibias_a*@vdd_bias[dc]*1e6
@@ -81,7 +81,7 @@ echo "vrefn_uw = $&vrefn_uw"
 echo "ibias_uw = $&ibias_uw"
 
 * codes, which set the logic's activity
-let half = @vdd[dc]/2
+let half = vecmax(v(vdd))/2
 let slot = 0
 while slot < 4
   let t_read = tfirst + slot*tframe + 15.5*tclk

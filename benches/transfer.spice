@@ -15,7 +15,7 @@ Transfer at 16 levels
 * pixel drive, rewritten once the replica has given the levels
 vdrive drive 0 pwl(0 1.2 1 1.2)
 
-.save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.save v(vdd) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(valid) v(drive) v(col) v(xcolumn.xcore.gate_p) v(xcolumn.xcore.gate_n) v(xcolumn.xcore.bn9)
 + v(col_replica) v(drive_replica)
 
@@ -74,7 +74,7 @@ let tstop = tfirst + 16*tframe
 tran 1n $&tstop 0 2n
 
 * guards in the first frame: P's gate off to the transfer gate, N's gate off to the first plate move
-let half = @vdd[dc]/2
+let half = vecmax(v(vdd))/2
 let t_transfer = tfirst + 3*tclk
 let t_window = tfirst + tclk
 meas tran t_gate_p when v(xcolumn.xcore.gate_p)=0.2 fall=1 from=$&t_window
@@ -105,7 +105,10 @@ while slot < 16
     let weight = weight/2
     let bit = bit - 1
   end
-  let flag = valid_level > half
+  let flag = 0
+  if valid_level > half
+    let flag = 1
+  end
   echo "$&slot $&level_v $&code $&flag" >> codes.txt
   echo "code_level$&level = $&code"
   let slot = slot + 1

@@ -24,7 +24,7 @@ vdrive drive 0 pwl(0 1.2 1 1.2)
 * plates leaked high during a long power-down
 .ic v(xcolumn.xcore.mp)=1.1 v(xcolumn.xcore.lp)=1.1 v(xcolumn.xcore.mn)=1.1 v(xcolumn.xcore.ln)=1.1
 
-.save v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
+.save v(vdd) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(valid) v(col) v(col_replica) v(drive_replica)
 
 .control
@@ -66,7 +66,7 @@ let tstop = t_second + 16*tclk
 tran 1n $&tstop 0 2n
 
 * codes in both output slots
-let half = @vdd[dc]/2
+let half = vecmax(v(vdd))/2
 let codes = vector(2)
 let missing = 0
 let frame = 0

@@ -33,12 +33,12 @@ def read_frames(path):
                 slot = int(float(fields[0]))
                 level = float(fields[1])
                 code = int(round(float(fields[2])))
-                valid = int(round(float(fields[3])))
+                valid = float(fields[3])
             except ValueError as error:
                 raise CodesError(f"{path}:{number}: {error}") from None
-            if valid not in (0, 1) or not 0 <= code < CODES:
+            if valid not in (0.0, 1.0) or not 0 <= code < CODES:
                 raise CodesError(f"{path}:{number}: code {code} or valid {valid} out of range")
-            frames.append((slot, level, code, valid))
+            frames.append((slot, level, code, int(valid)))
     if len(frames) != LEVEL_COUNT:
         raise CodesError(f"{path}: expected {LEVEL_COUNT} frames, found {len(frames)}")
     return frames

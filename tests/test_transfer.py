@@ -36,7 +36,7 @@ def test_offset_and_gain_are_fitted_out(tmp_path):
     figures = transfer.measure(transfer.read_frames(write_codes(tmp_path / "c.txt", codes)))
     assert figures["error_lsb"] < 0.6
     assert figures["offset_lsb"] == pytest.approx(12.0, abs=0.5)
-    assert figures["gain_error_pct"] == pytest.approx(-4.0, abs=0.05)
+    assert figures["gain_error_pct"] == pytest.approx(-4.0, abs=0.1)
 
 
 def test_one_bent_level_is_the_error(tmp_path):

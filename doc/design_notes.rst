@@ -1,0 +1,104 @@
+Design notes
+============
+
+Each note is a failure met while designing the column, with its cause, its fix and the bench that
+now covers it. Figures come from ``signoff sim`` runs on the schematic at the corner named.
+
+Column load
+-----------
+
+**Load current 36% low at slow_cold.** The first load copied a plain diode reference, and its
+cascode bias sat only 45 mV above the sink's gate. The sink then had 41 mV across it at -40 C, in
+triode, and the column drew 1.27 uA. We made the cascode bias diode long and narrow (0.3u/20u) and
+cascoded the reference too, so the reference sees the same drain voltage as the sink. The load now
+draws 1.94 to 2.12 uA over the corners and loses under 1% at col = 0.2 V at slow_cold. Covered by the
+column_load bench (``load_ua``, ``compliance_drop_pct``).
+
+**Output resistance below plan.** The cascoded load measures 22 to 26 Mohm between 0.5 and 0.7 V
+(column_load bench, every corner), against about 50 Mohm in the plan. The difference is a
+level-dependent current that the offset and gain fit takes out, so we kept the smaller devices.
+This is open, not fixed.
+
+Comparator
+----------
+
+**Too little current from one wide finger.** A 20u/0.3u input device in one finger carried 62 nA at
+slow_cold and 0.70 V common mode, against about 330 nA from twenty 1 um fingers, and the latch missed
+the half clock. The pair is now 28u/0.2u in 2 um fingers.
+
+**Long L did not lower the threshold.** In this kit the PMOS threshold falls with L only up to about
+0.5 um, and current for a given gate area peaks near 0.2 um, so the pair uses L = 0.2 um rather than a
+long channel. Decision time at 0.2 LSB and 0.70 V is 230 ns at slow_cold against 250 ns. Covered by
+the comparator bench (``decision_ns``).
+
+**Noise against speed.** The first cut read 250 to 290 uV at slow_hot, because integrated noise is set
+by the integration capacitance and the trip voltage, not the current. We put about 63 fF of cap_cmim
+on each integration node and lengthened the tail to 0.5 um. Noise is now 116 uV at slow_hot against
+120 uV, as a .noise estimate at the integration bias. Covered by the comparator_noise bench.
+
+**Input capacitance moved with common mode.** With the pair's body on the floating tail, the tail
+settled above the gates in reset at slow_hot, and the input capacitance changed by 1.31 fF from 0.5
+to 0.6 V. The body now sits on vdd and the change is at most 0.06 fF in reset. Covered by the
+comparator bench (``cin_change_ff``). At the end of an evaluation the input pair is fully inverted
+and the input capacitance rises to 51 to 75 fF. That charge returns at reset, and the levels bench
+shows whether it does harm.
+
+Sampling switches
+-----------------
+
+**On resistance at slow_cold.** Minimum-length devices of 1 um width gave about 180 kOhm near
+col = 0.6 V. A 0.5 um NMOS has the lower threshold and brings the worst case to 16.2 kOhm. Covered by
+the sample_switch bench (``ron_kohm``).
+
+**Injection spread.** A plain transmission gate spread its charge step by 6 to 8.5 LSB over 0.2 to
+0.7 V, because the NMOS and PMOS charge moved the step the same way. Half-size dummies left about
+1 LSB, and an NMOS dummy at 0.55 of its switch brings the spread to 0.33 to 0.81 LSB. Covered by the
+sample_switch bench (``injection_spread_lsb``).
+
+**Hold droop is over budget (open).** With the plate at 0.2 V and col at 0.7 V, the held plate leaks
+about 0.9 nA at fast_hot, 28.7 LSB over 8 us against 0.25 LSB. Most of it is gate current of the NMOS
+dummy, whose gate sits at vdd during hold, and the low-threshold switch itself leaks 60 to 80 pA.
+The droop is common to a level and mostly proportional to it, so in the column it shows up as gain
+that the fit removes. It stays open until the whole-column corner runs show its effect.
+
+Bottom-plate switches
+---------------------
+
+**Gate detector tripped too high at slow_cold.** A skewed inverter on the sampling gate tripped at
+0.43 V at slow_cold, where the sampling NMOS can still conduct. A 0.5 um NMOS against a long switched
+load trips at 0.26 to 0.28 V. Covered by the dac_switches bench (``interlock_ns``, ``gate_at_move_mv``).
+
+**Static current at fast_hot.** Detector leakage at 105 C held its output near mid-rail, and the next
+inverter drew 4.5 uW per side. A keeper from the released state pulls it to the rail and the side now
+takes 0.23 uW. Covered by the dac_switches bench (``power_per_side_uw``).
+
+Whole column
+------------
+
+**Level search by a DC sweep never finished.** A DC sweep of the level replica also solves the
+whole column, whose operating point falls back to a transient one at every point. 900 points ran for
+6.5 minutes and aborted. The replica is now swept by a slow transient ramp while the column is still
+powered down, and the decks take the pixel drive for each level from that run.
+
+**Operating point looped between the analog and the logic solution.** With every leaf on
+transistors, the operating point failed its gmin and source stepping, and each fallback landed the
+comparator's SR latch in a different state, so the logic's input bridge never settled. vdd now ramps
+up from 0 V in the benches, which gives an operating point with every latch at rest.
+
+**Timestep lost on a floating column.** With the load powered down the pixel follower carried a few
+nA, and the simulator lost its timestep on the column line. The bench's column line now includes
+100 Mohm of leakage (about 7 nA) for the array's other pixels.
+
+**Activity check raced the output slot.** The gate simulation for the power command read the code on
+the edge that raises valid, and took the bit just before it settled. It now reads the code on the
+falling edge in the output slot.
+
+Tools
+-----
+
+**xschem folds long port lists.** The top-level port list is broken after 130 characters with
+commented continuation lines, which the netlist step did not restore. The Makefile now restores
+continuation lines after the subcircuit line.
+
+**vlnggen names its library after a .v file.** From .sv sources it writes a file named ``.so``, which
+the Makefile renames.
