@@ -34,6 +34,9 @@ build/schematic/%.spice: xschem/%.sch
 xschem/dac_array.sch: scripts/write_dac_array.py
 	$(PYTHON) scripts/write_dac_array.py > $@.tmp && mv $@.tmp $@
 
+xschem/dac_switches.sch: scripts/write_dac_switches.py
+	$(PYTHON) scripts/write_dac_switches.py > $@.tmp && mv $@.tmp $@
+
 # vlnggen names its library after a .v source only, so from .sv files it writes ".so"
 $(LOGIC_LIB): rtl/kusan_logic.sv rtl/sar_control.sv
 	@rm -rf build/verilator && mkdir -p build/verilator build/logic

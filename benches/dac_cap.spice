@@ -1,9 +1,10 @@
 Sampled capacitance of the DAC array
 
-* The MSB top node is driven with every bottom plate at AC ground and the LSB top node left to the
-* bridge, which is the charge the comparator side holds after sampling. 1 TOhm only fixes DC.
-vmp mp 0 dc 0.5 ac 1
-vmn mn 0 dc 0.5 ac 1
+* The top nodes sit near their common mode, 0.45 vdd. The MSB top node is driven with every bottom
+* plate at AC ground and the LSB top node left to the bridge, which is the charge the comparator side
+* holds after sampling. 1 TOhm only fixes DC.
+vmp mp 0 dc {0.45*vdd} ac 1
+vmn mn 0 dc {0.45*vdd} ac 1
 rlp lp 0 1T
 rln ln 0 1T
 vbottom bottom 0 {0+0}
@@ -11,7 +12,7 @@ xarray mp lp mn ln bottom bottom bottom bottom bottom bottom bottom bottom botto
 + bottom bottom bottom bottom bottom bottom bottom bottom bottom bottom 0 dac_array
 
 * both top nodes of a side together, the load that the column charges
-vtop top 0 dc 0.5 ac 1
+vtop top 0 dc {0.45*vdd} ac 1
 xload top top top top bottom bottom bottom bottom bottom bottom bottom bottom bottom bottom
 + bottom bottom bottom bottom bottom bottom bottom bottom bottom bottom 0 dac_array
 

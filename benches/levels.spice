@@ -35,8 +35,8 @@ while step < 4
 end
 
 * pixel drive for each column level: a slow ramp on the replica while the column is powered down
-alter @vdrive_replica[pwl] = [ 0 0.8 10u 2.0 ]
-tran 5n 10u 0 5n
+alter @vdrive_replica[pwl] = [ 0 0.6 2u 0.6 12u 2.0 ]
+tran 5n 12u 0 5n uic
 let reset_drives = vector(8)
 let signal_drives = vector(8)
 let slot = 0
@@ -73,7 +73,7 @@ end
 alter @vdrive[pwl] = points
 
 let tstop = tfirst + 8*tframe
-tran 1n $&tstop 0 2n
+tran 1n $&tstop 0 2n uic
 
 * codes in each output slot
 let half = vecmax(v(vdd))/2

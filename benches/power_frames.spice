@@ -27,8 +27,8 @@ let levels[2] = 0.137
 let levels[3] = 0.259
 
 * pixel drive from the replica
-alter @vdrive_replica[pwl] = [ 0 0.8 10u 2.0 ]
-tran 5n 10u 0 5n
+alter @vdrive_replica[pwl] = [ 0 0.6 2u 0.6 12u 2.0 ]
+tran 5n 12u 0 5n uic
 meas tran drive_reset find v(drive_replica) when v(col_replica)=$&reset_level
 let drives = vector(4)
 let k = 0
@@ -60,7 +60,7 @@ end
 alter @vdrive[pwl] = points
 
 let tstop = tfirst + 4*tframe
-tran 1n $&tstop 0 2n
+tran 1n $&tstop 0 2n uic
 
 * average currents over the four frames, each at the voltage that supplies it
 let tend = tfirst + 4*tframe

@@ -35,8 +35,8 @@ while slot < 8
 end
 
 * pixel drive for each column level: a slow ramp on the replica while the column is powered down
-alter @vdrive_replica[pwl] = [ 0 0.8 10u 2.0 ]
-tran 5n 10u 0 5n
+alter @vdrive_replica[pwl] = [ 0 0.6 2u 0.6 12u 2.0 ]
+tran 5n 12u 0 5n uic
 meas tran drive_reset find v(drive_replica) when v(col_replica)=$&reset_level
 let drives = vector(16)
 let k = 0
@@ -71,7 +71,7 @@ end
 alter @vdrive[pwl] = points
 
 let tstop = tfirst + 16*tframe
-tran 1n $&tstop 0 2n
+tran 1n $&tstop 0 2n uic
 
 * guards in the first frame: P's gate off to the transfer gate, N's gate off to the first plate move
 let half = vecmax(v(vdd))/2

@@ -102,3 +102,33 @@ continuation lines after the subcircuit line.
 
 **vlnggen names its library after a .v file.** From .sv sources it writes a file named ``.so``, which
 the Makefile renames.
+
+Run time
+--------
+
+The first typical transfer run on transistors took 846 s of wall time (``signoff sim`` transfer,
+typical, schematic), with three other whole-column benches running beside it on the 8-core machine.
+It simulates 10 us of level search and 165 us of frames with a 2 ns maximum step, on the column's 450
+transistors and 193 capacitors (estimated wire and plate loads included). The bottom-plate switches hold 378 of those transistors, so they set most of the
+run time.
+
+Open rows and their attempts
+----------------------------
+
+**Transfer error at typical, attempt 1: 2.55 LSB against 2 LSB.** ``signoff sim`` transfer at
+typical, schematic, gave offset 3.8 LSB, gain error +0.42% and no function fault. The residual rises
+by about 0.5 LSB a level over the lower half and falls by 3.7 LSB where the code crosses 512. A
+two-frame rerun at levels 7 and 8, with the top-plate voltages saved, shows static bit weights within
+0.7 LSB (also the dac_weights bench) and the sampled levels within 0.3 mV of the column, so the DAC
+and the switches are not the cause. It also shows the comparator keeping a bit at -0.21 mV
+(0.5 LSB) of input, and the input difference shrinking by 5% during each evaluation as the input pair
+inverts. The comparator's decisions near threshold and its input capacitance during evaluation are
+where attempt 2 starts. The row stays in the pending list.
+
+**Level shift, attempt 1: 2 LSB against 1 LSB.** ``signoff sim`` levels at typical, schematic. The
+four pairs gave code changes of -1, +2, +2 and +1 between 0.60/0.40 V and 0.70/0.50 V, and codes
+that move by a whole LSB where the input moves by a quarter. That is the same comparator behaviour
+near threshold, on top of a shift of about 1 LSB. The comparator's input capacitance at the end of
+an evaluation changes by 2.6 fF from 0.5 to 0.6 V common mode at typical (comparator bench), four
+times the 0.6 fF budget, although the reset-state change is only 0.06 fF. The row stays in the
+pending list.

@@ -1,0 +1,97 @@
+# kusan-column
+
+kusan-column is one column of a column-parallel 10-bit SAR ADC for a global-shutter image sensor, a
+hard macro on IHP SG13G2 (sg13_lv devices, cap_cmim) for 1.08 to 1.32 V, -40 to 105 C and 100 kS/s
+per column. The pixel's reset level is sampled onto the P half of a differential bridged capacitor
+DAC and its signal level onto the N half, so the SAR search itself performs correlated double
+sampling, with no subtractor and no trim. It is meant for chip teams that place one instance per
+column under a shared clock, reference and bias.
+
+```
+ pixel follower (vpix)          column line (1 pF)
+        |                             |
+        +--> col --+------------------+-----------------------------+
+                   |                  |                             |
+             column_load        sample_switch P (mp, lp)      sample_switch N (mn, ln)
+             2 uA, pd                 |                             |
+                   |            dac_array P half              dac_array N half
+             bias_mirror              | bottom plates               | bottom plates
+             ibias, pd          dac_switches P               dac_switches N
+                                      | (vrefp/vrefn, interlock)    |
+                                      +--> comparator (+)  (-) <----+
+                                             StrongARM, SR latch
+                                                  |
+                                      sar_control (SystemVerilog, d_cosim)
+                                                  +--> code[9:0], valid
+```
+
+## Results
+
+Figures come from the schematic (no block is drawn yet) and from the run named in each row. The
+specification's limit is given beside each figure. Rows that are not met, and parts that are not
+built yet, are listed in `signoff/pending`.
+
+RESULTS_TABLE
+
+## How it works
+
+A frame is sixteen clocks of 625 ns. Clock 0 clears the SAR register and parks the DAC at code 0.
+Both sides sample from the rising edge of clock 1. P opens on the falling edge in clock 2, 312 ns
+before the bench fires the pixel's transfer gate at clock 3, and N opens at clock 5 after 1.25 us of
+signal settling. Bits 9 to 0 are tried in clocks 5 to 14. The DAC moves after each rising edge, the
+comparator is strobed in the low half of the clock, and the bit is kept or dropped on the next rising
+edge. Clock 15 is the output slot, where valid is high and code holds the result until the next
+clock 0. With start held high, frames run back to back at 100 kS/s. While idle, both sides stay
+connected so the top plates follow the column.
+
+A set bit moves a P bottom plate from vrefp to vrefn and an N bottom plate from vrefn to vrefp, so the
+comparator sees (VR - VS) - 2 a VREF k / 1024, where a is the DAC's share of its top-node capacitance.
+Each side's bottom plates stay at code 0 until that side's sampling gate has crossed off, so no plate
+moves while its top plate is still connected to the column.
+
+pd opens every sampling switch, turns the load off, opens the ibias input and grounds the mirror
+gates. Its release passes a two-flop synchroniser, and ready rises on the seventh rising edge, so a
+frame requested on the eighth edge, 5.0 us after release in the worst phase, converts.
+
+## Ports
+
+| Port | Direction | Description |
+|---|---|---|
+| vdd, vss | supply | 1.08 to 1.32 V, analog and logic |
+| col | analog | column line from the pixel source follower |
+| ibias | analog in | 250 nA from the chip's bias generator, open in power-down |
+| vrefp, vrefn | analog in | DAC references, vrefp about 0.21 V and vrefn a quiet 0 V |
+| clk | in | 1.6 MHz |
+| start | in | frame request, sampled on the rising edge |
+| pd | in | power-down, asynchronous, active high |
+| code[9:0], valid | out | result, valid in the output slot |
+
+## Building and testing
+
+The project needs these tools on the PATH, all present on the build machine: ngspice (with d_cosim
+and `ngspice vlnggen`), Verilator, xschem, Yosys with read_slang, OpenROAD and OpenSTA, Icarus
+Verilog, Python 3 with NumPy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the
+sign-off command installed on the machine. Only a last line of `SIGNOFF PASS` from
+`signoff run signoff/kusan_column.toml` is signed off. `SIGNOFF OPEN` means that everything that
+failed is on the pending list, which is not a sign-off.
+
+| Command | What it does |
+|---|---|
+| `make` | netlists the leaf schematics, builds the Verilator library for d_cosim and maps the logic to the kit's cells |
+| `make convert` | runs the transfer bench at typical and prints the 16 codes |
+| `make test` | the test command: the Python tests, then `signoff run signoff/kusan_column.toml` |
+
+CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| xschem/ | leaf cells (dac_array.sch and dac_switches.sch are typed out by scripts/) |
+| spice/ | kusan_column_core (leaves wired by hand) and kusan_column (with the logic in d_cosim) |
+| rtl/ | sar_control and its cosimulation wrapper |
+| bench/ | bench models (pixel follower, column line, bias generator, level replica) and shared bench parts |
+| benches/ | ngspice decks of the sign-off and leaf benches |
+| kusan/ | measurement code (transfer fit, power and standby commands) |
+| doc/ | design review and design notes |
+| signoff/ | configuration, the locked limits and the pending list |
