@@ -43,6 +43,18 @@ comparator bench (``cin_change_ff``). At the end of an evaluation the input pair
 and the input capacitance rises to 51 to 75 fF. That charge returns at reset, and the levels bench
 shows whether it does harm.
 
+**Floating tail gave the column a memory of the previous frame.** In reset the tail switch was off
+and nothing else held the tail, so it drifted down through the input pair for microseconds, at a
+rate set by the previous frame's top-plate voltages. While P held its reset sample, the drift pulled
+the floating P top plate through the pair's gate capacitance. In a four-frame copy of the typical
+transfer run (schematic), with the levels in the order 0, 7, 15, 7, the held P plate fell by 1.85 mV
+during the signal window after level 0 and by 0.97 mV after level 15, and level 7 read 481 and then
+484. In the transfer bench's order every lower level follows a higher one, so this showed up as a 3
+to 4 LSB step at mid-scale. A minimum NMOS (MR5) now holds the tail at vss in reset. The held plate
+then moves by under 0.03 mV in every frame, level 7 reads 485 both times, and the reset-state input
+capacitance change rises to 0.20 to 0.32 fF, still under 0.6 fF. Decision time at slow_cold went
+from 230 to 231 ns. Covered by the transfer bench and the comparator bench.
+
 Sampling switches
 -----------------
 

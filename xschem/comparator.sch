@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {compare inverter, minimum size, drives the tail and the four reset gates} -20 -240 0 0 0.2 0.2 {}
+T {compare inverter, minimum size, drives the tail and the five reset gates} -20 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -150 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -120 0 0 {name=l2 lab=compare}
@@ -82,6 +82,12 @@ C {lab_pin.sym} 1620 170 0 1 {name=l53 lab=outp}
 C {lab_pin.sym} 1580 200 0 0 {name=l54 lab=clkb}
 C {lab_pin.sym} 1620 230 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 1620 200 0 1 {name=l56 lab=vss}
+T {tail reset. A floating tail relaxed through the input pair for microseconds after each frame and dragged the held P top plate, so it is held at vss in reset} 1380 -340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 -220 0 0 {name=MR5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -250 0 1 {name=l103 lab=tail}
+C {lab_pin.sym} 1380 -220 0 0 {name=l104 lab=clkb}
+C {lab_pin.sym} 1420 -190 0 1 {name=l105 lab=vss}
+C {lab_pin.sym} 1420 -220 0 1 {name=l106 lab=vss}
 T {NOR SR latch, minimum size. outp sets and outn resets, and both rest low in reset} 1880 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -200 0 0 {name=MP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -230 0 1 {name=l57 lab=vdd}
