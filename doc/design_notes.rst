@@ -52,7 +52,9 @@ during the signal window after level 0 and by 0.97 mV after level 15, and level 
 484. In the transfer bench's order every lower level follows a higher one, so this showed up as a 3
 to 4 LSB step at mid-scale. A minimum NMOS (MR5) now holds the tail at vss in reset. The held plate
 then moves by under 0.03 mV in every frame, level 7 reads 485 both times, and the reset-state input
-capacitance change rises to 0.20 to 0.32 fF, still under 0.6 fF. Decision time at slow_cold went
+capacitance change rises to 0.20 to 0.32 fF, still under 0.6 fF. The reset input capacitance itself
+rose from 23.7 fF to 25.6 to 26.6 fF, above the 25 fF that the design review asked for, and the
+highest level still reads 995 at most (sign-off run, schematic). Decision time at slow_cold went
 from 230 to 231 ns. Covered by the transfer bench and the comparator bench.
 
 Sampling switches
@@ -83,6 +85,14 @@ load trips at 0.26 to 0.28 V. Covered by the dac_switches bench (``interlock_ns`
 **Static current at fast_hot.** Detector leakage at 105 C held its output near mid-rail, and the next
 inverter drew 4.5 uW per side. A keeper from the released state pulls it to the rail and the side now
 takes 0.23 uW. Covered by the dac_switches bench (``power_per_side_uw``).
+
+**Negative N guard at slow_cold.** The transfer bench times the guard from the sampling gate at
+0.2 V to the first 1 mV move of the b9 plate. At slow_cold it printed -1.0 ns (``signoff sim``
+transfer, slow_cold, schematic), because the detector releases the plates at its 0.26 to 0.28 V
+trip, before the gate reaches 0.2 V. The sampling NMOS then has its gate within 0.03 V of a top
+plate that sits at 0.25 V or more, far below its threshold at -40 C, and the same run converts
+within 1.1 LSB. We kept the 0.2 V point in the bench, so the figure stays conservative, and left the
+detector as it is. This is recorded, not fixed.
 
 Whole column
 ------------
@@ -124,23 +134,31 @@ It simulates 10 us of level search and 165 us of frames with a 2 ns maximum step
 transistors and 193 capacitors (estimated wire and plate loads included). The bottom-plate switches hold 378 of those transistors, so they set most of the
 run time.
 
-Open rows and their attempts
-----------------------------
+Rows and their attempts
+-----------------------
 
-**Transfer error at typical, attempt 1: 2.55 LSB against 2 LSB.** ``signoff sim`` transfer at
-typical, schematic, gave offset 3.8 LSB, gain error +0.42% and no function fault. The residual rises
-by about 0.5 LSB a level over the lower half and falls by 3.7 LSB where the code crosses 512. A
-two-frame rerun at levels 7 and 8, with the top-plate voltages saved, shows static bit weights within
-0.7 LSB (also the dac_weights bench) and the sampled levels within 0.3 mV of the column, so the DAC
-and the switches are not the cause. It also shows the comparator keeping a bit at -0.21 mV
-(0.5 LSB) of input, and the input difference shrinking by 5% during each evaluation as the input pair
-inverts. The comparator's decisions near threshold and its input capacitance during evaluation are
-where attempt 2 starts. The row stays in the pending list.
+**Transfer error at typical, met at attempt 2.** Attempt 1 read 2.55 LSB against 2 LSB (``signoff
+sim`` transfer, typical, schematic), with offset 3.8 LSB, gain error +0.42% and no function fault.
+The residual rose by about 0.5 LSB a level over the lower half and fell by 3.7 LSB where the code
+crossed 512. A two-frame rerun at levels 7 and 8 showed static bit weights within 0.7 LSB (also the
+dac_weights bench) and the sampled levels within 0.3 mV of the column. Attempt 2 reordered the
+levels in a copy of the run as 0, 7, 15, 7, 0, 8, 15, 8. Level 7 read 481 after level 0 and 484 after
+level 15, and level 8 read 543 and 546, so the column remembered the previous frame. The cause was
+the comparator's floating tail (see Comparator). With the tail held in reset, the whole sign-off run
+reads 1.28 LSB at typical, offset 3.3 LSB and gain error +1.18%, 0.96 to 1.42 LSB over the five
+mismatch samples, and 1.10 to 2.05 LSB over the corners (schematic).
 
-**Level shift, attempt 1: 2 LSB against 1 LSB.** ``signoff sim`` levels at typical, schematic. The
-four pairs gave code changes of -1, +2, +2 and +1 between 0.60/0.40 V and 0.70/0.50 V, and codes
-that move by a whole LSB where the input moves by a quarter. That is the same comparator behaviour
-near threshold, on top of a shift of about 1 LSB. The comparator's input capacitance at the end of
-an evaluation changes by 2.6 fF from 0.5 to 0.6 V common mode at typical (comparator bench), four
-times the 0.6 fF budget, although the reset-state change is only 0.06 fF. The row stays in the
+**Level shift, met at attempt 2.** Attempt 1 read 2 LSB against 1 LSB (``signoff sim`` levels,
+typical, schematic), with code changes of -1, +2, +2 and +1 over the four pairs. The same floating
+tail moved the held P plate by an amount that followed the column's swing. With the tail held in
+reset, the whole sign-off run reads 1 LSB at every corner (schematic).
+
+**Input capacitance at the end of an evaluation, attempt 1, open.** The comparator bench reads a
+change of 2.6 fF at typical and 11.2 fF at slow_cold from 0.5 to 0.6 V common mode, against the
+project's 0.6 fF, while the reset-state change is 0.20 to 0.32 fF. Late in an evaluation the pair
+inverts with its tail near vdd, and at slow_cold a 0.1 V step in common mode moves it across the
+edge of inversion. That charge is drawn from the top plates during the evaluation and returns at
+reset, so it does not stay on the plates from one trial to the next, and level_shift is met at
+every corner. A smaller pair
+would lower it, but decision time at slow_cold is already 231 ns of 250 ns. The row stays in the
 pending list.

@@ -55,7 +55,9 @@ the design notes.
        levels and shift the mid-scale code with common mode.
      - high
      - Comparator input under 25 fF per side, changing by under 0.6 fF over 0.5 to 0.6 V (see 13).
-       vrefp set from the measured gain. Levels keep 38 codes free at each end.
+       The reset input now measures 25.6 to 26.6 fF (comparator bench), so the first half is open.
+       vrefp set from the measured gain. In the sign-off run (schematic) the lowest level reads 34
+       to 46 and the highest 983 to 995 over the corners and mismatch samples.
      - transfer (``gain_error_pct``, ``function_faults``); levels; comparator bench (``cin_change_ff``)
    * - 7
      - A synchroniser followed by an 8-clock count raised ready 5.6 to 6.25 us after release, so a
@@ -98,4 +100,5 @@ the design notes.
      - medium
      - The levels bench converts four pairs a quarter LSB apart and reports the largest code change.
        The comparator's input capacitance may change by at most 0.6 fF from 0.5 to 0.6 V.
-     - levels (``shift_lsb``); comparator bench (``cin_change_ff``)
+     - levels (``shift_lsb``); comparator bench, rows comparator_cin_change and
+       comparator_cin_change_evaluating (``cin_change_ff``, ``cin_end_change_ff``)

@@ -27,11 +27,31 @@ column under a shared clock, reference and bias.
 
 ## Results
 
-Figures come from the schematic (no block is drawn yet) and from the run named in each row. The
-specification's limit is given beside each figure. Rows that are not met, and parts that are not
-built yet, are listed in `signoff/pending`.
+Every figure below comes from the schematic (no block is drawn yet), in one run of
+`signoff run signoff/kusan_column.toml` on the bench named in its row. Rows marked own are the
+project's rows, not the specification's. Rows that are not met, and parts that are not built yet,
+are listed in `signoff/pending`.
 
-RESULTS_TABLE
+| Row | Limit | Figure | Where | Bench |
+|---|---|---|---|---|
+| function_typical | 0 faults | 0 | typical | transfer |
+| function_corners | 0 faults | 0 | all four corners | transfer |
+| transfer_typical | at most 2 LSB | 1.28 LSB | typical | transfer |
+| transfer_mismatch | at most 2 LSB | 0.96 to 1.42 LSB | five samples at typical | transfer |
+| transfer_corners | at most 3 LSB, DAC extracted | 1.10 to 2.05 LSB, DAC schematic | all four corners | transfer |
+| level_shift | at most 1 LSB | 1 LSB | all four corners | levels |
+| wake | at most 2 LSB | 0 LSB | all four corners | wake |
+| active_power | at most 12 uW | 9.13 uW | typical | power |
+| powerdown_current | at most 50 nA | 27.6 nA | typical | standby |
+| powerdown_current_hot (stretch) | at most 500 nA | 486 nA | fast_hot | standby |
+| sampled_cap | at least 0.5 pF | 0.603 to 0.733 pF | all four corners | dac_cap |
+| comparator_decision (own) | at most 250 ns | 231 ns | slow_cold | comparator |
+| comparator_cin_change (own) | at most 0.6 fF | 0.20 to 0.32 fF | all four corners | comparator |
+| comparator_cin_change_evaluating (own) | at most 0.6 fF | 0.59 to 11.2 fF, unmet | all four corners | comparator |
+
+The transfer bench at typical gives an offset of 3.3 LSB and a gain error of +1.18%, and its top
+level reads 990. The model rows (enob_slow, enob_typical, model_agreement) and the logic rows
+(logic_bench, logic_reset, flow_routing, slack_slow, slack_fast) have no bench yet and are pending.
 
 ## How it works
 
