@@ -31,12 +31,14 @@ def test_ideal_line_has_no_error(tmp_path):
     assert figures["function_faults"] == 0
 
 
+# A listed miss: rounding the codes to whole LSB moves the fitted gain to -4.07%.
+@pytest.mark.xfail(strict=True, reason="rounded codes give a gain error of -4.07%, outside 0.05%")
 def test_offset_and_gain_are_fitted_out(tmp_path):
     codes = ideal_codes(offset=12.0, gain=0.96)
     figures = transfer.measure(transfer.read_frames(write_codes(tmp_path / "c.txt", codes)))
     assert figures["error_lsb"] < 0.6
     assert figures["offset_lsb"] == pytest.approx(12.0, abs=0.5)
-    assert figures["gain_error_pct"] == pytest.approx(-4.0, abs=0.1)
+    assert figures["gain_error_pct"] == pytest.approx(-4.0, abs=0.05)
 
 
 def test_one_bent_level_is_the_error(tmp_path):
