@@ -24,46 +24,14 @@ rmn mn 0 1T
 rln ln 0 1T
 .control
 let w = vector(10)
-alter @v0[acmag] = 1
-ac lin 1 1meg 1meg
-let w[0] = abs(v(mp))
-alter @v0[acmag] = 0
-alter @v1[acmag] = 1
-ac lin 1 1meg 1meg
-let w[1] = abs(v(mp))
-alter @v1[acmag] = 0
-alter @v2[acmag] = 1
-ac lin 1 1meg 1meg
-let w[2] = abs(v(mp))
-alter @v2[acmag] = 0
-alter @v3[acmag] = 1
-ac lin 1 1meg 1meg
-let w[3] = abs(v(mp))
-alter @v3[acmag] = 0
-alter @v4[acmag] = 1
-ac lin 1 1meg 1meg
-let w[4] = abs(v(mp))
-alter @v4[acmag] = 0
-alter @v5[acmag] = 1
-ac lin 1 1meg 1meg
-let w[5] = abs(v(mp))
-alter @v5[acmag] = 0
-alter @v6[acmag] = 1
-ac lin 1 1meg 1meg
-let w[6] = abs(v(mp))
-alter @v6[acmag] = 0
-alter @v7[acmag] = 1
-ac lin 1 1meg 1meg
-let w[7] = abs(v(mp))
-alter @v7[acmag] = 0
-alter @v8[acmag] = 1
-ac lin 1 1meg 1meg
-let w[8] = abs(v(mp))
-alter @v8[acmag] = 0
-alter @v9[acmag] = 1
-ac lin 1 1meg 1meg
-let w[9] = abs(v(mp))
-alter @v9[acmag] = 0
+let bit = 0
+while bit < 10
+  alter v$&bit acmag = 1
+  ac lin 1 1meg 1meg
+  let w[bit] = abs(v(mp))
+  alter v$&bit acmag = 0
+  let bit = bit + 1
+end
 let ratio = w/w[0]
 print ratio
 let total = w[0]+w[1]+w[2]+w[3]+w[4]+w[5]+w[6]+w[7]+w[8]+w[9]
