@@ -122,6 +122,10 @@ Tools
 commented continuation lines, which the netlist step did not restore. The Makefile now restores
 continuation lines after the subcircuit line.
 
+**CI failed a correct OPEN verdict.** The CI script compared the whole verdict line, which goes on
+with a summary, to the bare words ``SIGNOFF OPEN``, so a clean clone failed although every failing
+row was pending. It now accepts the verdict word followed by its summary.
+
 **vlnggen names its library after a .v file.** From .sv sources it writes a file named ``.so``, which
 the Makefile renames.
 

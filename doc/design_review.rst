@@ -55,7 +55,8 @@ the design notes.
        levels and shift the mid-scale code with common mode.
      - high
      - Comparator input under 25 fF per side, changing by under 0.6 fF over 0.5 to 0.6 V (see 13).
-       The reset input now measures 25.6 to 26.6 fF (comparator bench), so the first half is open.
+       The reset input now measures 25.6 to 26.6 fF (comparator bench in the sign-off run,
+       schematic), so the first half is open.
        vrefp set from the measured gain. In the sign-off run (schematic) the lowest level reads 34
        to 46 and the highest 983 to 995 over the corners and mismatch samples.
      - transfer (``gain_error_pct``, ``function_faults``); levels; comparator bench (``cin_change_ff``)
