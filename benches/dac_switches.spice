@@ -25,15 +25,15 @@ xgate_n gate sample vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1
 xgate_p gate sample vdd_gate vdd_gate sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1
 cgate gate vss 10f
 
-* bits, set one per clock from bit9, then bit9 and bit4 dropped
+* bits, set one per clock from bit9, then bit9 and bit8 dropped
 vbit9 bit9_source 0 pwl(0 0 {t_start} 0 {t_start+t_edge} {vdd}
 + {t_start+10*t_clock} {vdd} {t_start+10*t_clock+t_edge} 0)
-vbit8 bit8_source 0 pwl(0 0 {t_start+1*t_clock} 0 {t_start+1*t_clock+t_edge} {vdd})
+vbit8 bit8_source 0 pwl(0 0 {t_start+1*t_clock} 0 {t_start+1*t_clock+t_edge} {vdd}
++ {t_start+11*t_clock} {vdd} {t_start+11*t_clock+t_edge} 0)
 vbit7 bit7_source 0 pwl(0 0 {t_start+2*t_clock} 0 {t_start+2*t_clock+t_edge} {vdd})
 vbit6 bit6_source 0 pwl(0 0 {t_start+3*t_clock} 0 {t_start+3*t_clock+t_edge} {vdd})
 vbit5 bit5_source 0 pwl(0 0 {t_start+4*t_clock} 0 {t_start+4*t_clock+t_edge} {vdd})
-vbit4 bit4_source 0 pwl(0 0 {t_start+5*t_clock} 0 {t_start+5*t_clock+t_edge} {vdd}
-+ {t_start+11*t_clock} {vdd} {t_start+11*t_clock+t_edge} 0)
+vbit4 bit4_source 0 pwl(0 0 {t_start+5*t_clock} 0 {t_start+5*t_clock+t_edge} {vdd})
 vbit3 bit3_source 0 pwl(0 0 {t_start+6*t_clock} 0 {t_start+6*t_clock+t_edge} {vdd})
 vbit2 bit2_source 0 pwl(0 0 {t_start+7*t_clock} 0 {t_start+7*t_clock+t_edge} {vdd})
 vbit1 bit1_source 0 pwl(0 0 {t_start+8*t_clock} 0 {t_start+8*t_clock+t_edge} {vdd})
@@ -93,6 +93,9 @@ let window = 20n
 let tolerance = 0.1*lsb
 let clear_ref_p = v(refp_p)
 let clear_ref_n = v(refn_n)
+* the pedestal bits sit at their set reference while the side samples
+let set_ref_p = v(refn_p)
+let set_ref_n = v(refp_n)
 
 * gate crossing off, at the 0.3 V threshold
 let t_off = -1
@@ -126,6 +129,9 @@ foreach side p n
   end
   foreach bit 9 8 7 6 5 4 3 2 1 0
     let moved = abs(v({$side}{$bit}) - clear_ref_{$side})
+    if $bit = 4 | $bit = 3
+      let moved = abs(v({$side}{$bit}) - set_ref_{$side})
+    end
     let early = -1
     meas tran early max moved from=10n to=$&t_off
     if early < 0
@@ -148,7 +154,7 @@ foreach side p n
       if $edge = 10
         let bit = 9
       else
-        let bit = 4
+        let bit = 8
       end
     end
     let t_bit = t_start + $edge*t_clock
@@ -188,6 +194,7 @@ end
 
 * charge through the reference each plate leaves, averaged over 20 ns from the bit edge
 * A set edge leaves ref_clear (vrefp on P, vrefn on N) and a clear edge leaves ref_set.
+* At edge 12 the side starts sampling: bits 4 and 3, the pedestal, are already set and stay.
 let reference_overlap_na = 0
 foreach edge 1 2 3 4 5 6 7 8 9 10 11 12
   let t_bit = t_start + $edge*t_clock

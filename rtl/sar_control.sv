@@ -21,6 +21,9 @@ module sar_control (
   localparam logic [3:0] FIRST_TRIAL = 4'd5;
   localparam logic [3:0] LAST_TRIAL = 4'd14;
   localparam logic [2:0] WARM_COUNT = 3'd5;
+  // The bottom-plate switches hold this code while a side samples, so the register starts from it
+  // and nothing moves when the sampling gate opens.
+  localparam logic [9:0] PEDESTAL = 10'd24;
 
   logic [1:0] release_sync;
   logic [2:0] warm;
@@ -77,11 +80,11 @@ module sar_control (
       code  <= '0;
       valid <= 1'b0;
     end else if (frame_next) begin
-      code  <= '0;
+      code  <= PEDESTAL;
       valid <= 1'b0;
     end else if (busy) begin
       if (phase == FIRST_TRIAL - 4'd1) begin
-        code[9] <= 1'b1;
+        code <= 10'b10_0000_0000;
       end else if (phase >= FIRST_TRIAL && phase <= LAST_TRIAL) begin
         code[trial_bit] <= decision;
         if (phase != LAST_TRIAL) begin

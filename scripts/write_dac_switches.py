@@ -11,10 +11,11 @@ PITCH_Y = 160
 SLICE_X = 0
 COMMON_X = -900
 
-MIN_N = ("0.15u", "0.13u")
-MIN_P = ("0.3u", "0.13u")
 DRIVE_N = ("0.3u", "0.13u")
 WEAK_P = ("0.15u", "0.5u")
+
+# Bits held set while the side samples: the pedestal code, equal to PEDESTAL in sar_control.
+PEDESTAL_BITS = (4, 3)
 
 
 class Sheet:
@@ -54,25 +55,27 @@ class Sheet:
 
 
 def bit_slice(sheet, bit, x):
-    bit_inv, request, request_inv = f"bit{bit}_inv", f"request{bit}", f"request{bit}_inv"
-    set_gate, clear_gate, plate = f"set{bit}", f"clear{bit}", f"plate{bit}"
-    rows = [
-        ("nmos", "input_n", bit_inv, f"bit{bit}", "vss", MIN_N),
-        ("pmos", "input_p", bit_inv, f"bit{bit}", "vdd", MIN_P),
-        ("nmos", "request_na", request, bit_inv, "vss", MIN_N),
-        ("nmos", "request_nb", request, "gate_on", "vss", MIN_N),
-        ("pmos", "request_pa", f"request{bit}_stack", "gate_on", "vdd", MIN_P),
-        ("pmos", "request_pb", request, bit_inv, f"request{bit}_stack", MIN_P),
-        ("nmos", "request_inv_n", request_inv, request, "vss", MIN_N),
-        ("pmos", "request_inv_p", request_inv, request, "vdd", MIN_P),
-        ("nmos", "set_na", set_gate, request_inv, "vss", DRIVE_N),
-        ("nmos", "set_nb", set_gate, clear_gate, "vss", DRIVE_N),
-        ("pmos", "set_pa", f"set{bit}_stack", clear_gate, "vdd", WEAK_P),
-        ("pmos", "set_pb", set_gate, request_inv, f"set{bit}_stack", WEAK_P),
-        ("nmos", "clear_na", clear_gate, request, "vss", DRIVE_N),
-        ("nmos", "clear_nb", clear_gate, set_gate, "vss", DRIVE_N),
-        ("pmos", "clear_pa", f"clear{bit}_stack", set_gate, "vdd", WEAK_P),
-        ("pmos", "clear_pb", clear_gate, request, f"clear{bit}_stack", WEAK_P),
+    plate, set_gate, clear_gate = f"plate{bit}", f"set{bit}", f"clear{bit}"
+    stack = f"clear{bit}_stack"
+    if bit in PEDESTAL_BITS:
+        # NOR: the plate sits at ref_set while sampling
+        rows = [
+            ("nmos", "clear_na", clear_gate, f"bit{bit}", "vss", DRIVE_N),
+            ("nmos", "clear_nb", clear_gate, "gate_on", "vss", DRIVE_N),
+            ("pmos", "clear_pa", stack, "gate_on", "vdd", WEAK_P),
+            ("pmos", "clear_pb", clear_gate, f"bit{bit}", stack, WEAK_P),
+        ]
+    else:
+        # NAND: the plate sits at ref_clear while sampling
+        rows = [
+            ("nmos", "clear_na", clear_gate, f"bit{bit}", stack, DRIVE_N),
+            ("nmos", "clear_nb", stack, "gate_off", "vss", DRIVE_N),
+            ("pmos", "clear_pa", clear_gate, "gate_off", "vdd", WEAK_P),
+            ("pmos", "clear_pb", clear_gate, f"bit{bit}", "vdd", WEAK_P),
+        ]
+    rows += [
+        ("nmos", "set_n", set_gate, clear_gate, "vss", DRIVE_N),
+        ("pmos", "set_p", set_gate, clear_gate, "vdd", WEAK_P),
         ("nmos", "switch_set", plate, set_gate, "ref_set", (SWITCH_WIDTH[UNITS[bit]], "0.13u")),
         ("nmos", "switch_clear", plate, clear_gate, "ref_clear", (SWITCH_WIDTH[UNITS[bit]], "0.13u")),
     ]
@@ -100,11 +103,14 @@ def common(sheet, x):
     sheet.text(x + 310, 40, "keeper: gate_low would otherwise rest near mid-rail at fast_hot")
     sheet.mos("nmos", "Mgate_on_n", x, 2 * PITCH_Y, "gate_on", "gate_low", "vss", ("0.3u", "0.13u"))
     sheet.mos("pmos", "Mgate_on_p", x, 3 * PITCH_Y, "gate_on", "gate_low", "vdd", ("0.6u", "0.13u"))
-    sheet.text(x + 60, 2 * PITCH_Y - 10, "drives twenty gates")
+    sheet.text(x + 60, 2 * PITCH_Y - 10, "drives the pedestal NORs and gate_off")
+    sheet.mos("nmos", "Mgate_off_n", x + 250, 2 * PITCH_Y, "gate_off", "gate_on", "vss", ("0.3u", "0.13u"))
+    sheet.mos("pmos", "Mgate_off_p", x + 250, 3 * PITCH_Y, "gate_off", "gate_on", "vdd", ("0.6u", "0.13u"))
+    sheet.text(x + 310, 2 * PITCH_Y - 10, "drives the NANDs")
     sheet.parasitic("Cgate", x, 4 * PITCH_Y, "gate", "3f")
     sheet.parasitic("Cgate_on", x, 5 * PITCH_Y, "gate_on", "5f")
-    sheet.text(x - 400, 6 * PITCH_Y + 40, "logic gates minimum size, each drives a few fF")
-    sheet.text(x - 400, 6 * PITCH_Y + 70, "set and clear NORs: 0.3u NMOS turns one switch off fast, weak 0.5u PMOS turns the other on late")
+    sheet.text(x - 400, 6 * PITCH_Y + 40, "clear gate: 0.3u NMOS falls fast, weak 0.5u PMOS rises late")
+    sheet.text(x - 400, 6 * PITCH_Y + 70, "set inverter, same skew: it trips low, so set falls before clear turns its switch on")
 
 
 def main():
