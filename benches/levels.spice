@@ -36,7 +36,7 @@ end
 
 * pixel drive for each column level: a slow ramp on the replica while the column is powered down
 alter @vdrive_replica[pwl] = [ 0 0.6 2u 0.6 12u 2.0 ]
-tran 5n 12u 0 5n uic
+tran 20n 12u 0 20n uic
 let reset_drives = vector(8)
 let signal_drives = vector(8)
 let slot = 0
@@ -73,7 +73,7 @@ end
 alter @vdrive[pwl] = points
 
 let tstop = tfirst + 8*tframe
-tran 1n $&tstop 0 2n uic
+tran 1n $&tstop 0 10n uic
 
 * codes in each output slot
 let half = vecmax(v(vdd))/2
@@ -102,19 +102,24 @@ while slot < 8
   let slot = slot + 1
 end
 
-* largest code change over the four pairs
+* largest code change over the four pairs, and their mean signed change
+* The pairs sit a quarter LSB apart, so the mean estimates the shift itself to about a quarter LSB.
 let shift = 0
+let change_sum = 0
 let step = 0
 while step < 4
-  let change = abs(codes[2*step+1] - codes[2*step])
-  if change > shift
-    let shift = change
+  let change = codes[2*step+1] - codes[2*step]
+  let change_sum = change_sum + change
+  if abs(change) > shift
+    let shift = abs(change)
   end
   let step = step + 1
 end
+let shift_mean = change_sum/4
 echo "missing_valid = $&missing"
 if missing = 0
   echo "shift_lsb = $&shift"
+  echo "shift_mean_lsb = $&shift_mean"
 end
 .endc
 .end

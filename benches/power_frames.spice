@@ -28,7 +28,7 @@ let levels[3] = 0.259
 
 * pixel drive from the replica
 alter @vdrive_replica[pwl] = [ 0 0.6 2u 0.6 12u 2.0 ]
-tran 5n 12u 0 5n uic
+tran 20n 12u 0 20n uic
 meas tran drive_reset find v(drive_replica) when v(col_replica)=$&reset_level
 let drives = vector(4)
 let k = 0
@@ -60,7 +60,7 @@ end
 alter @vdrive[pwl] = points
 
 let tstop = tfirst + 4*tframe
-tran 1n $&tstop 0 2n uic
+tran 1n $&tstop 0 10n uic
 
 * average currents over the four frames, each at the voltage that supplies it
 let tend = tfirst + 4*tframe

@@ -6,7 +6,8 @@ Transfer at 16 levels
 .param t_release = 0.5u
 .param t_start = 5.0u
 .param tfirst = {tclk/2 + 8*tclk}
-.param t_stop = {tfirst + 16*tframe - tclk}
+.param frames = 18
+.param t_stop = {tfirst + frames*tframe - tclk}
 
 .include bench/column_bench.spice
 .include bench/frame_controls.spice
@@ -25,22 +26,34 @@ let tclk = 625n
 let tframe = 16*tclk
 let tfirst = tclk/2 + 8*tclk
 let reset_level = 0.65
-let levels = 0.015 + 0.0244*vector(16)
-let order = vector(16)
+let frames = 18
+
+* 16 fit levels, each after a far one, then a zero and a full-scale difference outside the fit
+let levels = vector(frames)
+let k = 0
+while k < 16
+  let levels[k] = 0.015 + 0.0244*k
+  let k = k + 1
+end
+let levels[16] = 0
+let levels[17] = 0.40
+let order = vector(frames)
 let slot = 0
 while slot < 8
   let order[2*slot] = slot
   let order[2*slot+1] = slot + 8
   let slot = slot + 1
 end
+let order[16] = 16
+let order[17] = 17
 
 * pixel drive for each column level: a slow ramp on the replica while the column is powered down
 alter @vdrive_replica[pwl] = [ 0 0.6 2u 0.6 12u 2.0 ]
-tran 5n 12u 0 5n uic
+tran 20n 12u 0 20n uic
 meas tran drive_reset find v(drive_replica) when v(col_replica)=$&reset_level
-let drives = vector(16)
+let drives = vector(frames)
 let k = 0
-while k < 16
+while k < frames
   let target = reset_level - levels[k]
   meas tran drive_level find v(drive_replica) when v(col_replica)=$&target
   let drives[k] = drive_level
@@ -48,13 +61,13 @@ while k < 16
 end
 
 * drive waveform: reset in clock 0, transfer at the start of clock 3
-let points = vector(4 + 16*8)
+let points = vector(4 + frames*8)
 let points[0] = 0
 let points[1] = drive_reset
 let points[2] = tfirst
 let points[3] = drive_reset
 let slot = 0
-while slot < 16
+while slot < frames
   let start = tfirst + slot*tframe
   let level = order[slot]
   let base = 4 + slot*8
@@ -70,8 +83,8 @@ while slot < 16
 end
 alter @vdrive[pwl] = points
 
-let tstop = tfirst + 16*tframe
-tran 1n $&tstop 0 2n uic
+let tstop = tfirst + frames*tframe
+tran 1n $&tstop 0 10n uic
 
 * guards in the first frame: P's gate off to the transfer gate, N's gate off to the first plate move
 let half = vecmax(v(vdd))/2
@@ -86,10 +99,11 @@ let guard_n = (t_plate_n - t_gate_n)*1e9
 echo "guard_p_ns = $&guard_p"
 echo "guard_n_ns = $&guard_n"
 
-* codes in each output slot
+* codes in each output slot, fit frames in codes.txt and range frames in range.txt
 echo "* slot level_v code valid" > codes.txt
+echo "* slot level_v code valid" > range.txt
 let slot = 0
-while slot < 16
+while slot < frames
   let t_read = tfirst + slot*tframe + 15.5*tclk
   let level = order[slot]
   let level_v = levels[level]
@@ -109,8 +123,12 @@ while slot < 16
   if valid_level > half
     let flag = 1
   end
-  echo "$&slot $&level_v $&code $&flag" >> codes.txt
-  echo "code_level$&level = $&code"
+  if slot < 16
+    echo "$&slot $&level_v $&code $&flag" >> codes.txt
+    echo "code_level$&level = $&code"
+  else
+    echo "$&slot $&level_v $&code $&flag" >> range.txt
+  end
   let slot = slot + 1
 end
 .endc

@@ -37,7 +37,7 @@ let signal_level = 0.35
 
 * pixel drive from the replica
 alter @vdrive_replica[pwl] = [ 0 0.6 2u 0.6 12u 2.0 ]
-tran 5n 12u 0 5n uic
+tran 20n 12u 0 20n uic
 meas tran drive_reset find v(drive_replica) when v(col_replica)=$&reset_level
 meas tran drive_signal find v(drive_replica) when v(col_replica)=$&signal_level
 
@@ -63,7 +63,7 @@ let points[0] = 0
 alter @vdrive[pwl] = points
 
 let tstop = t_second + 16*tclk
-tran 1n $&tstop 0 2n uic
+tran 1n $&tstop 0 10n uic
 
 * codes in both output slots
 let half = vecmax(v(vdd))/2

@@ -1,8 +1,9 @@
 """Transfer error of the 16-level bench after a one-line offset and gain fit.
 
-Usage: python3 -m kusan.transfer [CODES_FILE]
-The file holds one line a frame, "slot level_v code valid"; with no argument it is
-$SIGNOFF_DIR/codes.txt. Prints error_lsb, offset_lsb, gain_error_pct and function_faults.
+Usage: python3 -m kusan.transfer [CODES_FILE RANGE_FILE]
+Each file holds one line a frame, "slot level_v code valid"; with no argument they are
+$SIGNOFF_DIR/codes.txt and $SIGNOFF_DIR/range.txt. Prints error_lsb, offset_lsb, gain_error_pct,
+function_faults, and code_zero and code_full from the two range frames outside the fit.
 """
 
 import os
@@ -19,7 +20,7 @@ class CodesError(ValueError):
     pass
 
 
-def read_frames(path):
+def read_frames(path, count=LEVEL_COUNT):
     frames = []
     with open(path, encoding="ascii") as handle:
         for number, line in enumerate(handle, 1):
@@ -39,9 +40,22 @@ def read_frames(path):
             if valid not in (0.0, 1.0) or not 0 <= code < CODES:
                 raise CodesError(f"{path}:{number}: code {code} or valid {valid} out of range")
             frames.append((slot, level, code, int(valid)))
-    if len(frames) != LEVEL_COUNT:
-        raise CodesError(f"{path}: expected {LEVEL_COUNT} frames, found {len(frames)}")
+    if len(frames) != count:
+        raise CodesError(f"{path}: expected {count} frames, found {len(frames)}")
     return frames
+
+
+def range_codes(frames, path="range frames"):
+    """Codes of the zero and the full-scale difference; each frame must be valid."""
+    codes = {}
+    for name, target in (("code_zero", 0.0), ("code_full", FULL_SCALE_V)):
+        matches = [frame for frame in frames if abs(frame[1] - target) < 1e-6]
+        if len(matches) != 1:
+            raise CodesError(f"{path}: expected one frame at {target} V, found {len(matches)}")
+        if not matches[0][3]:
+            raise CodesError(f"{path}: the frame at {target} V gave no valid code")
+        codes[name] = matches[0][2]
+    return codes
 
 
 def ideal_code(level_v):
@@ -80,20 +94,25 @@ def measure(frames):
 
 
 def main(argv):
-    if len(argv) > 1:
-        path = argv[1]
-    else:
+    if len(argv) == 3:
+        codes_path, range_path = argv[1:]
+    elif len(argv) == 1:
         folder = os.environ.get("SIGNOFF_DIR")
         if not folder:
-            print("no codes file given and SIGNOFF_DIR is not set", file=sys.stderr)
+            print("no codes files given and SIGNOFF_DIR is not set", file=sys.stderr)
             return 2
-        path = os.path.join(folder, "codes.txt")
+        codes_path = os.path.join(folder, "codes.txt")
+        range_path = os.path.join(folder, "range.txt")
+    else:
+        print("usage: python3 -m kusan.transfer [CODES_FILE RANGE_FILE]", file=sys.stderr)
+        return 2
     try:
-        figures = measure(read_frames(path))
+        figures = measure(read_frames(codes_path))
+        figures.update(range_codes(read_frames(range_path, count=2), range_path))
     except (OSError, CodesError) as error:
         print(f"transfer: {error}", file=sys.stderr)
         return 1
-    for name in ("error_lsb", "offset_lsb", "gain_error_pct", "function_faults"):
+    for name in ("error_lsb", "offset_lsb", "gain_error_pct", "function_faults", "code_zero", "code_full"):
         print(f"{name} = {figures[name]:.6g}")
     return 0
 

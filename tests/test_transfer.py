@@ -80,8 +80,46 @@ def test_missing_valid_and_falling_codes_are_faults(tmp_path):
     assert figures["function_faults"] == 2
 
 
+def write_range(path, zero=30, full=990, valid=(1, 1)):
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write("* slot level_v code valid\n")
+        handle.write(f"16 0.000000e+00 {zero} {valid[0]}\n")
+        handle.write(f"17 4.000000e-01 {full} {valid[1]}\n")
+    return path
+
+
+def test_range_frames_give_their_codes(tmp_path, capsys):
+    codes = write_codes(tmp_path / "c.txt", ideal_codes())
+    for zero, full in ((3, 1020), (25, 990)):
+        path = write_range(tmp_path / "r.txt", zero=zero, full=full)
+        assert transfer.main(["transfer", str(codes), str(path)]) == 0
+        printed = capsys.readouterr().out
+        assert f"code_zero = {zero}\n" in printed
+        assert f"code_full = {full}\n" in printed
+
+
+def test_range_frames_swapped_in_the_file(tmp_path):
+    path = tmp_path / "r.txt"
+    path.write_text("* slot level_v code valid\n17 0.4 1001 1\n16 0 7 1\n", encoding="ascii")
+    codes = transfer.range_codes(transfer.read_frames(path, count=2))
+    assert codes == {"code_zero": 7, "code_full": 1001}
+
+
+def test_range_frame_without_valid_fails(tmp_path):
+    codes = write_codes(tmp_path / "c.txt", ideal_codes())
+    for valid in ((0, 1), (1, 0)):
+        path = write_range(tmp_path / "r.txt", valid=valid)
+        assert transfer.main(["transfer", str(codes), str(path)]) == 1
+
+
+def test_missing_range_file_fails(tmp_path):
+    codes = write_codes(tmp_path / "c.txt", ideal_codes())
+    assert transfer.main(["transfer", str(codes), str(tmp_path / "none.txt")]) == 1
+
+
 def test_missing_file_fails(tmp_path):
-    assert transfer.main(["transfer", str(tmp_path / "none.txt")]) == 1
+    path = write_range(tmp_path / "r.txt")
+    assert transfer.main(["transfer", str(tmp_path / "none.txt"), str(path)]) == 1
 
 
 def test_garbled_record_fails(tmp_path):
