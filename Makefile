@@ -5,6 +5,8 @@ export PDK_ROOT
 export PDK := ihp-sg13g2
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 LEAVES := column_load bias_mirror sample_switch dac_array dac_switches comparator
 NETLISTS := $(LEAVES:%=build/schematic/%.spice)
@@ -12,15 +14,30 @@ LOGIC_LIB := build/logic/kusan_logic.so
 MAPPED := build/logic/sar_control_mapped.v build/logic/cells_sim.v
 TYPICAL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all netlists logic mapped convert test clean
+.PHONY: all netlists logic mapped layout plots convert test clean
 
-all: netlists logic mapped
+all: netlists logic mapped layout
 
 netlists: $(NETLISTS)
 
 logic: $(LOGIC_LIB)
 
 mapped: $(MAPPED)
+
+layout: build/layout/dac_array.gds
+
+plots: doc/dac_array.png
+
+# Magic carries on after a Tcl error and exits 0, so its log is searched as well.
+build/layout/dac_array.gds: layout/dac_array.tcl
+	@rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/dac_array.tcl > magic.log 2>&1 || \
+	  { cat magic.log >&2; exit 1; }
+	@! grep -i "error" build/layout/magic.log >&2 || { echo "magic stopped on an error in layout/dac_array.tcl" >&2; exit 1; }
+	@test -s $@ || { echo "magic wrote no GDS" >&2; exit 1; }
+
+doc/dac_array.png: build/layout/dac_array.gds scripts/plot_dac_array.py
+	$(PYTHON_EXE) scripts/plot_dac_array.py $< $@
 
 # xschem writes the top level as a commented subcircuit, so the markers are restored
 build/schematic/%.spice: xschem/%.sch
@@ -68,6 +85,7 @@ convert: all
 
 test: all
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/dac_array.toml
 	signoff run signoff/kusan_column.toml
 
 clean:

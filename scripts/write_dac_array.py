@@ -4,32 +4,22 @@
 import sys
 
 UNIT_SIDE = "3.65u"
+# The bridge is drawn longer than a unit to make up for the LSB top node's parasitics
+# (layout/dac_array.tcl draws the same length).
+BRIDGE_LENGTH = "3.61u"
 SIDES = ("p", "n")
 # bit: (top-plate node suffix, units)
 BITS = {9: ("m", 16), 8: ("m", 8), 7: ("m", 4), 6: ("m", 2), 5: ("m", 1),
         4: ("l", 16), 3: ("l", 8), 2: ("l", 4), 1: ("l", 2), 0: ("l", 1)}
-# node: (estimated capacitance, label)
-PARASITICS = {"m": ("10f", "est. routing and top-plate parasitic, MSB top node"),
-              "l": ("4f", "est. routing and top-plate parasitic, LSB top node")}
-BOTTOM_PARASITIC_PER_UNIT_FF = 1.0
 PITCH_X = 120
 PITCH_Y = 160
 
 
-def unit(lines, name, x, y, top, bottom, label_index):
+def unit(lines, name, x, y, top, bottom, label_index, length=UNIT_SIDE):
     lines.append(f"C {{sg13g2_pr/cap_cmim.sym}} {x} {y} 0 0 "
-                 f"{{name={name} model=cap_cmim w={UNIT_SIDE} l={UNIT_SIDE} m=1 spiceprefix=X}}")
+                 f"{{name={name} model=cap_cmim w={UNIT_SIDE} l={length} m=1 spiceprefix=X}}")
     lines.append(f"C {{lab_pin.sym}} {x} {y - 30} 0 1 {{name=l{label_index} lab={top}}}")
     lines.append(f"C {{lab_pin.sym}} {x} {y + 30} 0 1 {{name=l{label_index + 1} lab={bottom}}}")
-    return label_index + 2
-
-
-def parasitic(lines, name, x, y, node, value, text, label_index):
-    lines.append(f"C {{sg13g2_pr/cap_cpara.sym}} {x} {y} 0 0 "
-                 f"{{name={name} model=cparasitic C={value} spiceprefix=X}}")
-    lines.append(f"T {{{text}}} {x + 30} {y - 10} 0 0 0.2 0.2 {{}}")
-    lines.append(f"C {{lab_pin.sym}} {x} {y - 30} 0 1 {{name=l{label_index} lab={node}}}")
-    lines.append(f"C {{lab_pin.sym}} {x} {y + 30} 0 1 {{name=l{label_index + 1} lab=vss}}")
     return label_index + 2
 
 
@@ -45,16 +35,10 @@ def main():
             bottom = f"b{side}{bit}"
             for index in range(count):
                 label = unit(lines, f"C{side.upper()}{bit}_{index}", index * PITCH_X, y, top, bottom, label)
-            value = f"{BOTTOM_PARASITIC_PER_UNIT_FF * count:g}f"
-            label = parasitic(lines, f"CB{side.upper()}{bit}", 17 * PITCH_X + 200, y, bottom, value,
-                              "est. bottom-plate parasitic", label)
             y += PITCH_Y
         # The bridge's bottom plate faces the MSB node, so its parasitic adds to gain, not to LSB weight.
-        lines.append(f"T {{bridge Cb = Cu, bottom plate on the MSB node}} 0 {y - 50} 0 0 0.2 0.2 {{}}")
-        label = unit(lines, f"CBRIDGE{side.upper()}", 0, y, f"l{side}", f"m{side}", label)
-        for half, (value, text) in PARASITICS.items():
-            y += PITCH_Y
-            label = parasitic(lines, f"CT{side.upper()}{half.upper()}", 0, y, f"{half}{side}", value, text, label)
+        lines.append(f"T {{bridge, bottom plate on the MSB node}} 0 {y - 50} 0 0 0.2 0.2 {{}}")
+        label = unit(lines, f"CBRIDGE{side.upper()}", 0, y, f"l{side}", f"m{side}", label, BRIDGE_LENGTH)
         y += 2 * PITCH_Y
     ports = ["mp", "lp", "mn", "ln"] + [f"bp{bit}" for bit in BITS] + [f"bn{bit}" for bit in BITS] + ["vss"]
     for index, port in enumerate(ports):
