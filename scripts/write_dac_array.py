@@ -4,8 +4,8 @@
 import sys
 
 UNIT_SIDE = "3.65u"
-# The bridge is drawn longer than a unit to make up for the LSB top node's parasitics
-# (layout/dac_array.tcl draws the same length).
+# The bridge's length is set against the extracted array with the dac_weights bench, and it must
+# equal the one that layout/dac_array.tcl draws.
 BRIDGE_LENGTH = "3.61u"
 SIDES = ("p", "n")
 # bit: (top-plate node suffix, units)
