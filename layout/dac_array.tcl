@@ -1,6 +1,7 @@
 # Differential bridged DAC array of kusan-column, drawn with the kit's cap_cmim generator
 
 set unit_side 3.65
+# The bridge is set against the extracted array with dac_weights, and the schematic has the same length.
 set bridge_length 3.61
 set pitch_x 5.6
 set pitch_y 5.45
