@@ -12,7 +12,7 @@ LOGIC_LIB := build/logic/kusan_logic.so
 MAPPED := build/logic/sar_control_mapped.v build/logic/cells_sim.v
 TYPICAL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all netlists logic mapped convert test clean
+.PHONY: all netlists logic mapped convert crossings test clean
 
 all: netlists logic mapped
 
@@ -65,6 +65,21 @@ build/logic/cells_sim.v: build/logic/typical.lib
 
 convert: all
 	signoff sim signoff/kusan_column.toml transfer --corner typical --samples 0
+
+# Each block's shortest bench at the crossings of the ranges, outside CI, two simulations at a time.
+# A corner whose runs fail still gets its log, and the table records the failure.
+CROSSINGS := slow_cold fast_hot_low slow_cold_bcs fast_hot_wcs
+CROSSING_BENCHES := comparator comparator_noise sample_switch dac_switches column_load dac_cap dac_weights
+
+crossings: all
+	@rm -rf build/crossings && mkdir -p build/crossings
+	for corner in $(CROSSINGS); do \
+	  signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 -j 2 \
+	    --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+	  echo $$? > build/crossings/$$corner.status; \
+	  cat build/crossings/$$corner.log; \
+	done
+	$(PYTHON) scripts/write_crossings.py build/crossings doc/crossings.rst $(CROSSINGS)
 
 test: all
 	$(PYTHON) -m pytest -q tests

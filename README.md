@@ -90,15 +90,17 @@ frame requested on the eighth edge, 5.0 us after release in the worst phase, con
 
 The project needs these tools on the PATH, all present on the build machine: ngspice (with d_cosim
 and `ngspice vlnggen`), Verilator, xschem, Yosys with read_slang, OpenROAD and OpenSTA, Icarus
-Verilog, Python 3 with NumPy and pytest, the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the
-sign-off command installed on the machine. Only a last line of `SIGNOFF PASS` from
-`signoff run signoff/kusan_column.toml` is signed off. `SIGNOFF OPEN` means that everything that
-failed is on the pending list, which is not a sign-off.
+Verilog, Python 3 with NumPy and pytest, the klayout Python module (in `$PYTHON_EXE`, or in
+`python3`), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on
+the machine. Only a last line of `SIGNOFF PASS` from `signoff run signoff/kusan_column.toml` is
+signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a
+sign-off.
 
 | Command | What it does |
 |---|---|
 | `make` | netlists the leaf schematics, builds the Verilator library for d_cosim and maps the logic to the kit's cells |
 | `make convert` | runs the transfer bench at typical and prints the 16 codes |
+| `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI, and writes doc/crossings.rst |
 | `make test` | the test command: the Python tests, then `signoff run signoff/kusan_column.toml` |
 
 CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
@@ -112,6 +114,7 @@ CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 | rtl/ | sar_control and its cosimulation wrapper |
 | bench/ | bench models (pixel follower, column line, bias generator, level replica) and shared bench parts |
 | benches/ | ngspice decks of the sign-off and leaf benches |
-| kusan/ | measurement code (transfer fit, power and standby commands) |
+| kusan/ | measurement code (transfer fit, power and standby commands, the kit-rule script) |
 | doc/ | design review and design notes |
 | signoff/ | configuration, the locked limits and the pending list |
+| crossings/ | configuration of the crossing corners, kept out of signoff/ so that CI does not run it |
