@@ -9,7 +9,7 @@
 * supplies and references
 vdd vdd 0 {vdd}
 vpix vpix 0 {vpix}
-vrefp vrefp 0 {0.226+0}
+vrefp vrefp 0 {0.232+0}
 vrefn vrefn 0 {0+0}
 vdd_bias vdd_bias 0 {vdd}
 

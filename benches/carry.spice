@@ -25,8 +25,8 @@ let tfirst = tclk/2 + 8*tclk
 let lsb = 0.4/1024
 let reset_level = 0.65
 
-* carry at the typical corner from the transfer fit: code 512 at a difference of 184.6 mV
-let center = 0.1846
+* carry at the typical corner from the transfer fit: code 512 at a difference of 202.4 mV
+let center = 0.2024
 let differences = center + (vector(16) - 7.5)*lsb/2
 
 * pixel drive for each column level: a slow ramp on the replica while the column is powered down
