@@ -12,7 +12,7 @@ LOGIC_LIB := build/logic/kusan_logic.so
 MAPPED := build/logic/sar_control_mapped.v build/logic/cells_sim.v
 TYPICAL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all netlists logic mapped convert test clean
+.PHONY: all netlists logic mapped convert test comparator-offset clean
 
 all: netlists logic mapped
 
@@ -65,6 +65,14 @@ build/logic/cells_sim.v: build/logic/typical.lib
 
 convert: all
 	signoff sim signoff/kusan_column.toml transfer --corner typical --samples 0
+
+# 200 mismatch samples of the comparator's threshold at typical, about 20 minutes on two cores
+OFFSET_RUN := build/offset
+OFFSET_SOURCE = comparator schematic of commit $(shell git log -1 --format=%h -- xschem/comparator.sch)$(shell git diff --quiet HEAD -- xschem/comparator.sch || echo ' with uncommitted changes')
+
+comparator-offset: netlists
+	signoff sim characterise/offset.toml comparator_offset --samples 200 -j 2 --out $(OFFSET_RUN)
+	$(PYTHON) -m kusan.offset_record $(OFFSET_RUN)/spec/values.csv doc/comparator_offset.rst "$(OFFSET_SOURCE)"
 
 test: all
 	$(PYTHON) -m pytest -q tests
