@@ -88,10 +88,10 @@ C {lab_pin.sym} 1420 -250 0 1 {name=l103 lab=tail}
 C {lab_pin.sym} 1380 -220 0 0 {name=l104 lab=clkb}
 C {lab_pin.sym} 1420 -190 0 1 {name=l105 lab=vss}
 C {lab_pin.sym} 1420 -220 0 1 {name=l106 lab=vss}
-T {NOR SR latch, minimum size. outp sets and outn resets, and both rest low in reset} 1880 -300 0 0 0.2 0.2 {}
+T {NOR SR latch, minimum size. outp sets and outn resets through their buffers, and both rest low in reset} 1880 -300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -200 0 0 {name=MP1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1920 -230 0 1 {name=l57 lab=vdd}
-C {lab_pin.sym} 1880 -200 0 0 {name=l58 lab=outn}
+C {lab_pin.sym} 1880 -200 0 0 {name=l58 lab=outn_buffer}
 C {lab_pin.sym} 1920 -170 0 1 {name=l59 lab=q_stack}
 C {lab_pin.sym} 1920 -200 0 1 {name=l60 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1900 -80 0 0 {name=MP2 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -101,7 +101,7 @@ C {lab_pin.sym} 1920 -50 0 1 {name=l63 lab=q}
 C {lab_pin.sym} 1920 -80 0 1 {name=l64 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 60 0 0 {name=MN1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1920 30 0 1 {name=l65 lab=q}
-C {lab_pin.sym} 1880 60 0 0 {name=l66 lab=outn}
+C {lab_pin.sym} 1880 60 0 0 {name=l66 lab=outn_buffer}
 C {lab_pin.sym} 1920 90 0 1 {name=l67 lab=vss}
 C {lab_pin.sym} 1920 60 0 1 {name=l68 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1900 180 0 0 {name=MN2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -111,7 +111,7 @@ C {lab_pin.sym} 1920 210 0 1 {name=l71 lab=vss}
 C {lab_pin.sym} 1920 180 0 1 {name=l72 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -200 0 0 {name=MP3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2170 -230 0 1 {name=l73 lab=vdd}
-C {lab_pin.sym} 2130 -200 0 0 {name=l74 lab=outp}
+C {lab_pin.sym} 2130 -200 0 0 {name=l74 lab=outp_buffer}
 C {lab_pin.sym} 2170 -170 0 1 {name=l75 lab=qb_stack}
 C {lab_pin.sym} 2170 -200 0 1 {name=l76 lab=vdd}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2150 -80 0 0 {name=MP4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -121,7 +121,7 @@ C {lab_pin.sym} 2170 -50 0 1 {name=l79 lab=qb}
 C {lab_pin.sym} 2170 -80 0 1 {name=l80 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2150 60 0 0 {name=MN3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2170 30 0 1 {name=l81 lab=qb}
-C {lab_pin.sym} 2130 60 0 0 {name=l82 lab=outp}
+C {lab_pin.sym} 2130 60 0 0 {name=l82 lab=outp_buffer}
 C {lab_pin.sym} 2170 90 0 1 {name=l83 lab=vss}
 C {lab_pin.sym} 2170 60 0 1 {name=l84 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2150 180 0 0 {name=MN4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -129,6 +129,47 @@ C {lab_pin.sym} 2170 150 0 1 {name=l85 lab=qb}
 C {lab_pin.sym} 2130 180 0 0 {name=l86 lab=q}
 C {lab_pin.sym} 2170 210 0 1 {name=l87 lab=vss}
 C {lab_pin.sym} 2170 180 0 1 {name=l88 lab=vss}
+T {output buffers. The SR latch's input gates load outp and outn by an amount that depends on the state it holds, which moved the threshold with the previous decision, so each side drives the latch through two inverters} 1380 340 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 440 0 0 {name=MD1 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 410 0 1 {name=l107 lab=vdd}
+C {lab_pin.sym} 1380 440 0 0 {name=l108 lab=outp}
+C {lab_pin.sym} 1420 470 0 1 {name=l109 lab=outp_bar}
+C {lab_pin.sym} 1420 440 0 1 {name=l110 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 560 0 0 {name=MD2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 530 0 1 {name=l111 lab=outp_bar}
+C {lab_pin.sym} 1380 560 0 0 {name=l112 lab=outp}
+C {lab_pin.sym} 1420 590 0 1 {name=l113 lab=vss}
+C {lab_pin.sym} 1420 560 0 1 {name=l114 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 440 0 0 {name=MD3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 410 0 1 {name=l115 lab=vdd}
+C {lab_pin.sym} 1580 440 0 0 {name=l116 lab=outp_bar}
+C {lab_pin.sym} 1620 470 0 1 {name=l117 lab=outp_buffer}
+C {lab_pin.sym} 1620 440 0 1 {name=l118 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 560 0 0 {name=MD4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 530 0 1 {name=l119 lab=outp_buffer}
+C {lab_pin.sym} 1580 560 0 0 {name=l120 lab=outp_bar}
+C {lab_pin.sym} 1620 590 0 1 {name=l121 lab=vss}
+C {lab_pin.sym} 1620 560 0 1 {name=l122 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 700 0 0 {name=MD5 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 670 0 1 {name=l123 lab=vdd}
+C {lab_pin.sym} 1380 700 0 0 {name=l124 lab=outn}
+C {lab_pin.sym} 1420 730 0 1 {name=l125 lab=outn_bar}
+C {lab_pin.sym} 1420 700 0 1 {name=l126 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 820 0 0 {name=MD6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 790 0 1 {name=l127 lab=outn_bar}
+C {lab_pin.sym} 1380 820 0 0 {name=l128 lab=outn}
+C {lab_pin.sym} 1420 850 0 1 {name=l129 lab=vss}
+C {lab_pin.sym} 1420 820 0 1 {name=l130 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 700 0 0 {name=MD7 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 670 0 1 {name=l131 lab=vdd}
+C {lab_pin.sym} 1580 700 0 0 {name=l132 lab=outn_bar}
+C {lab_pin.sym} 1620 730 0 1 {name=l133 lab=outn_buffer}
+C {lab_pin.sym} 1620 700 0 1 {name=l134 lab=vdd}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 820 0 0 {name=MD8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 790 0 1 {name=l135 lab=outn_buffer}
+C {lab_pin.sym} 1580 820 0 0 {name=l136 lab=outn_bar}
+C {lab_pin.sym} 1620 850 0 1 {name=l137 lab=vss}
+C {lab_pin.sym} 1620 820 0 1 {name=l138 lab=vss}
 T {output buffer, decision = q} 2430 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2450 -120 0 0 {name=MB2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2470 -150 0 1 {name=l89 lab=vdd}
