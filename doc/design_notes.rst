@@ -72,8 +72,14 @@ sample_switch bench (``injection_spread_lsb``).
 **Hold droop is over budget (open).** With the plate at 0.2 V and col at 0.7 V, the held plate leaks
 about 0.9 nA at fast_hot, 28.7 LSB over 8 us against 0.25 LSB. Most of it is gate current of the NMOS
 dummy, whose gate sits at vdd during hold, and the low-threshold switch itself leaks 60 to 80 pA.
-The droop is common to a level and mostly proportional to it, so in the column it shows up as gain
-that the fit removes. It stays open until the whole-column corner runs show its effect.
+A single-device run at fast_hot gives 0.75 nA from the dummy at a 0.2 V plate and 5 pA at 0.9 V, so
+the droop is strongly level dependent. To see its share in the column we reran the fast_hot
+transfer bench (schematic array, 16 levels) on a copy of the kit's NMOS model with gate current
+switched off for the four dummies only, an experiment and not a design. The largest error fell from
+2.09 to 1.60 LSB and the top level moved by 0.5 LSB, so the droop is about 0.5 LSB of the fast_hot
+error. The dummy is what cancels the slope of the switch's own injection, and an NMOS that holds an
+inverted channel at vdd during the hold is the only device with the matching slope, so we found no
+fix that keeps the injection spread under 1 LSB. The row stays open with these figures.
 
 Bottom-plate switches
 ---------------------
@@ -94,8 +100,84 @@ plate that sits at 0.25 V or more, far below its threshold at -40 C, and the sam
 within 1.1 LSB. We kept the 0.2 V point in the bench, so the figure stays conservative, and left the
 detector as it is. This is recorded, not fixed.
 
+**Eighteen devices a bit set the run time.** Each bit had an input inverter, a request gate with
+the interlock, an inverter and a cross-coupled NOR pair for break-before-make, 18 devices, and the
+two sides held 378 of the column's 450 transistors. A bit is now one NAND (or NOR) of the bit and the
+sampling gate, an inverter and the two switches. The NAND's weak pull-up and the inverter's low trip
+point order the edges, so set falls before clear turns its switch on, and the largest reference
+overlap charge is 45 to 83 nA over 20 ns (dac_switches bench, typical and slow_cold, schematic),
+against 72 nA before. The two sides now hold 182 transistors.
+
+**A pedestal in the register never reached the plates.** The interlock forces a side's plates to
+code 0 while its sampling gate is on, so the plates sample at code 0 whatever the register holds.
+Bits 4 and 3 now use a NOR in place of the NAND and sit at their set reference while the side
+samples, so the plates sample at code 24. sar_control starts the register from the same code, so
+nothing moves when the gate opens. Covered by the transfer bench (``code_zero``) and the
+dac_switches bench, which measures early movement against each bit's sampling state.
+
+**Code 511 was 3.5 LSB wide.** A sweep of 16 half-LSB steps across the major carry (carry bench,
+typical, schematic switches and comparator, extracted array) read 511 over seven steps. Reading the
+plates around each strobe of one frame showed why. The comparator's tail rises to vdd in 5 ns and
+kicks both floating top plates up by about 40 mV, and at the major carry the P and N plates sit on
+opposite references, whose switches differ in on resistance. The common-mode kick then turned
+differential during the decision: -0.17 mV at the first trial and +0.07 to +0.10 mV at the last ones,
+a threshold that follows the code. The switches are now three times wider (1.8 um for 16 units,
+0.45 um at least), which brings the step under 0.02 mV at every trial. The carry bench now reads
+(see the README's results).
+
+DAC array layout
+----------------
+
+The figures here come from ``signoff sim`` dac_weights on the extracted array (sample switch and
+comparator schematic) and from ``signoff run signoff/dac_array.toml``.
+
+**MSB and LSB straps side by side.** Adjacent MSB and LSB TopMetal1 straps coupled about 3 fF each
+across the bridge, and that coupling does not follow the MIM corners. The columns are now grouped as
+MSB, MSB, dummy, four LSB, dummy, MSB, MSB, and the dummy columns shield the two interfaces.
+Covered by the dac_weights rows.
+
+**Bar coupling.** The LSB bar 2 um above the MSB bar, with the stubs crossing it, gave 2.66 fF between
+the two top nodes. Raising the LSB bar by 10 um brought it to 1.56 fF, and the bridge length takes
+the rest. Covered by the dac_weights rows.
+
+**LSB tracks under MSB straps.** LSB bottom-plate tracks passing under the MSB columns picked up
+fringe to the MSB top node, 0.2 fF on bit 3, which made b4_excess -0.53 LSB. The LSB buses now run
+down the dummy column beside the LSB half, and b4_excess is -0.07 LSB (printed, no row).
+
+**Bridge bottom plate beside an LSB unit.** The bridge's bottom plate (MSB node) sat 1.56 um from a
+bit 3 plate and coupled 0.16 fF to it. A vss Metal5 line between them brings this under 0.01 fF.
+
+**Bridge shorter than a unit.** The plan expected a bridge about 2% larger than a unit. Drawn 2.2%
+longer it read b5_excess -1.02 LSB, because the 1.56 fF between the MSB and LSB top-plate wiring adds
+to the bridge and outweighs the LSB node's own 16 fF. The bridge is now 3.65 by 3.61 um, 1.1%
+shorter than a unit, and b5_excess reads -0.03 to +0.01 LSB at the four corners.
+
+**End-row units.** Units in the end rows have less strap over their plate margin, so the bit 5 unit
+gets 0.44 fF of top-to-bottom fringe against 0.52 fF elsewhere, which raises b9. The straps run as
+far as the ring spacing allows, and b9_excess reads +0.29 to +0.32 LSB against 0.5 LSB.
+
+**First-cut slips.** LVS found the N-side bars two columns short, because their extent was taken
+from the outer and inner columns without a min and max. DRC found 92 Metal4 end-cap violations
+(M4.c1) at Via3, fixed by running the tracks 0.15 um past the buses. Both are covered by
+``signoff run signoff/dac_array.toml``.
+
 Whole column
 ------------
+
+**Input range clipped at both ends.** With the plates sampling at code 0 and vrefp at 0.21 V, a
+zero difference read 3 LSB above 0 at typical and below 0 in one of five mismatch samples, and 0.40 V
+would have read about 1039. The comparator's offset over 200 mismatch samples at typical has a sigma
+of 4.70 LSB (doc/comparator_offset.rst), so 4.5 sigma is 21 LSB. The pedestal of 24 codes leaves a
+zero difference at 26 to 28 over the corners, and vrefp is 0.232 V on the extracted array, which
+puts 0.40 V at 984 to 991 (transfer bench, typical and fast_hot, before the sign-off run). Covered by
+the range rows on ``code_zero`` and ``code_full``.
+
+**Hold droop is not what shifts the level at fast_hot.** The levels bench at fast_hot (extracted
+array) moved its four pairs by -1, -1, 0 and 0. With the dummies' gate current switched off in a
+copy of the model, the pairs moved by -2, -1, -1 and 0; without the NMOS dummies, -1, 0, 0 and -1;
+without the PMOS dummies, -1, -1, -2 and -1. None of these removes the shift, so the droop is not its
+cause. With the buffered comparator, before the wider switches, the mean change was -0.5 LSB at
+fast_hot and -0.25 LSB at typical (``signoff sim`` levels, extracted array, ``shift_mean_lsb``).
 
 **Level search by a DC sweep never finished.** A DC sweep of the level replica also solves the
 whole column, whose operating point falls back to a transient one at every point. 900 points ran for
