@@ -65,7 +65,7 @@ end
 alter @vdrive[pwl] = points
 
 let tstop = tfirst + 16*tframe
-tran 1n $&tstop 0 10n uic
+tran 1n $&tstop 0 5n uic
 
 * codes in each output slot
 let half = vecmax(v(vdd))/2

@@ -84,7 +84,7 @@ end
 alter @vdrive[pwl] = points
 
 let tstop = tfirst + frames*tframe
-tran 1n $&tstop 0 10n uic
+tran 1n $&tstop 0 5n uic
 
 * guards in the first frame: P's gate off to the transfer gate, N's gate off to the first plate move
 let half = vecmax(v(vdd))/2

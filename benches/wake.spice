@@ -63,7 +63,7 @@ let points[0] = 0
 alter @vdrive[pwl] = points
 
 let tstop = t_second + 16*tclk
-tran 1n $&tstop 0 10n uic
+tran 1n $&tstop 0 5n uic
 
 * codes in both output slots
 let half = vecmax(v(vdd))/2

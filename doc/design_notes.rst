@@ -179,6 +179,12 @@ without the PMOS dummies, -1, -1, -2 and -1. None of these removes the shift, so
 cause. With the buffered comparator, before the wider switches, the mean change was -0.5 LSB at
 fast_hot and -0.25 LSB at typical (``signoff sim`` levels, extracted array, ``shift_mean_lsb``).
 
+**Timestep lost at slow_cold with a 10 ns step.** The first sign-off run after the step went from 2 to
+10 ns lost its timestep at slow_cold in the transfer bench (43 us, node col) and in the levels bench
+(21 us), and one carry run at typical did the same before the switches were widened. The transfer run
+repeats exactly, and it passes with a 5 ns step, as does the levels run; with ``rshunt=1e12`` it also
+passed but moved one code by 1. The whole-column decks now take a 5 ns maximum step.
+
 **Level search by a DC sweep never finished.** A DC sweep of the level replica also solves the
 whole column, whose operating point falls back to a transient one at every point. 900 points ran for
 6.5 minutes and aborted. The replica is now swept by a slow transient ramp while the column is still

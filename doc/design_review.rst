@@ -103,3 +103,101 @@ the design notes.
        The comparator's input capacitance may change by at most 0.6 fF from 0.5 to 0.6 V.
      - levels (``shift_lsb``); comparator bench, rows comparator_cin_change and
        comparator_cin_change_evaluating (``cin_change_ff``, ``cin_end_change_ff``)
+
+Second review
+-------------
+
+After the first column landed, its netlists, benches and a clean-clone sign-off run were read,
+three frames at typical were simulated with their waveforms, and the bit weights were printed. A
+second reading of the plan against the landed design then worked cases through it by hand. Its
+findings and their fixes are below, under the second review's own numbers (the 13 of the first
+table is a different case, added in an earlier reading of the plan). Figures are from the sign-off run named in the README unless the
+row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - The input range clipped at both ends. At typical 381 mV read 990 with an offset of 3.3 LSB and a
+       gain error of +1.18%, so 0.40 V read about 1039, and over five mismatch samples a zero
+       difference read 0 in one.
+     - high
+     - A pedestal of 24 codes and vrefp = 0.232 V, chosen on the extracted array. The comparator's
+       offset sigma over 200 mismatch samples is 4.70 LSB at typical, so the pedestal holds 4.5 sigma
+       (21 LSB) above a zero difference with the systematic offset of every corner, and the top
+       leaves at least 21 codes above 0.40 V. @@RANGE@@
+     - transfer (``code_zero``, ``code_full``), rows range_zero, range_full and their mismatch rows;
+       ``make comparator-offset`` (doc/comparator_offset.rst)
+   * - 14
+     - A pedestal preset in the register never reached the plates, because the interlock forced code
+       0 while the gate was on, and a model that added it would have disagreed by the pedestal.
+     - high
+     - The pedestal is the code the bottom-plate switches force while a side samples (bits 4 and 3
+       at their set reference), and sar_control starts the register from it.
+     - range rows; dac_switches bench (early movement against each bit's sampling state);
+       agreement, not built yet
+   * - 15
+     - Five seeds sized the range. With sigma about 4.4 LSB, 5 to 11% of columns would still clip
+       their dark level.
+     - medium
+     - Sigma from 200 samples (4.70 LSB at 0.45 V common mode, typical, schematic), and the pedestal
+       and headroom sized from it.
+     - ``make comparator-offset``; datasheet, not built yet
+   * - 16
+     - Whole-column runs were too slow for CI: 33 minutes and 188 CPU-minutes, about 0.9 CPU-minutes a
+       frame.
+     - high
+     - A 10 ns maximum step (same codes as 2 ns), the level search at 20 ns, and eight devices a bit
+       in the bottom-plate switches in place of eighteen (182 transistors for both sides in place of
+       378). @@SPEED@@
+     - ``.ci/run`` prints the wall and CPU time of the test command and the run time of each bench
+   * - 17
+     - The bridge was weak before layout: b5_excess 0.71 LSB at typical and 0.81 at fast_hot.
+     - high
+     - The bridge is sized on the extracted array (3.65 by 3.61 um, because the MSB-to-LSB wiring
+       coupling adds to it), dummy columns shield the halves, and no bottom-plate line runs beside a
+       top-plate line. b5_excess reads -0.03 to +0.01 LSB and b9_excess +0.29 to +0.32 LSB.
+     - rows dac_bit5_excess and dac_bit9_excess on the extracted array
+   * - 18
+     - The worst corner had the least margin: 2.05 LSB at fast_hot and 2.04 at slow_hot, with hold
+       droop of 0.9 nA suspected.
+     - medium
+     - A fast_hot transfer run with the dummies' gate current switched off in a copy of the model
+       read 1.60 LSB against 2.09, so the droop is about 0.5 LSB of it. No fix keeps the injection
+       spread in budget, so the droop row stays pending with these figures. @@CORNERS@@
+     - transfer_corners on the extracted array; sample_switch bench (``droop_lsb``)
+   * - 19
+     - Benches share no results, so the standby bench cannot read a routed netlist made by the flow
+       bench.
+     - medium
+     - ``make`` will run the flow into build/, where both benches read it.
+     - flow and standby, not built yet
+   * - 20
+     - The kit-rule script would measure no shape on a capacitor array and print 0.
+     - low
+     - The script prints the shapes it measured for each rule and leaves out the violations of a rule
+       that measured none, so its row fails. The latch-up rule waits for the routed logic.
+     - rows kit_rule_wide_metal, kit_rule_wide_metal_measured and kit_rule_latchup (pending)
+   * - 21
+     - The comparator's threshold depended on its history, about 1.4 LSB, and code 511 read 3.5 LSB
+       wide across the major carry.
+     - high
+     - Two causes. The SR latch loaded outp and outn by its stored state, which the history bench
+       showed as 0.31 to 0.59 LSB; the latch now sits behind two inverters per side (0.01 LSB). In
+       the column the tail's 40 mV common-mode kick met P and N plates on opposite references at the
+       major carry and turned differential during the decision; the bottom-plate switches are three
+       times wider, so it settles first. @@CARRY@@
+     - row comparator_history at every corner; rows carry_missing and carry_widest at typical
+   * - 22
+     - The level shift was at its limit at fast_hot, every pair moving by -1 LSB.
+     - high
+     - Runs with the dummies' gate current switched off, or without either dummy, left the shift as
+       it was, so the hold droop is not its cause. The levels bench prints the mean signed change of
+       its pairs. @@LEVELS@@
+     - level_shift at every corner with the extracted array (``shift_mean_lsb`` printed)

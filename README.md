@@ -64,10 +64,14 @@ edge. Clock 15 is the output slot, where valid is high and code holds the result
 clock 0. With start held high, frames run back to back at 100 kS/s. While idle, both sides stay
 connected so the top plates follow the column.
 
-A set bit moves a P bottom plate from vrefp to vrefn and an N bottom plate from vrefn to vrefp, so the
-comparator sees (VR - VS) - 2 a VREF k / 1024, where a is the DAC's share of its top-node capacitance.
-Each side's bottom plates stay at code 0 until that side's sampling gate has crossed off, so no plate
-moves while its top plate is still connected to the column.
+A set bit moves a P bottom plate from vrefp to vrefn and an N bottom plate from vrefn to vrefp. While
+a side samples, its bottom-plate switches hold the pedestal code p = 24 (bits 4 and 3 set), and the
+SAR register starts every frame from the same code, so the comparator sees
+(VR - VS) - 2 a VREF (k - p) / 1024, where a is the DAC's share of its top-node capacitance. A zero
+difference therefore reads about 24, clear of the bottom code by 4.5 sigma of the comparator's offset,
+and vrefp = 0.232 V puts 0.40 V about 30 codes below the top. Each side's bottom plates keep the
+pedestal until that side's sampling gate has crossed off, so no plate moves while its top plate is
+still connected to the column.
 
 pd opens every sampling switch, turns the load off, opens the ibias input and grounds the mirror
 gates. Its release passes a two-flop synchroniser, and ready rises on the seventh rising edge, so a
@@ -80,7 +84,7 @@ frame requested on the eighth edge, 5.0 us after release in the worst phase, con
 | vdd, vss | supply | 1.08 to 1.32 V, analog and logic |
 | col | analog | column line from the pixel source follower |
 | ibias | analog in | 250 nA from the chip's bias generator, open in power-down |
-| vrefp, vrefn | analog in | DAC references, vrefp about 0.21 V and vrefn a quiet 0 V |
+| vrefp, vrefn | analog in | DAC references, vrefp = 0.232 V and vrefn a quiet 0 V; 0.40 V then spans about 965 codes above the pedestal of 24 |
 | clk | in | 1.6 MHz |
 | start | in | frame request, sampled on the rising edge |
 | pd | in | power-down, asynchronous, active high |
@@ -93,17 +97,20 @@ and `ngspice vlnggen`), Verilator, xschem, Yosys with read_slang, OpenROAD and O
 Verilog, Python 3 with NumPy and pytest, the klayout Python module (in `$PYTHON_EXE`, or in
 `python3`), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on
 the machine. Only a last line of `SIGNOFF PASS` from `signoff run signoff/kusan_column.toml` is
-signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a
-sign-off.
+signed off, with `SIGNOFF PASS` from `signoff run signoff/dac_array.toml` for the drawn array.
+`SIGNOFF OPEN` means that everything that failed is on the pending list, which is not a sign-off.
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf schematics, builds the Verilator library for d_cosim and maps the logic to the kit's cells |
+| `make` | netlists the leaf schematics, builds the Verilator library for d_cosim, maps the logic to the kit's cells and draws the DAC array in Magic (build/layout/dac_array.gds) |
 | `make convert` | runs the transfer bench at typical and prints the 16 codes |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI, and writes doc/crossings.rst |
-| `make test` | the test command: the Python tests, then `signoff run signoff/kusan_column.toml` |
+| `make comparator-offset` | searches the comparator's threshold over 200 mismatch samples at typical, outside CI, and writes doc/comparator_offset.rst |
+| `make plots` | draws doc/dac_array.png from the layout |
+| `make test` | the test command: the Python tests, then `signoff run` on signoff/dac_array.toml and signoff/kusan_column.toml |
 
-CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
+CI runs `.ci/run`, which calls `make test`, prints its wall and CPU time and the run time of each
+bench, and prints `signoff/pending`.
 
 ## Layout of the repository
 
@@ -114,7 +121,10 @@ CI runs `.ci/run`, which calls `make test` and prints `signoff/pending`.
 | rtl/ | sar_control and its cosimulation wrapper |
 | bench/ | bench models (pixel follower, column line, bias generator, level replica) and shared bench parts |
 | benches/ | ngspice decks of the sign-off and leaf benches |
-| kusan/ | measurement code (transfer fit, power and standby commands, the kit-rule script) |
-| doc/ | design review and design notes |
-| signoff/ | configuration, the locked limits and the pending list |
+| layout/ | the Magic Tcl script that draws the DAC array |
+| kusan/ | measurement code (transfer fit, carry sweep, power and standby commands, the kit-rule script, the offset record) |
+| doc/ | design review, design notes, crossings, comparator offset and the picture of the array |
+| signoff/ | configurations, the locked limits and the pending list |
 | crossings/ | configuration of the crossing corners, kept out of signoff/ so that CI does not run it |
+| characterise/ | configuration of the comparator offset run, kept out of signoff/ for the same reason |
+| tests/ | Python tests, their cases, and the planted faults under tests/faults/ |
