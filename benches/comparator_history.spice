@@ -17,10 +17,10 @@ vcompare_run compare_run 0 pulse(0 {vdd} {t_first} 1n 1n {t_high} {t_clock} {run
 vcompare_rest compare_rest rest_middle pulse(0 {vdd} {t_first} 1n 1n {t_high} {t_clock} 1)
 vcompare_wake rest_middle 0 pulse(0 {vdd} {t_first+rest_clocks*t_clock} 1n 1n {t_high} {t_clock} 1)
 
-* One comparator with its inputs. Its history strobes see a 2 mV difference of the given sign, and
+* One comparator with its inputs. Its history strobes see a 10 mV difference of the given sign, and
 * the inputs move to the test difference 10 ns after the evaluation before the test strobe ends,
 * as the DAC does after the rising edge.
-.param preset=2m t_ramp=2n
+.param preset=10m t_ramp=2n
 .subckt history_cell compare_source vdd params: common=0.45 sign=1 test=0 test_strobe=6
 .param t_move={t_first+(test_strobe-2)*t_clock+t_high+10n}
 vp p_source 0 pwl(0 {common+sign*preset/2} {t_move} {common+sign*preset/2} {t_move+t_ramp} {common+test/2})
@@ -54,16 +54,18 @@ xrest_low_cm065 compare_rest vdd history_cell common=0.65 sign=-1 test={test_res
 let t_end = 100n + 8*625n
 let t_read_run = 100n + 5*625n + 306n
 let t_read_rest = 100n + 7*625n + 306n
+let t_history_run = 100n + 4*625n + 306n
+let t_history_rest = 100n + 306n
 
-* Bisection on all eight test differences at once, from +-2 mV down to 4 uV. A threshold outside
+* Bisection on all eight test differences at once, from +-8 mV down to 4 uV. A threshold outside
 * the span leaves its interval against one end, which counts as a search fault.
-let span = 2m
+let span = 8m
 foreach cell run_high_cm045 run_low_cm045 rest_high_cm045 rest_low_cm045 run_high_cm065 run_low_cm065 rest_high_cm065 rest_low_cm065
   let low_$cell = -span
   let high_$cell = span
 end
 let step = 0
-while step lt 10
+while step lt 12
   foreach cell run_high_cm045 run_low_cm045 rest_high_cm045 rest_low_cm045 run_high_cm065 run_low_cm065 rest_high_cm065 rest_low_cm065
     let mid_$cell = (low_$cell + high_$cell)/2
     let middle = mid_$cell
@@ -88,9 +90,23 @@ while step lt 10
   let step = step + 1
 end
 
+* the last history strobe of every cell, from the last run, must have decided as preset
+foreach cell run_high_cm045 run_low_cm045 run_high_cm065 run_low_cm065
+  meas tran history_$cell find v(x{$cell}.decision) at=$&t_history_run
+end
+foreach cell rest_high_cm045 rest_low_cm045 rest_high_cm065 rest_low_cm065
+  meas tran history_$cell find v(x{$cell}.decision) at=$&t_history_rest
+end
+let search_faults = 0
+foreach cell run_high_cm045 run_high_cm065 rest_high_cm045 rest_high_cm065
+  let search_faults = search_faults + (history_$cell lt vhalf)
+end
+foreach cell run_low_cm045 run_low_cm065 rest_low_cm045 rest_low_cm065
+  let search_faults = search_faults + (history_$cell gt vhalf)
+end
+
 * figures
 let lsb = 0.39m
-let search_faults = 0
 foreach cell run_high_cm045 run_low_cm045 rest_high_cm045 rest_low_cm045 run_high_cm065 run_low_cm065 rest_high_cm065 rest_low_cm065
   let search_faults = search_faults + (low_$cell eq -span) + (high_$cell eq span)
   let threshold_lsb_$cell = (low_$cell + high_$cell)/2/lsb
@@ -114,7 +130,7 @@ print threshold_lsb_run_high_cm065 threshold_lsb_run_low_cm065 threshold_lsb_res
 if search_faults eq 0
   print history_shift_lsb shift_lsb_cm045 shift_lsb_cm065
 else
-  echo "error: a threshold lies outside +-2 mV, so no shift is printed"
+  echo "error: a history strobe decided against its preset, or a threshold lies outside +-8 mV, so no shift is printed"
 end
 .endc
 
