@@ -57,7 +57,8 @@ while step lt 11
   alterparam test_low=$&mid_cm045
   alterparam test_high=$&mid_cm065
   reset
-  tran 0.2n $&t_end 0 2n
+* A 0.2 ns print step stopped two samples of 200 with 'timestep too small' at a strobe edge.
+  tran 0.1n $&t_end 0 2n
   let vhalf = v(vdd)[0]/2
   meas tran decision_cm045 find v(decision) at=$&t_read_low
   meas tran decision_cm065 find v(decision) at=$&t_read_high
