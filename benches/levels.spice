@@ -9,6 +9,9 @@ Level shift at mid-scale difference
 .param tfirst = {tclk/2 + 8*tclk}
 .param t_stop = {tfirst + 8*tframe - tclk}
 
+* 1 TOhm from every node to ground, which holds the timestep at the slow corners
+.option rshunt=1e12
+
 .include bench/column_bench.spice
 .include bench/frame_controls.spice
 .model kusan_logic d_cosim simulation="$ROOT/build/logic/kusan_logic.so"

@@ -7,6 +7,9 @@
 .param tfirst = {tclk/2 + 8*tclk}
 .param t_stop = {tfirst + 4*tframe - tclk}
 
+* 1 TOhm from every node to ground, which holds the timestep at the slow corners
+.option rshunt=1e12
+
 .include bench/column_bench.spice
 .include bench/frame_controls.spice
 

@@ -9,6 +9,9 @@ Transfer at 16 levels
 .param frames = 18
 .param t_stop = {tfirst + frames*tframe - tclk}
 
+* 1 TOhm from every node to ground, which holds the timestep at the slow corners
+.option rshunt=1e12
+
 .include bench/column_bench.spice
 .include bench/frame_controls.spice
 .model kusan_logic d_cosim simulation="$ROOT/build/logic/kusan_logic.so"

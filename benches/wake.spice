@@ -9,6 +9,9 @@ Wake from power-down
 .param t_first = {t_release + 8*tclk}
 .param t_second = {t_first + 32*tclk}
 
+* 1 TOhm from every node to ground, which holds the timestep at the slow corners
+.option rshunt=1e12
+
 .include bench/column_bench.spice
 .model kusan_logic d_cosim simulation="$ROOT/build/logic/kusan_logic.so"
 

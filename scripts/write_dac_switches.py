@@ -2,11 +2,8 @@
 """Type out the xschem schematic of dac_switches: ten identical bit slices and the gate detector."""
 
 BITS = range(9, -1, -1)
-# Switch width by units on the plate. The comparator's tail kicks the floating top plates by about
-# 40 mV in its first 5 ns, and P and N plates at the major carry sit on opposite references, so the
-# switches are sized for the kick to settle before the decision (tau well under 1 ns), not for the
-# 150 ns settling budget.
-SWITCH_WIDTH = {16: "1.8u", 8: "0.9u", 4: "0.45u", 2: "0.45u", 1: "0.45u"}
+# switch width by units on the plate
+SWITCH_WIDTH = {16: "0.6u", 8: "0.3u", 4: "0.15u", 2: "0.15u", 1: "0.15u"}
 UNITS = {9: 16, 8: 8, 7: 4, 6: 2, 5: 1, 4: 16, 3: 8, 2: 4, 1: 2, 0: 1}
 PLATE_WIRE = "2f"
 PITCH_X = 500
@@ -85,7 +82,7 @@ def bit_slice(sheet, bit, x):
     for row, (kind, role, drain, gate, source, size) in enumerate(rows):
         sheet.mos(kind, f"M{role}{bit}", x, row * PITCH_Y, drain, gate, source, size)
     sheet.text(x + 60, (len(rows) - 2) * PITCH_Y - 60,
-               f"{UNITS[bit]} Cu: tau well under 1 ns, for the comparator kick")
+               f"{UNITS[bit]} Cu: tau under 3 ns at slow_cold")
     sheet.parasitic(f"Cplate{bit}", x, len(rows) * PITCH_Y, plate, PLATE_WIRE)
 
 
