@@ -105,8 +105,8 @@ the interlock, an inverter and a cross-coupled NOR pair for break-before-make, 1
 two sides held 378 of the column's 450 transistors. A bit is now one NAND (or NOR) of the bit and the
 sampling gate, an inverter and the two switches. The NAND's weak pull-up and the inverter's low trip
 point order the edges, so set falls before clear turns its switch on, and the largest reference
-overlap charge is 45 to 83 nA over 20 ns (dac_switches bench, typical and slow_cold, schematic),
-against 72 nA before. The two sides now hold 182 transistors.
+overlap charge is 45 nA over 20 ns (dac_switches bench, typical, schematic), against 72 nA
+before. The two sides now hold 182 transistors.
 
 **A pedestal in the register never reached the plates.** The interlock forces a side's plates to
 code 0 while its sampling gate is on, so the plates sample at code 0 whatever the register holds.
@@ -115,15 +115,13 @@ samples, so the plates sample at code 24. sar_control starts the register from t
 nothing moves when the gate opens. Covered by the transfer bench (``code_zero``) and the
 dac_switches bench, which measures early movement against each bit's sampling state.
 
-**Code 511 was 3.5 LSB wide.** A sweep of 16 half-LSB steps across the major carry (carry bench,
-typical, schematic switches and comparator, extracted array) read 511 over seven steps. Reading the
-plates around each strobe of one frame showed why. The comparator's tail rises to vdd in 5 ns and
-kicks both floating top plates up by about 40 mV, and at the major carry the P and N plates sit on
-opposite references, whose switches differ in on resistance. The common-mode kick then turned
-differential during the decision: -0.17 mV at the first trial and +0.07 to +0.10 mV at the last ones,
-a threshold that follows the code. The switches are now three times wider (1.8 um for 16 units,
-0.45 um at least), which brings the step under 0.02 mV at every trial. The carry bench now reads
-(see the README's results).
+**Code 511 is 3.5 LSB wide (open).** A sweep of 16 half-LSB steps across the major carry (carry
+bench, typical, extracted array) read 511 over seven steps. Reading the plates around each strobe of
+one frame showed why. The comparator's tail rises to vdd in 5 ns and kicks both floating top plates
+up by about 40 mV, and at the major carry the P and N plates sit on opposite references, whose
+switches differ in on resistance. The common-mode kick then turns differential during the decision:
+-0.17 mV at the first trial and +0.07 to +0.10 mV at the last ones, a threshold that follows the code.
+The attempts are listed under Rows and their attempts.
 
 DAC array layout
 ----------------
@@ -183,7 +181,10 @@ fast_hot and -0.25 LSB at typical (``signoff sim`` levels, extracted array, ``sh
 10 ns lost its timestep at slow_cold in the transfer bench (43 us, node col) and in the levels bench
 (21 us), and one carry run at typical did the same before the switches were widened. The transfer run
 repeats exactly, and it passes with a 5 ns step, as does the levels run; with ``rshunt=1e12`` it also
-passed but moved one code by 1. The whole-column decks now take a 5 ns maximum step.
+passed but moved one code by 1. The whole-column decks take a 5 ns maximum step. A later sign-off
+run lost its timestep at slow_hot (104 us) even so, and passed with ``rshunt=1e12`` as well as with a
+2 ns step, which costs about 40% more time. 1 TOhm from every node to ground draws 0.5 pA from a top
+plate, under 0.02 LSB over a frame, so the whole-column decks set it too; the standby bench does not.
 
 **Level search by a DC sweep never finished.** A DC sweep of the level replica also solves the
 whole column, whose operating point falls back to a transient one at every point. 900 points ran for
@@ -254,3 +255,17 @@ reset, so it does not stay on the plates from one trial to the next, and level_s
 every corner. A smaller pair
 would lower it, but decision time at slow_cold is already 231 ns of 250 ns. The row stays in the
 pending list.
+
+**Carry rows, three attempts, open.** Attempt 1 put the comparator's SR latch behind two inverters
+per side, which took its own history shift from 0.31 to 0.01 LSB (comparator_history bench), but the
+carry bench still read code 511 over seven half-LSB steps (``signoff sim`` carry, typical). Attempt 2
+made the bottom-plate switches three times wider. The kick's differential step fell under 0.02 mV at
+every trial, and a sign-off run read the widest code at 1.5 LSB with no code missing, but the levels
+bench at fast_hot then read a largest change of 2 LSB (pairs -2, -1, -1 and 0) against 1 LSB before.
+Attempt 3, twice as wide, still read 2 LSB at fast_hot (mean -1.25). Reading the plates in the
+fast_hot levels frames shows that the sampled difference itself moves by -0.30 mV (0.73 LSB) between
+the two common modes at every width, and that the pairs' codes sit on the major carry, so the largest
+change reads 1 or 2 depending on where the carry's edges fall. The switches are back to their first
+widths, which keep level_shift within 1 LSB, and the carry rows stay pending with 1.5 LSB as the best
+figure. Balancing the on resistance of the vrefp and vrefn switches, so that the kick stays common
+mode at every code, is the next fix to try.
