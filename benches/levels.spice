@@ -9,9 +9,6 @@ Level shift at mid-scale difference
 .param tfirst = {tclk/2 + 8*tclk}
 .param t_stop = {tfirst + 8*tframe - tclk}
 
-* 1 TOhm from every node to ground, which holds the timestep at the slow corners
-.option rshunt=1e12
-
 .include bench/column_bench.spice
 .include bench/frame_controls.spice
 .model kusan_logic d_cosim simulation="$ROOT/build/logic/kusan_logic.so"
@@ -76,7 +73,7 @@ end
 alter @vdrive[pwl] = points
 
 let tstop = tfirst + 8*tframe
-tran 1n $&tstop 0 5n uic
+tran 1n $&tstop 0 2n uic
 
 * codes in each output slot
 let half = vecmax(v(vdd))/2

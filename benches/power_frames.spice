@@ -7,9 +7,6 @@
 .param tfirst = {tclk/2 + 8*tclk}
 .param t_stop = {tfirst + 4*tframe - tclk}
 
-* 1 TOhm from every node to ground, which holds the timestep at the slow corners
-.option rshunt=1e12
-
 .include bench/column_bench.spice
 .include bench/frame_controls.spice
 
@@ -63,7 +60,7 @@ end
 alter @vdrive[pwl] = points
 
 let tstop = tfirst + 4*tframe
-tran 1n $&tstop 0 5n uic
+tran 1n $&tstop 0 2n uic
 
 * average currents over the four frames, each at the voltage that supplies it
 let tend = tfirst + 4*tframe

@@ -9,9 +9,6 @@ Transfer at 16 levels
 .param frames = 18
 .param t_stop = {tfirst + frames*tframe - tclk}
 
-* 1 TOhm from every node to ground, which holds the timestep at the slow corners
-.option rshunt=1e12
-
 .include bench/column_bench.spice
 .include bench/frame_controls.spice
 .model kusan_logic d_cosim simulation="$ROOT/build/logic/kusan_logic.so"
@@ -87,7 +84,7 @@ end
 alter @vdrive[pwl] = points
 
 let tstop = tfirst + frames*tframe
-tran 1n $&tstop 0 5n uic
+tran 1n $&tstop 0 2n uic
 
 * guards in the first frame: P's gate off to the transfer gate, N's gate off to the first plate move
 let half = vecmax(v(vdd))/2

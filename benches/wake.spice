@@ -9,9 +9,6 @@ Wake from power-down
 .param t_first = {t_release + 8*tclk}
 .param t_second = {t_first + 32*tclk}
 
-* 1 TOhm from every node to ground, which holds the timestep at the slow corners
-.option rshunt=1e12
-
 .include bench/column_bench.spice
 .model kusan_logic d_cosim simulation="$ROOT/build/logic/kusan_logic.so"
 
@@ -66,7 +63,7 @@ let points[0] = 0
 alter @vdrive[pwl] = points
 
 let tstop = t_second + 16*tclk
-tran 1n $&tstop 0 5n uic
+tran 1n $&tstop 0 2n uic
 
 * codes in both output slots
 let half = vecmax(v(vdd))/2

@@ -177,14 +177,14 @@ without the PMOS dummies, -1, -1, -2 and -1. None of these removes the shift, so
 cause. With the buffered comparator, before the wider switches, the mean change was -0.5 LSB at
 fast_hot and -0.25 LSB at typical (``signoff sim`` levels, extracted array, ``shift_mean_lsb``).
 
-**Timestep lost at slow_cold with a 10 ns step.** The first sign-off run after the step went from 2 to
-10 ns lost its timestep at slow_cold in the transfer bench (43 us, node col) and in the levels bench
-(21 us), and one carry run at typical did the same before the switches were widened. The transfer run
-repeats exactly, and it passes with a 5 ns step, as does the levels run; with ``rshunt=1e12`` it also
-passed but moved one code by 1. The whole-column decks take a 5 ns maximum step. A later sign-off
-run lost its timestep at slow_hot (104 us) even so, and passed with ``rshunt=1e12`` as well as with a
-2 ns step, which costs about 40% more time. 1 TOhm from every node to ground draws 0.5 pA from a top
-plate, under 0.02 LSB over a frame, so the whole-column decks set it too; the standby bench does not.
+**Timestep lost with a 10 ns or 5 ns step.** After the maximum step went from 2 to 10 ns, sign-off
+runs lost their timestep now and then, each time a few nanoseconds after a strobe: the transfer bench
+at slow_cold (43 us, node col), the levels bench at slow_cold (21 us) and one carry run at typical. A
+5 ns step cured those runs, but later runs at slow_hot failed at 84 and 104 us, with and without
+``rshunt=1e12``, and ``maxord=2`` did not help. Each failure repeats exactly, and each passed with a
+3 ns or 2 ns step. The whole-column decks are back at the 2 ns step that the first column used, which
+costs about 20% more time than 5 ns (the slow_hot run to 86 us took 325 s against 269 s, on a loaded
+machine).
 
 **Level search by a DC sweep never finished.** A DC sweep of the level replica also solves the
 whole column, whose operating point falls back to a transient one at every point. 900 points ran for
