@@ -9,6 +9,9 @@ Level shift at mid-scale difference
 .param tfirst = {tclk/2 + 8*tclk}
 .param t_stop = {tfirst + 8*tframe - tclk}
 
+* tighter than the sign-off's 1e-4, which lost the timestep at a decision now and then
+.option reltol=5e-5
+
 .include bench/column_bench.spice
 .include bench/frame_controls.spice
 .model kusan_logic d_cosim simulation="$ROOT/build/logic/kusan_logic.so"
@@ -73,7 +76,7 @@ end
 alter @vdrive[pwl] = points
 
 let tstop = tfirst + 8*tframe
-tran 1n $&tstop 0 2n uic
+tran 1n $&tstop 0 5n uic
 
 * codes in each output slot
 let half = vecmax(v(vdd))/2

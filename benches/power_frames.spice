@@ -7,6 +7,9 @@
 .param tfirst = {tclk/2 + 8*tclk}
 .param t_stop = {tfirst + 4*tframe - tclk}
 
+* tighter than the sign-off's 1e-4, which lost the timestep at a decision now and then
+.option reltol=5e-5
+
 .include bench/column_bench.spice
 .include bench/frame_controls.spice
 
@@ -60,7 +63,7 @@ end
 alter @vdrive[pwl] = points
 
 let tstop = tfirst + 4*tframe
-tran 1n $&tstop 0 2n uic
+tran 1n $&tstop 0 5n uic
 
 * average currents over the four frames, each at the voltage that supplies it
 let tend = tfirst + 4*tframe

@@ -9,6 +9,9 @@ Transfer at 16 levels
 .param frames = 18
 .param t_stop = {tfirst + frames*tframe - tclk}
 
+* tighter than the sign-off's 1e-4, which lost the timestep at a decision now and then
+.option reltol=5e-5
+
 .include bench/column_bench.spice
 .include bench/frame_controls.spice
 .model kusan_logic d_cosim simulation="$ROOT/build/logic/kusan_logic.so"
@@ -84,7 +87,7 @@ end
 alter @vdrive[pwl] = points
 
 let tstop = tfirst + frames*tframe
-tran 1n $&tstop 0 2n uic
+tran 1n $&tstop 0 5n uic
 
 * guards in the first frame: P's gate off to the transfer gate, N's gate off to the first plate move
 let half = vecmax(v(vdd))/2

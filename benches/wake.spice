@@ -9,6 +9,9 @@ Wake from power-down
 .param t_first = {t_release + 8*tclk}
 .param t_second = {t_first + 32*tclk}
 
+* tighter than the sign-off's 1e-4, which lost the timestep at a decision now and then
+.option reltol=5e-5
+
 .include bench/column_bench.spice
 .model kusan_logic d_cosim simulation="$ROOT/build/logic/kusan_logic.so"
 
@@ -63,7 +66,7 @@ let points[0] = 0
 alter @vdrive[pwl] = points
 
 let tstop = t_second + 16*tclk
-tran 1n $&tstop 0 2n uic
+tran 1n $&tstop 0 5n uic
 
 * codes in both output slots
 let half = vecmax(v(vdd))/2

@@ -177,14 +177,17 @@ without the PMOS dummies, -1, -1, -2 and -1. None of these removes the shift, so
 cause. With the buffered comparator, before the wider switches, the mean change was -0.5 LSB at
 fast_hot and -0.25 LSB at typical (``signoff sim`` levels, extracted array, ``shift_mean_lsb``).
 
-**Timestep lost with a 10 ns or 5 ns step.** After the maximum step went from 2 to 10 ns, sign-off
-runs lost their timestep now and then, each time a few nanoseconds after a strobe: the transfer bench
-at slow_cold (43 us, node col), the levels bench at slow_cold (21 us) and one carry run at typical. A
-5 ns step cured those runs, but later runs at slow_hot failed at 84 and 104 us, with and without
-``rshunt=1e12``, and ``maxord=2`` did not help. Each failure repeats exactly, and each passed with a
-3 ns or 2 ns step. The whole-column decks are back at the 2 ns step that the first column used, which
-costs about 20% more time than 5 ns (the slow_hot run to 86 us took 325 s against 269 s, on a loaded
-machine).
+**Timestep lost at a decision.** After the maximum step went from 2 to 10 ns, sign-off runs lost their
+timestep now and then, each time a few nanoseconds after a strobe, where the comparator decides and
+the logic's input bridge sees the decision: the transfer bench at slow_cold (43 us, node col), the
+levels bench at slow_cold (21 us) and one carry run at typical. A 5 ns step cured those, but runs at
+slow_hot then failed at 84 and 104 us, with or without ``rshunt=1e12`` and with ``maxord=2``, and a
+clean-clone run at a 2 ns step still failed at slow_cold (42.5 us), at typical (172.5 us) and in the
+levels bench at slow_cold (28.8 us). Each failure repeats exactly. ``itl4=100`` did not help. Every
+one of them passed with reltol tightened to 5e-5 from the sign-off's 1e-4 (the transfer runs at
+slow_cold, slow_hot and typical at a 5 ns step, the levels run at 2 ns), and with the trapezoidal
+method, which moved codes by 1 LSB. The whole-column decks now set reltol=5e-5 with a 5 ns step. The
+typical transfer run to 174 us took 413 s so, against 513 s at a 2 ns step (loaded machine).
 
 **Level search by a DC sweep never finished.** A DC sweep of the level replica also solves the
 whole column, whose operating point falls back to a transient one at every point. 900 points ran for
