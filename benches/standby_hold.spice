@@ -13,9 +13,9 @@ vdrive drive 0 {1.3+0}
 .save i(vdd) i(vrefp) i(vrefn) i(vibias)
 
 .control
-* Currents are averaged well after power-down has settled, since the operating point alone
-* can leave the latches undecided.
-tran 10n 40u 0 20n
+* The run starts from rest (uic) and currents are averaged well after power-down has settled,
+* because the operating point found no solution with the latches undecided.
+tran 10n 40u 0 20n uic
 meas tran vdd_a avg i(vdd) from=30u to=40u
 meas tran vrefp_a avg i(vrefp) from=30u to=40u
 meas tran vrefn_a avg i(vrefn) from=30u to=40u

@@ -9,8 +9,8 @@ Transfer at 16 levels
 .param frames = 18
 .param t_stop = {tfirst + frames*tframe - tclk}
 
-* tighter than the sign-off's 1e-4, which lost the timestep at a decision now and then
-.option reltol=5e-5
+* trapezoidal integration: gear lost the timestep at a decision now and then
+.option method=trap
 
 .include bench/column_bench.spice
 .include bench/frame_controls.spice

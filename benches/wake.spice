@@ -9,8 +9,8 @@ Wake from power-down
 .param t_first = {t_release + 8*tclk}
 .param t_second = {t_first + 32*tclk}
 
-* tighter than the sign-off's 1e-4, which lost the timestep at a decision now and then
-.option reltol=5e-5
+* trapezoidal integration: gear lost the timestep at a decision now and then
+.option method=trap
 
 .include bench/column_bench.spice
 .model kusan_logic d_cosim simulation="$ROOT/build/logic/kusan_logic.so"

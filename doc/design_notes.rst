@@ -183,11 +183,17 @@ the logic's input bridge sees the decision: the transfer bench at slow_cold (43 
 levels bench at slow_cold (21 us) and one carry run at typical. A 5 ns step cured those, but runs at
 slow_hot then failed at 84 and 104 us, with or without ``rshunt=1e12`` and with ``maxord=2``, and a
 clean-clone run at a 2 ns step still failed at slow_cold (42.5 us), at typical (172.5 us) and in the
-levels bench at slow_cold (28.8 us). Each failure repeats exactly. ``itl4=100`` did not help. Every
-one of them passed with reltol tightened to 5e-5 from the sign-off's 1e-4 (the transfer runs at
-slow_cold, slow_hot and typical at a 5 ns step, the levels run at 2 ns), and with the trapezoidal
-method, which moved codes by 1 LSB. The whole-column decks now set reltol=5e-5 with a 5 ns step. The
-typical transfer run to 174 us took 413 s so, against 513 s at a 2 ns step (loaded machine).
+levels bench at slow_cold (28.8 us). Each failure repeats exactly, and ``itl4=100`` did not help.
+Tightening reltol to 5e-5 cured those five, but the next clean-clone run then failed in the power
+bench at typical (20.0 us, node pixel_out). The trapezoidal method passed every case that gear had
+failed (the transfer runs at typical and slow_cold, the levels run at slow_cold and the power run),
+so the whole-column decks set ``method=trap`` with a 5 ns step. In a three-frame run at typical it
+moved one code by 1 LSB against gear and ran 20% faster.
+
+**Standby operating point found no solution.** With the eight-device bottom-plate switches the
+standby deck's operating point failed every stepping method and its transient stopped with too many
+iterations. The deck now starts from rest (uic) and still averages the currents from 30 to 40 us, by
+when power-down has long settled (4.9 nA from vdd, 0.6 nA from vrefn at typical in a trial run).
 
 **Level search by a DC sweep never finished.** A DC sweep of the level replica also solves the
 whole column, whose operating point falls back to a transient one at every point. 900 points ran for
