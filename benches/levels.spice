@@ -9,9 +9,6 @@ Level shift at mid-scale difference
 .param tfirst = {tclk/2 + 8*tclk}
 .param t_stop = {tfirst + 8*tframe - tclk}
 
-* trapezoidal integration: gear lost the timestep at a decision now and then
-.option method=trap
-
 .include bench/column_bench.spice
 .include bench/frame_controls.spice
 .model kusan_logic d_cosim simulation="$ROOT/build/logic/kusan_logic.so"

@@ -7,9 +7,6 @@
 .param tfirst = {tclk/2 + 8*tclk}
 .param t_stop = {tfirst + 4*tframe - tclk}
 
-* trapezoidal integration: gear lost the timestep at a decision now and then
-.option method=trap
-
 .include bench/column_bench.spice
 .include bench/frame_controls.spice
 

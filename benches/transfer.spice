@@ -9,9 +9,6 @@ Transfer at 16 levels
 .param frames = 18
 .param t_stop = {tfirst + frames*tframe - tclk}
 
-* trapezoidal integration: gear lost the timestep at a decision now and then
-.option method=trap
-
 .include bench/column_bench.spice
 .include bench/frame_controls.spice
 .model kusan_logic d_cosim simulation="$ROOT/build/logic/kusan_logic.so"

@@ -9,9 +9,6 @@ Wake from power-down
 .param t_first = {t_release + 8*tclk}
 .param t_second = {t_first + 32*tclk}
 
-* trapezoidal integration: gear lost the timestep at a decision now and then
-.option method=trap
-
 .include bench/column_bench.spice
 .model kusan_logic d_cosim simulation="$ROOT/build/logic/kusan_logic.so"
 

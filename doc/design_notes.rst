@@ -177,18 +177,17 @@ without the PMOS dummies, -1, -1, -2 and -1. None of these removes the shift, so
 cause. With the buffered comparator, before the wider switches, the mean change was -0.5 LSB at
 fast_hot and -0.25 LSB at typical (``signoff sim`` levels, extracted array, ``shift_mean_lsb``).
 
-**Timestep lost at a decision.** After the maximum step went from 2 to 10 ns, sign-off runs lost their
-timestep now and then, each time a few nanoseconds after a strobe, where the comparator decides and
-the logic's input bridge sees the decision: the transfer bench at slow_cold (43 us, node col), the
-levels bench at slow_cold (21 us) and one carry run at typical. A 5 ns step cured those, but runs at
-slow_hot then failed at 84 and 104 us, with or without ``rshunt=1e12`` and with ``maxord=2``, and a
-clean-clone run at a 2 ns step still failed at slow_cold (42.5 us), at typical (172.5 us) and in the
-levels bench at slow_cold (28.8 us). Each failure repeats exactly, and ``itl4=100`` did not help.
-Tightening reltol to 5e-5 cured those five, but the next clean-clone run then failed in the power
-bench at typical (20.0 us, node pixel_out). The trapezoidal method passed every case that gear had
-failed (the transfer runs at typical and slow_cold, the levels run at slow_cold and the power run),
-so the whole-column decks set ``method=trap`` with a 5 ns step. In a three-frame run at typical it
-moved one code by 1 LSB against gear and ran 20% faster.
+**Timestep lost at a decision.** After this round's changes, sign-off runs lost their timestep now
+and then, each time a few nanoseconds after a strobe, where the comparator decides: the transfer
+bench at slow_cold (43 us, node col), the levels bench at slow_cold (21 us), transfer at slow_hot (84
+and 104 us), transfer at typical (172.5 us) and the power bench (20.0 us, node pixel_out). Each
+failure repeats exactly. A 5 ns or 2 ns maximum step, ``rshunt=1e12``, ``maxord=2``, ``itl4=100``,
+reltol 5e-5 and the trapezoidal method each cured some of these cases and failed on others. The
+failures began with the comparator's new buffer inverters, whose four nodes, like q and qb and
+clkb, had no capacitance in the schematic, so the latch's regeneration ran between nodes of a few
+tenths of a femtofarad. Each of them now carries an estimated 1 fF of wire, as outp and outn did.
+With that, the failing transfer runs at slow_cold and slow_hot, the levels run at slow_cold and the
+power run all pass on gear at reltol 1e-4 and a 5 ns step, which the whole-column decks use.
 
 **Standby operating point found no solution.** With the eight-device bottom-plate switches the
 standby deck's operating point failed every stepping method and its transient stopped with too many

@@ -55,7 +55,8 @@ level reads 990. The model rows (enob_slow, enob_typical, model_agreement) and t
 
 ## How it works
 
-A frame is sixteen clocks of 625 ns. Clock 0 clears the SAR register and parks the DAC at code 0.
+A frame is sixteen clocks of 625 ns. Clock 0 loads the pedestal into the SAR register, and the DAC
+follows it.
 Both sides sample from the rising edge of clock 1. P opens on the falling edge in clock 2, 312 ns
 before the bench fires the pixel's transfer gate at clock 3, and N opens at clock 5 after 1.25 us of
 signal settling. Bits 9 to 0 are tried in clocks 5 to 14. The DAC moves after each rising edge, the
