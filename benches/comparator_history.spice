@@ -72,7 +72,7 @@ while step lt 12
     alterparam test_$cell=$&middle
   end
   reset
-  tran 0.2n $&t_end 0 2n
+  tran 0.1n $&t_end 0 2n
   let vhalf = v(vdd)[0]/2
   foreach cell run_high_cm045 run_low_cm045 run_high_cm065 run_low_cm065
     meas tran decision_$cell find v(x{$cell}.decision) at=$&t_read_run
