@@ -165,7 +165,7 @@ Whole column
 **Input range clipped at both ends.** With the plates sampling at code 0 and vrefp at 0.21 V, a
 zero difference read 3 LSB above 0 at typical and below 0 in one of five mismatch samples, and 0.40 V
 would have read about 1039. The comparator's offset over 200 mismatch samples at typical has a sigma
-of 4.70 LSB (doc/comparator_offset.rst), so 4.5 sigma is 21 LSB. The pedestal of 24 codes leaves a
+of 4.77 LSB with the buffered comparator (4.70 before, doc/comparator_offset.rst), so 4.5 sigma is 21.5 LSB. The pedestal of 24 codes leaves a
 zero difference at 26 to 28 over the corners, and vrefp is 0.232 V on the extracted array, which
 puts 0.40 V at 984 to 991 (transfer bench, typical and fast_hot, before the sign-off run). Covered by
 the range rows on ``code_zero`` and ``code_full``.

@@ -129,9 +129,9 @@ row names another run.
        difference read 0 in one.
      - high
      - A pedestal of 24 codes and vrefp = 0.232 V, chosen on the extracted array. The comparator's
-       offset sigma over 200 mismatch samples is 4.70 LSB at typical, so the pedestal holds 4.5 sigma
-       (21 LSB) above a zero difference with the systematic offset of every corner, and the top
-       leaves at least 21 codes above 0.40 V. @@RANGE@@
+       offset sigma over 200 mismatch samples is 4.77 LSB at typical, so the pedestal holds 4.5 sigma
+       (21.5 LSB) above a zero difference with the systematic offset of every corner, and the top
+       leaves at least 21 codes above 0.40 V. In the clean-clone sign-off run (extracted array) a zero difference reads 24 to 28 over the corners and 24 to 34 over the five samples, and 0.40 V reads 974 to 991 and 983 to 993.
      - transfer (``code_zero``, ``code_full``), rows range_zero, range_full and their mismatch rows;
        ``make comparator-offset`` (doc/comparator_offset.rst)
    * - 14
@@ -146,7 +146,7 @@ row names another run.
      - Five seeds sized the range. With sigma about 4.4 LSB, 5 to 11% of columns would still clip
        their dark level.
      - medium
-     - Sigma from 200 samples (4.70 LSB at 0.45 V common mode, typical, schematic), and the pedestal
+     - Sigma from 200 samples (4.77 LSB at 0.45 V common mode, typical, schematic, buffered comparator), and the pedestal
        and headroom sized from it.
      - ``make comparator-offset``; datasheet, not built yet
    * - 16
@@ -155,7 +155,7 @@ row names another run.
      - high
      - A 10 ns maximum step (same codes as 2 ns), the level search at 20 ns, and eight devices a bit
        in the bottom-plate switches in place of eighteen (182 transistors for both sides in place of
-       378). @@SPEED@@
+       378). The whole-column decks run at a 5 ns step on gear; the 10 ns step lost the timestep in some runs (design notes). The clean-clone run took 20 minutes and 111 CPU-minutes, about 0.4 CPU-minutes a frame, so the 0.25 CPU-minute and 90 CPU-minute aims are not met and stay pending.
      - ``.ci/run`` prints the wall and CPU time of the test command and the run time of each bench
    * - 17
      - The bridge was weak before layout: b5_excess 0.71 LSB at typical and 0.81 at fast_hot.
@@ -170,7 +170,7 @@ row names another run.
      - medium
      - A fast_hot transfer run with the dummies' gate current switched off in a copy of the model
        read 1.60 LSB against 2.09, so the droop is about 0.5 LSB of it. No fix keeps the injection
-       spread in budget, so the droop row stays pending with these figures. @@CORNERS@@
+       spread in budget, so the droop row stays pending with these figures. With the extracted array, transfer_corners reads 0.82 LSB at typical, 1.44 at fast_hot, 1.85 at slow_cold and 2.03 at slow_hot, so the 1.5 LSB aim is missed at the slow corners.
      - transfer_corners on the extracted array; sample_switch bench (``droop_lsb``)
    * - 19
      - Benches share no results, so the standby bench cannot read a routed netlist made by the flow
@@ -191,13 +191,12 @@ row names another run.
      - Two causes. The SR latch loaded outp and outn by its stored state, which the history bench
        showed as 0.31 to 0.59 LSB; the latch now sits behind two inverters per side (0.01 LSB). In
        the column the tail's 40 mV common-mode kick met P and N plates on opposite references at the
-       major carry and turned differential during the decision; the bottom-plate switches are three
-       times wider, so it settles first. @@CARRY@@
+       major carry and turns differential during the decision, which is still open. Wider switches were reverted because they took level_shift at fast_hot to 2 LSB, so carry_widest reads 3.5 LSB and stays pending after three attempts (design notes); carry_missing reads 0.
      - row comparator_history at every corner; rows carry_missing and carry_widest at typical
    * - 22
      - The level shift was at its limit at fast_hot, every pair moving by -1 LSB.
      - high
      - Runs with the dummies' gate current switched off, or without either dummy, left the shift as
        it was, so the hold droop is not its cause. The levels bench prints the mean signed change of
-       its pairs. @@LEVELS@@
+       its pairs. With the extracted array the largest change is 1 LSB at every corner and the mean change -0.25 to -0.75 LSB. In the fast_hot frames the sampled difference itself moves by about 0.7 LSB between the two common modes, a cause not yet found.
      - level_shift at every corner with the extracted array (``shift_mean_lsb`` printed)

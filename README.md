@@ -27,31 +27,54 @@ column under a shared clock, reference and bias.
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), in one run of
-`signoff run signoff/kusan_column.toml` on the bench named in its row. Rows marked own are the
-project's rows, not the specification's. Rows that are not met, and parts that are not built yet,
-are listed in `signoff/pending`.
+Every figure below comes from one clean-clone run of `.ci/run` (`signoff run` on both
+configurations), with every leaf on its schematic except the DAC array, which is drawn and extracted
+(marked extracted), unless its row names another run. Rows marked own are the project's rows, not
+the specification's. Rows that are not met, and parts that are not built yet, are listed in
+`signoff/pending`.
 
 | Row | Limit | Figure | Where | Bench |
 |---|---|---|---|---|
-| function_typical | 0 faults | 0 | typical | transfer |
-| function_corners | 0 faults | 0 | all four corners | transfer |
-| transfer_typical | at most 2 LSB | 1.28 LSB | typical | transfer |
-| transfer_mismatch | at most 2 LSB | 0.96 to 1.42 LSB | five samples at typical | transfer |
-| transfer_corners | at most 3 LSB, DAC extracted | 1.10 to 2.05 LSB, DAC schematic | all four corners | transfer |
-| level_shift | at most 1 LSB | 1 LSB | all four corners | levels |
-| wake | at most 2 LSB | 0 LSB | all four corners | wake |
-| active_power | at most 12 uW | 9.13 uW | typical | power |
-| powerdown_current | at most 50 nA | 27.6 nA | typical | standby |
-| powerdown_current_hot (stretch) | at most 500 nA | 486 nA | fast_hot | standby |
-| sampled_cap | at least 0.5 pF | 0.603 to 0.733 pF | all four corners | dac_cap |
-| comparator_decision (own) | at most 250 ns | 231 ns | slow_cold | comparator |
+| function_typical | 0 faults | 0 | typical | transfer, extracted |
+| function_corners | 0 faults | 0 | all four corners | transfer, extracted |
+| transfer_typical | at most 2 LSB | 0.82 LSB | typical | transfer, extracted |
+| transfer_mismatch | at most 2 LSB | 1.04 to 1.65 LSB | five samples at typical | transfer, extracted |
+| transfer_corners | at most 3 LSB | 0.82 to 2.03 LSB | all four corners | transfer, extracted |
+| level_shift | at most 1 LSB | 1 LSB (mean change -0.25 to -0.75 LSB) | all four corners | levels, extracted |
+| wake | at most 2 LSB | 0 LSB | all four corners | wake, extracted |
+| active_power | at most 12 uW | 9.26 uW | typical | power, extracted |
+| powerdown_current | at most 50 nA | 28.4 nA | typical | standby, extracted, logic from the mapped netlist |
+| powerdown_current_hot (stretch) | at most 500 nA | 384 nA | fast_hot | standby, extracted |
+| sampled_cap | at least 0.5 pF | 0.638 to 0.766 pF | all four corners | dac_cap, extracted |
+| sampled_cap_drawn | at least 0.5 pF | 0.638 to 0.766 pF, DRC clean, LVS match | all four corners | dac_cap on signoff/dac_array.toml, extracted |
+| range_zero (own) | at least 1 | 24 to 28 | all four corners | transfer, extracted |
+| range_zero_mismatch (own) | at least 1 | 24 to 34 | five samples at typical | transfer, extracted |
+| range_full (own) | at most 1022 | 974 to 991 | all four corners | transfer, extracted |
+| range_full_mismatch (own) | at most 1022 | 983 to 993 | five samples at typical | transfer, extracted |
+| dac_bit5_excess (own) | within 0.25 LSB | -0.03 to +0.01 LSB | all four corners | dac_weights, extracted |
+| dac_bit9_excess (own) | within 0.5 LSB | +0.29 to +0.32 LSB | all four corners | dac_weights, extracted |
+| carry_missing (own) | 0 codes | 0 | typical | carry, extracted |
+| carry_widest (own) | at most 2 LSB | 3.5 LSB, unmet after three attempts | typical | carry, extracted |
+| comparator_history (own) | at most 0.1 LSB | 0.01 LSB (the search's step) | all four corners | comparator_history, from `signoff sim` at each corner |
+| comparator_decision (own) | at most 250 ns | 234 ns | slow_cold | comparator |
 | comparator_cin_change (own) | at most 0.6 fF | 0.20 to 0.32 fF | all four corners | comparator |
-| comparator_cin_change_evaluating (own) | at most 0.6 fF | 0.59 to 11.2 fF, unmet | all four corners | comparator |
+| comparator_cin_change_evaluating (own) | at most 0.6 fF | 1.06 to 10.9 fF, unmet | all four corners | comparator |
+| kit_rule_wide_metal (own) | 0 violations | 0 of 127 wide lines | drawn array | kit_rules on build/layout/dac_array.gds |
+| kit_rule_latchup (own) | 0 violations | not measured, no N+ area in the array | drawn array | kit_rules |
 
-The transfer bench at typical gives an offset of 3.3 LSB and a gain error of +1.18%, and its top
-level reads 990. The model rows (enob_slow, enob_typical, model_agreement) and the logic rows
-(logic_bench, logic_reset, flow_routing, slack_slow, slack_fast) have no bench yet and are pending.
+A zero difference reads 24 to 34 and 0.40 V reads 974 to 993 over the corners and samples, so both
+ends keep more than 4.5 sigma of the comparator's offset (4.77 LSB over 200 samples at typical,
+doc/comparator_offset.rst) clear of codes 0 and 1023. The model rows (enob_slow, enob_typical,
+model_agreement) and the logic rows (logic_bench, logic_reset, flow_routing, slack_slow,
+slack_fast) have no bench yet and are pending. The crossings of the ranges are in
+doc/crossings.rst.
+
+The clean-clone run took 20 minutes of wall time and 111 CPU-minutes on the 8-core machine, about 0.4
+CPU-minutes for each whole-column frame (a transfer run of 18 frames took 442 s at most). The planted
+faults (the comparator's latch reset input left unbuffered, caught by comparator_history, and a via
+loop one column short in the array, caught by LVS) are rerun by the same command.
+
+![The drawn DAC array](doc/dac_array.png)
 
 ## How it works
 
