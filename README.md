@@ -55,7 +55,7 @@ the specification's. Rows that are not met, and parts that are not built yet, ar
 | dac_bit9_excess (own) | within 0.5 LSB | +0.29 to +0.32 LSB | all four corners | dac_weights, extracted |
 | carry_missing (own) | 0 codes | 0 | typical | carry, extracted |
 | carry_widest (own) | at most 2 LSB | 3.5 LSB, unmet after three attempts | typical | carry, extracted |
-| comparator_history (own) | at most 0.1 LSB | 0.01 LSB (the search's step) | all four corners | comparator_history, from `signoff sim` at each corner |
+| comparator_history (own) | at most 0.1 LSB | 0.01 LSB (the search's step) | all four corners | comparator_history |
 | comparator_decision (own) | at most 250 ns | 234 ns | slow_cold | comparator |
 | comparator_cin_change (own) | at most 0.6 fF | 0.20 to 0.32 fF | all four corners | comparator |
 | comparator_cin_change_evaluating (own) | at most 0.6 fF | 1.06 to 10.9 fF, unmet | all four corners | comparator |
@@ -69,8 +69,8 @@ model_agreement) and the logic rows (logic_bench, logic_reset, flow_routing, sla
 slack_fast) have no bench yet and are pending. The crossings of the ranges are in
 doc/crossings.rst.
 
-The clean-clone run took 20 minutes of wall time and 111 CPU-minutes on the 8-core machine, about 0.4
-CPU-minutes for each whole-column frame (a transfer run of 18 frames took 442 s at most). The planted
+The clean-clone run took 19 minutes of wall time and 112 CPU-minutes on the 8-core machine, about 0.4
+CPU-minutes for each whole-column frame (a transfer run of 18 frames took 433 s at most). The planted
 faults (the comparator's latch reset input left unbuffered, caught by comparator_history, and a via
 loop one column short in the array, caught by LVS) are rerun by the same command.
 
