@@ -4,13 +4,12 @@
 .include bench/column_line.spice
 .include bench/bias_source.spice
 .include bench/level_replica.spice
+.include bench/references.spice
 .include spice/kusan_column.spice
 
-* supplies and references
+* supplies
 vdd vdd 0 {vdd}
 vpix vpix 0 {vpix}
-vrefp vrefp 0 {0.232+0}
-vrefn vrefn 0 {0+0}
 vdd_bias vdd_bias 0 {vdd}
 
 * power-down through 1 kOhm, released at t_release

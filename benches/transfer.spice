@@ -7,6 +7,7 @@ Transfer at 16 levels
 .param t_start = 5.0u
 .param tfirst = {tclk/2 + 8*tclk}
 .param frames = 18
+.csparam frames = {frames}
 .param t_stop = {tfirst + frames*tframe - tclk}
 
 .include bench/column_bench.spice
@@ -26,10 +27,10 @@ let tclk = 625n
 let tframe = 16*tclk
 let tfirst = tclk/2 + 8*tclk
 let reset_level = 0.65
-let frames = 18
 
-* 16 fit levels, each after a far one, then a zero and a full-scale difference outside the fit
-let levels = vector(frames)
+* 16 fit levels, each after a far one, then a zero and a full-scale difference outside the fit.
+* The agreement bench runs this deck with frames = 16, which leaves the last two out.
+let levels = vector(18)
 let k = 0
 while k < 16
   let levels[k] = 0.015 + 0.0244*k
@@ -37,7 +38,7 @@ while k < 16
 end
 let levels[16] = 0
 let levels[17] = 0.40
-let order = vector(frames)
+let order = vector(18)
 let slot = 0
 while slot < 8
   let order[2*slot] = slot

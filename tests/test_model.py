@@ -1,0 +1,180 @@
+import os
+
+import numpy as np
+import pytest
+
+from kusan import agreement, model, spectrum
+
+LSB = 0.4 / 1024
+RESET = 0.6
+
+
+def ideal_parameters(**changes):
+    """A column with exact binary weights, one LSB of 0.4/1024 V, and no error terms."""
+    grid_plate = np.array([0.0, 1.2])
+    grid_col = np.array([0.0, 1.2])
+    zero = np.zeros((2, 2))
+    values = dict(
+        temperature_k=300.0,
+        pedestal=24,
+        vref_v=0.4,
+        weight_p=2.0 ** np.arange(10) / 2048,
+        weight_n=2.0 ** np.arange(10) / 2048,
+        cinv_p={"mp": 1 / 0.7e-12, "lp": 0.0},
+        cinv_n={"mn": 1 / 0.7e-12, "ln": 0.0},
+        offset_v=(0.0, 0.0),
+        noise_v=(0.0, 0.0),
+        injection_level_v=np.array([0.2, 0.7]),
+        injection_p_v=np.zeros(2),
+        injection_n_v=np.zeros(2),
+        leakage=model.LeakageTable(grid_plate, grid_col, {node: zero for node in ("mp", "lp", "mn", "ln")}),
+        signal_residue=0.0,
+        plate_residue=0.0,
+    )
+    values.update(changes)
+    return model.Parameters(**values)
+
+
+def convert(parameters, steps, noise=False, reset=RESET):
+    difference = (np.asarray(steps, dtype=float) + 0.5) * LSB
+    frames = np.full(len(difference), reset)
+    return model.Column(parameters, noise=noise, seed=3).convert(frames, frames - difference)
+
+
+STEPS = [-10, 0, 100, 487, 511, 998]
+
+
+def test_ideal_column_counts_from_the_pedestal():
+    codes = convert(ideal_parameters(), STEPS)
+    assert list(codes) == [24 + step for step in STEPS]
+
+
+def test_offset_lowers_the_codes():
+    codes = convert(ideal_parameters(offset_v=(3 * LSB, 3 * LSB)), STEPS)
+    assert list(codes) == [24 + step - 3 for step in STEPS]
+
+
+def test_injection_on_each_side_moves_the_codes_apart():
+    raised_n = convert(ideal_parameters(injection_n_v=np.full(2, 2 * LSB)), STEPS)
+    raised_p = convert(ideal_parameters(injection_p_v=np.full(2, 2 * LSB)), STEPS)
+    assert list(raised_n) == [24 + step - 2 for step in STEPS]
+    assert list(raised_p) == [min(24 + step + 2, 1023) for step in STEPS]
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_droop_follows_the_leakage_and_the_hold_time(sign):
+    # 2.4 LSB on P by the last strobe, 12 clocks after P holds
+    cap = 0.7e-12
+    current = sign * 2.4 * LSB * cap / (12 * model.CLOCK_S)
+    plate = np.array([0.0, 1.2])
+    tables = {node: np.zeros((2, 2)) for node in ("lp", "mn", "ln")}
+    tables["mp"] = np.full((2, 2), current)
+    leakage = model.LeakageTable(plate, plate, tables)
+    codes = convert(ideal_parameters(leakage=leakage), [100, 487, 700])
+    assert list(codes) == [24 + step + 2 * sign for step in [100, 487, 700]]
+
+
+def test_signal_residue_leaves_part_of_the_step():
+    # N keeps 1% of a 0.3 V fall from the reset level, 7.7 LSB
+    difference = np.array([0.3])
+    reset = np.array([RESET])
+    settled = model.Column(ideal_parameters(), noise=False).convert(reset, reset - difference)
+    slow = model.Column(ideal_parameters(signal_residue=0.01), noise=False).convert(reset, reset - difference)
+    assert settled[0] - slow[0] in (7, 8)
+
+
+def test_ktc_noise_of_both_sides():
+    # 10 fF on each side gives 0.64 mV a side, 2.33 LSB together
+    parameters = ideal_parameters(cinv_p={"mp": 1e14, "lp": 0.0}, cinv_n={"mn": 1e14, "ln": 0.0})
+    codes = convert(parameters, np.full(20000, 400), noise=True)
+    expected = np.sqrt(2 * model.BOLTZMANN * 300.0 * 1e14) / LSB
+    assert np.std(codes) == pytest.approx(np.sqrt(expected ** 2 + 1 / 12), rel=0.04)
+    assert np.mean(codes) == pytest.approx(24 + 400, abs=0.1)
+
+
+def test_comparator_noise_follows_the_common_mode():
+    parameters = ideal_parameters(noise_v=(0.0, 2e-3), cinv_p={"mp": 0.0, "lp": 0.0},
+                                  cinv_n={"mn": 0.0, "ln": 0.0})
+    quiet = convert(parameters, np.full(200, 20), noise=True, reset=0.40)
+    loud = convert(parameters, np.full(200, 20), noise=True, reset=0.75)
+    assert np.all(quiet == 44)
+    assert np.std(loud) > 1.0
+
+
+def test_sine_record_stays_unclipped_and_near_ten_bits():
+    codes = model.sine_record(model.Column(ideal_parameters(), noise=False))
+    assert 0 < codes.min() and codes.max() < 1023
+    result = spectrum.analyse(codes)
+    amplitude_lsb = model.SINE_AMPLITUDE_V / LSB
+    assert result.amplitude_lsb == pytest.approx(amplitude_lsb, rel=0.01)
+    ideal_sndr = 6.02 * 10 + 1.76 + 20 * np.log10(amplitude_lsb / 512)
+    assert result.sndr_db == pytest.approx(ideal_sndr, abs=0.5)
+
+
+@pytest.mark.parametrize("model_codes, transistor_codes", [([10, 20], [11, 17]), ([20, 10], [17, 11])])
+def test_agreement_keeps_the_largest_difference_in_either_order(model_codes, transistor_codes):
+    rms, worst, difference = agreement.compare(model_codes, transistor_codes)
+    assert worst == 3
+    assert rms == pytest.approx(np.sqrt(5))
+    assert sorted(difference) == [-1, 3]
+
+
+def test_agreement_needs_equal_records():
+    with pytest.raises(model.ModelError):
+        agreement.compare([1, 2, 3], [1, 2])
+
+
+def write_leakage(path, rows):
+    header = "v-sweep col_v plate_v leak_mp leak_lp leak_mn leak_ln"
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write(header + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.6e}" for value in row) + "\n")
+
+
+def leakage_rows():
+    rows = []
+    for col in (0.2, 0.7):
+        for plate in (0.1, 0.5, 0.9):
+            current = 1e-12 * plate + 1e-13 * col
+            rows.append((plate, col, plate, current, 2 * current, -current, 0.0))
+    return rows
+
+
+def test_leakage_table_reads_its_grid(tmp_path):
+    path = tmp_path / "leakage.txt"
+    write_leakage(path, leakage_rows())
+    table = model.read_leakage(str(path))
+    assert table.current("mp", 0.5, 0.7) == pytest.approx(0.57e-12)
+    assert table.current("lp", 0.3, 0.2) == pytest.approx(2 * 0.32e-12)
+    assert table.current("mn", 0.9, 0.45) == pytest.approx(-(0.9e-12 + 0.45e-13))
+
+
+def test_leakage_table_with_a_hole_fails(tmp_path):
+    path = tmp_path / "leakage.txt"
+    write_leakage(path, leakage_rows()[:-1])
+    with pytest.raises(model.ModelError):
+        model.read_leakage(str(path))
+
+
+def test_garbled_or_missing_tables_fail(tmp_path):
+    path = tmp_path / "injection.txt"
+    path.write_text("* injection\n0.2 0.1e-3 0.1e-3\n0.3 0.1e-3 garbled\n")
+    with pytest.raises(model.ModelError):
+        model.read_injection(str(path))
+    path.write_text("* injection\n0.3 0.1e-3 0.1e-3\n0.2 0.1e-3 0.1e-3\n")
+    with pytest.raises(model.ModelError):
+        model.read_injection(str(path))
+    with pytest.raises(model.ModelError):
+        model.read_injection(str(tmp_path / "missing.txt"))
+    with pytest.raises(model.ModelError):
+        model.read_leakage(str(tmp_path / "missing.txt"))
+
+
+def test_pedestal_comes_from_the_logic(tmp_path):
+    root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+    assert model.read_pedestal(root) == 24
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "sar_control.sv").write_text("module sar_control; endmodule\n")
+    with pytest.raises(model.ModelError):
+        model.read_pedestal(str(tmp_path))
