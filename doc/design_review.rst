@@ -23,7 +23,8 @@ the design notes.
        an offset that no block bench sees.
      - high
      - P opens on the falling edge in clock 2, 312 ns before the transfer gate.
-     - transfer (prints ``guard_p_ns``); agreement, not built yet
+     - transfer (prints ``guard_p_ns``); logic (P's window in each half clock); agreement, not built
+       yet
    * - 2
      - N opened on the clock-5 edge on which b9 moves. With 0.5 ns of overlap, MN bleeds 4 to 19 LSB
        back into the column.
@@ -36,7 +37,8 @@ the design notes.
      - medium
      - N closes with P at clock 1, so phase S starts from the reset level and lasts 1.25 us. The
        plates follow the column while idle.
-     - transfer, with each frame after a far level; wake, with the plates starting at 1.1 V
+     - transfer, with each frame after a far level; wake, with the plates starting at 1.1 V; logic
+       (both sides track while idle)
    * - 4
      - Decap fill adds 41 to 380 nA of leakage, and the synthesised netlist hides it.
      - high
@@ -65,7 +67,8 @@ the design notes.
        start at 5.0 us was ignored and the wake test compared two later frames.
      - high
      - The synchroniser's two edges count in the eight. ready rises on the seventh edge.
-     - wake (requests its frame on the eighth edge, and a missing valid prints no figure)
+     - wake (requests its frame on the eighth edge, and a missing valid prints no figure); logic
+       (ready after the seventh edge, a request on the seventh refused and one on the eighth taken)
    * - 8
      - At 0.64 to 0.70 V common mode and slow_cold the PMOS pair is below threshold, and a small pair
        takes 90 to 560 ns to decide.

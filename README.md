@@ -47,6 +47,8 @@ the specification's. Rows that are not met, and parts that are not built yet, ar
 | powerdown_current_hot (stretch) | at most 500 nA | 384 nA | fast_hot | standby, extracted |
 | sampled_cap | at least 0.5 pF | 0.638 to 0.766 pF | all four corners | dac_cap, extracted |
 | sampled_cap_drawn | at least 0.5 pF | 0.638 to 0.766 pF, DRC clean, LVS match | all four corners | dac_cap on signoff/dac_array.toml, extracted |
+| logic_bench | 0 failed checks | 0 of 74563 checks on each view | typical | logic, `signoff sim` at typical, RTL and mapped netlist |
+| logic_reset | 0 unknown outputs | 0 of 16 output bits on each view | typical | logic, `signoff sim` at typical, RTL and mapped netlist |
 | range_zero (own) | at least 1 | 24 to 28 | all four corners | transfer, extracted |
 | range_zero_mismatch (own) | at least 1 | 24 to 34 | five samples at typical | transfer, extracted |
 | range_full (own) | at most 1022 | 974 to 991 | all four corners | transfer, extracted |
@@ -65,14 +67,15 @@ the specification's. Rows that are not met, and parts that are not built yet, ar
 A zero difference reads 24 to 34 and 0.40 V reads 974 to 993 over the corners and samples, so both
 ends keep more than 4.5 sigma of the comparator's offset (4.77 LSB over 200 samples at typical,
 doc/comparator_offset.rst) clear of codes 0 and 1023. The model rows (enob_slow, enob_typical,
-model_agreement) and the logic rows (logic_bench, logic_reset, flow_routing, slack_slow,
-slack_fast) have no bench yet and are pending. The crossings of the ranges are in
-doc/crossings.rst.
+model_agreement) and the flow rows (flow_routing, slack_slow, slack_fast) have no bench yet and are
+pending. The crossings of the ranges are in doc/crossings.rst.
 
 The clean-clone run took 19 minutes of wall time and 112 CPU-minutes on the 8-core machine, about 0.4
 CPU-minutes for each whole-column frame (a transfer run of 18 frames took 433 s at most). The planted
 faults (the comparator's latch reset input left unbuffered, caught by comparator_history, and a via
-loop one column short in the array, caught by LVS) are rerun by the same command.
+loop one column short in the array, caught by LVS) are rerun by the same command. The logic fault (P's
+hold one clock short, caught by logic_bench) was added after that run and has been run only on a
+patched copy with `signoff sim`.
 
 ![The drawn DAC array](doc/dac_array.png)
 
@@ -100,6 +103,16 @@ still connected to the column.
 pd opens every sampling switch, turns the load off, opens the ibias input and grounds the mirror
 gates. Its release passes a two-flop synchroniser, and ready rises on the seventh rising edge, so a
 frame requested on the eighth edge, 5.0 us after release in the worst phase, converts.
+
+After a frame with no start pending, valid stays high with the code until the next clock 0 or pd.
+
+The logic bench runs two Icarus testbenches on rtl/sar_control.sv and on the mapped netlist with the
+kit's cell models. The self-checking bench converts 295 frames against a behavioural comparator that
+decides 250 ns after each strobe: the ends of the range, the pedestal, the major carry and 240
+fixed-seed random levels. It checks every output against the frame table in the middle of each half
+clock, and asserts pd in each half of every clock of a frame. The reset test holds pd with the clock
+stopped and then running, releases it, and counts the output bits that are ever x or z before a
+start.
 
 ## Ports
 
@@ -143,10 +156,10 @@ bench, and prints `signoff/pending`.
 | xschem/ | leaf cells (dac_array.sch and dac_switches.sch are typed out by scripts/) |
 | spice/ | kusan_column_core (leaves wired by hand) and kusan_column (with the logic in d_cosim) |
 | rtl/ | sar_control and its cosimulation wrapper |
-| bench/ | bench models (pixel follower, column line, bias generator, level replica) and shared bench parts |
+| bench/ | bench models (pixel follower, column line, bias generator, level replica), shared bench parts and the logic's Icarus testbenches |
 | benches/ | ngspice decks of the sign-off and leaf benches |
 | layout/ | the Magic Tcl script that draws the DAC array |
-| kusan/ | measurement code (transfer fit, carry sweep, power and standby commands, the kit-rule script, the offset record) |
+| kusan/ | measurement code (transfer fit, carry sweep, power, standby and logic commands, the kit-rule script, the offset record) |
 | doc/ | design review, design notes, crossings, comparator offset and the picture of the array |
 | signoff/ | configurations, the locked limits and the pending list |
 | crossings/ | configuration of the crossing corners, kept out of signoff/ so that CI does not run it |
