@@ -14,9 +14,9 @@ LOGIC_LIB := build/logic/kusan_logic.so
 MAPPED := build/logic/sar_control_mapped.v build/logic/cells_sim.v
 TYPICAL_LIB := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-.PHONY: all netlists logic mapped layout plots convert crossings comparator-offset test clean
+.PHONY: all netlists logic mapped layout flow plots convert crossings comparator-offset test clean
 
-all: netlists logic mapped layout
+all: netlists logic mapped layout flow
 
 netlists: $(NETLISTS)
 
@@ -25,6 +25,8 @@ logic: $(LOGIC_LIB)
 mapped: $(MAPPED)
 
 layout: build/layout/dac_array.gds
+
+flow: build/flow/sar_control_filled.v
 
 plots: doc/dac_array.png
 
@@ -79,6 +81,10 @@ build/logic/sar_control_mapped.v: build/logic/sar_control_synth.v scripts/buffer
 # cell models for Icarus, made from the Liberty's functions
 build/logic/cells_sim.v: build/logic/typical.lib
 	TMPDIR=/tmp yosys -q -p "read_liberty -ignore_miss_func build/logic/typical.lib; write_verilog -noattr $@"
+
+# The stock OpenROAD flow on sar_control, about a minute on one thread. The filled netlist is its last output.
+build/flow/sar_control_filled.v: rtl/sar_control.sv $(wildcard flow/*)
+	flow/run_flow.sh
 
 convert: all
 	signoff sim signoff/kusan_column.toml transfer --corner typical --samples 0

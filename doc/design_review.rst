@@ -40,9 +40,9 @@ the design notes.
    * - 4
      - Decap fill adds 41 to 380 nA of leakage, and the synthesised netlist hides it.
      - high
-     - Fill cells only, about 22 flops, leakage from the routed and filled netlist once it exists.
-       The standby bench names the netlist it used.
-     - standby; flow, not built yet
+     - Fill cells only (sg13g2_fill_1 to 8, placed before detailed routing), about 22 flops, and
+       leakage from the routed and filled netlist. The standby bench names the netlist it used.
+     - standby; flow
    * - 5
      - With the diode left on in power-down the ibias pin draws 250 nA. An ideal bench source into an
        open pin leaves the operating point undefined.
@@ -176,14 +176,15 @@ row names another run.
      - Benches share no results, so the standby bench cannot read a routed netlist made by the flow
        bench.
      - medium
-     - ``make`` will run the flow into build/, where both benches read it.
-     - flow and standby, not built yet
+     - ``make`` runs the flow into build/flow, where both benches read it.
+     - flow and standby
    * - 20
      - The kit-rule script would measure no shape on a capacitor array and print 0.
      - low
      - The script prints the shapes it measured for each rule and leaves out the violations of a rule
-       that measured none, so its row fails. The latch-up rule waits for the routed logic.
-     - rows kit_rule_wide_metal, kit_rule_wide_metal_measured and kit_rule_latchup (pending)
+       that measured none, so its row fails. It runs on the drawn array and on the routed logic's
+       GDS, where the latch-up rule finds N+ areas.
+     - rows kit_rule_wide_metal, kit_rule_wide_metal_measured and kit_rule_latchup
    * - 21
      - The comparator's threshold depended on its history, about 1.4 LSB, and code 511 read 3.5 LSB
        wide across the major carry.

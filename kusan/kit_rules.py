@@ -183,37 +183,58 @@ def wide_metal(layout, cell):
     return count, violations
 
 
-def report(layout, cell):
+def measure(layout, cell):
     nplus_areas, far_areas = latchup(layout, cell)
-    print(f"latchup_shapes = {nplus_areas}")
-    if nplus_areas:
-        print(f"latchup_violations = {len(far_areas)}")
-        for box in far_areas:
-            print(f"kit_rules: LU.b: N+ area at ({box.left * layout.dbu:.3f}, {box.bottom * layout.dbu:.3f}) to "
-                  f"({box.right * layout.dbu:.3f}, {box.top * layout.dbu:.3f}) has a part over "
-                  f"{TIE_REACH_UM:g} um from any substrate tie", file=sys.stderr)
-    else:
-        print(f"kit_rules: LU.b not checked, {cell.name} has no N+ active area outside an NWell", file=sys.stderr)
+    for box in far_areas:
+        print(f"kit_rules: LU.b: N+ area in {cell.name} at ({box.left * layout.dbu:.3f}, "
+              f"{box.bottom * layout.dbu:.3f}) to ({box.right * layout.dbu:.3f}, {box.top * layout.dbu:.3f}) "
+              f"has a part over {TIE_REACH_UM:g} um from any substrate tie", file=sys.stderr)
+    if not nplus_areas:
+        print(f"kit_rules: LU.b not checked on {cell.name}, it has no N+ active area outside an NWell",
+              file=sys.stderr)
 
     wide_count, violations = wide_metal(layout, cell)
+    for violation in violations:
+        print(f"kit_rules: {violation.line()} in {cell.name}", file=sys.stderr)
+    if not wide_count:
+        print(f"kit_rules: wide-metal spacing not checked on {cell.name}, it has no line wide enough "
+              f"for any of its rules", file=sys.stderr)
+    return nplus_areas, len(far_areas), wide_count, len(violations)
+
+
+def report(measured):
+    """Totals over every layout, and each layout's shapes when there are several."""
+    nplus_areas = sum(figures[0] for figures in measured.values())
+    wide_count = sum(figures[2] for figures in measured.values())
+    if len(measured) > 1:
+        for name, figures in measured.items():
+            print(f"latchup_shapes_{name} = {figures[0]}")
+    print(f"latchup_shapes = {nplus_areas}")
+    if nplus_areas:
+        print(f"latchup_violations = {sum(figures[1] for figures in measured.values())}")
+    if len(measured) > 1:
+        for name, figures in measured.items():
+            print(f"wide_metal_shapes_{name} = {figures[2]}")
     print(f"wide_metal_shapes = {wide_count}")
     if wide_count:
-        print(f"wide_metal_violations = {len(violations)}")
-        for violation in violations:
-            print(f"kit_rules: {violation.line()}", file=sys.stderr)
-    else:
-        print(f"kit_rules: wide-metal spacing not checked, {cell.name} has no line wide enough for any of its rules",
-              file=sys.stderr)
+        print(f"wide_metal_violations = {sum(figures[3] for figures in measured.values())}")
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="kusan.kit_rules", description=__doc__)
-    parser.add_argument("gds")
-    parser.add_argument("--top", help="top cell, when the GDS has more than one")
+    parser.add_argument("gds", nargs="+")
+    parser.add_argument("--top", help="top cell, when a single GDS has more than one")
     arguments = parser.parse_args(argv)
     try:
-        layout, cell = load(arguments.gds, arguments.top)
-        report(layout, cell)
+        if arguments.top and len(arguments.gds) > 1:
+            raise KitRuleError("--top needs a single GDS")
+        measured = {}
+        for path in arguments.gds:
+            layout, cell = load(path, arguments.top)
+            if cell.name in measured:
+                raise KitRuleError(f"two layouts have the top cell {cell.name}")
+            measured[cell.name] = measure(layout, cell)
+        report(measured)
     except KitRuleError as error:
         print(f"kit_rules: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-"""Power and leakage of the mapped sar_control from OpenSTA, with activity from a gate simulation."""
+"""Power and leakage of sar_control's gates from OpenSTA, with activity from a gate simulation."""
 
 import os
 import re
@@ -12,6 +12,8 @@ LIBERTY = {
     "typical": ("sg13g2_stdcell_typ_1p20V_25C.lib", 1.20),
     "slow_125c": ("sg13g2_stdcell_slow_1p08V_125C.lib", 1.08),
 }
+MAPPED_NETLIST = os.path.join("build", "logic", "sar_control_mapped.v")
+ROUTED_NETLIST = os.path.join("build", "flow", "sar_control_filled.v")
 # each logic output drives an inverter inside an analog leaf
 OUTPUT_LOAD_PF = 0.005
 TOTAL_ROW = re.compile(r"^Total\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)\s+([-+0-9.eE]+)")
@@ -36,8 +38,8 @@ def run(command, folder, log_name):
     return text
 
 
-def simulate(root, folder, arguments):
-    netlist = os.path.join(root, "build", "logic", "sar_control_mapped.v")
+def simulate(root, folder, arguments, netlist_file):
+    netlist = os.path.join(root, netlist_file)
     cells = os.path.join(root, "build", "logic", "cells_sim.v")
     for path in (netlist, cells):
         if not os.path.isfile(path):
@@ -50,8 +52,8 @@ def simulate(root, folder, arguments):
     return os.path.join(folder, "activity.vcd")
 
 
-def report_power(root, folder, view, vcd):
-    netlist = os.path.join(root, "build", "logic", "sar_control_mapped.v")
+def report_power(root, folder, view, vcd, netlist_file):
+    netlist = os.path.join(root, netlist_file)
     script = os.path.join(folder, "power.tcl")
     with open(script, "w", encoding="ascii") as handle:
         handle.write("\n".join([
@@ -85,12 +87,12 @@ def frame_power(root, folder, codes):
     if len(codes) != 4:
         raise RunError(f"four frame codes needed, got {len(codes)}")
     arguments = [f"+code{index}={int(code)}" for index, code in enumerate(codes)]
-    vcd = simulate(root, folder, arguments)
-    return report_power(root, folder, "typical", vcd)
+    vcd = simulate(root, folder, arguments, MAPPED_NETLIST)
+    return report_power(root, folder, "typical", vcd, MAPPED_NETLIST)
 
 
 def standby_leakage(root, folder, view):
-    """Leakage in power-down with the clock stopped, from the chosen Liberty view."""
+    """Leakage of the routed and filled netlist in power-down with the clock stopped."""
     arguments = ["+standby"] + [f"+code{index}=0" for index in range(4)]
-    vcd = simulate(root, folder, arguments)
-    return report_power(root, folder, view, vcd)
+    vcd = simulate(root, folder, arguments, ROUTED_NETLIST)
+    return report_power(root, folder, view, vcd, ROUTED_NETLIST)

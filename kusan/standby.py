@@ -35,8 +35,9 @@ def main():
         print(f"standby: {error}", file=sys.stderr)
         return 1
     logic_na = logic["leakage_w"] / logic_power.liberty_volts(view) * 1e9
-    print(f"logic leakage from build/logic/sar_control_mapped.v (synthesised, port buffers, "
-          f"no fill), Liberty {logic_power.LIBERTY[view][0]}")
+    print(f"logic leakage from {logic_power.ROUTED_NETLIST} (routed by the stock flow, clock tree, "
+          f"port and hold buffers, sg13g2_fill cells with no leakage in Liberty), "
+          f"Liberty {logic_power.LIBERTY[view][0]}")
     for name, value in zip(PARTS, parts):
         print(f"{name} = {value:.4g}")
     print(f"logic_na = {logic_na:.4g}")

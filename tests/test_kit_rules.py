@@ -31,8 +31,8 @@ def cases(tmp_path_factory):
     return folder
 
 
-def measure(path, *options):
-    done = run("-m", "kusan.kit_rules", str(path), *options)
+def measure(*arguments):
+    done = run("-m", "kusan.kit_rules", *(str(argument) for argument in arguments))
     assert done.returncode == 0, done.stderr
     figures = {}
     for line in done.stdout.splitlines():
@@ -127,10 +127,37 @@ def test_unequal_violations_in_both_orders(cases, name, closest):
     assert listed[0].startswith(f"kit_rules: {closest}: 0.200 um")
 
 
+# several layouts
+
+def test_two_layouts_add_up_in_both_orders(cases):
+    alone = figures_of(cases, "m2_gap_023")
+    for names in (("m2_gap_023", "lu_gap_21_logic"), ("lu_gap_21_logic", "m2_gap_023")):
+        figures, _ = measure(*(cases / f"{name}.gds" for name in names))
+        assert figures["latchup_shapes_TOP"] == 0
+        assert figures["latchup_shapes_LOGIC"] == 1
+        assert figures["latchup_shapes"] == 1
+        assert figures["latchup_violations"] == 1
+        assert figures["wide_metal_shapes_LOGIC"] == 0
+        assert figures["wide_metal_shapes"] == alone["wide_metal_shapes"]
+        assert figures["wide_metal_violations"] == 1
+
+
+def test_two_layouts_with_one_top_name_fail(cases):
+    assert "two layouts" in failure(cases / "m2_gap_023.gds", cases / "lu_gap_21.gds")
+
+
+def test_top_with_two_layouts_fails(cases):
+    assert "single GDS" in failure(cases / "m2_gap_023.gds", cases / "lu_gap_21_logic.gds", "--top", "TOP")
+
+
+def test_one_missing_layout_of_two_fails(cases, tmp_path):
+    assert "no GDS" in failure(cases / "m2_gap_023.gds", tmp_path / "absent.gds")
+
+
 # bad input
 
-def failure(path, *options):
-    done = run("-m", "kusan.kit_rules", str(path), *options)
+def failure(*arguments):
+    done = run("-m", "kusan.kit_rules", *(str(argument) for argument in arguments))
     assert done.returncode != 0
     assert "_violations" not in done.stdout
     return done.stderr

@@ -15,10 +15,10 @@ TOPMETAL2 = (134, 0)
 
 
 class Drawing:
-    def __init__(self):
+    def __init__(self, top="TOP"):
         self.layout = db.Layout()
         self.layout.dbu = 0.001
-        self.top = self.layout.create_cell("TOP")
+        self.top = self.layout.create_cell(top)
 
     def box(self, layer, left, bottom, right, top):
         index = self.layout.layer(*layer)
@@ -47,6 +47,13 @@ def lu_gap_19():
 
 def lu_gap_21():
     return nplus_at(21.0)
+
+
+def lu_gap_21_logic():
+    drawing = Drawing("LOGIC")
+    drawing.tie(0, 0)
+    drawing.nplus(22.0, 0, 23.0, 1)
+    return drawing
 
 
 def lu_long_area():

@@ -43,8 +43,8 @@ the specification's. Rows that are not met, and parts that are not built yet, ar
 | level_shift | at most 1 LSB | 1 LSB (mean change -0.25 to -0.75 LSB) | all four corners | levels, extracted |
 | wake | at most 2 LSB | 0 LSB | all four corners | wake, extracted |
 | active_power | at most 12 uW | 9.26 uW | typical | power, extracted |
-| powerdown_current | at most 50 nA | 28.4 nA | typical | standby, extracted, logic from the mapped netlist |
-| powerdown_current_hot (stretch) | at most 500 nA | 384 nA | fast_hot | standby, extracted |
+| powerdown_current | at most 50 nA | 30.0 nA (logic 24.5 nA) | typical | standby (signoff sim at typical), extracted, logic from the routed and filled netlist |
+| powerdown_current_hot (stretch) | at most 500 nA | 384 nA | fast_hot | standby, extracted, logic from the mapped netlist |
 | sampled_cap | at least 0.5 pF | 0.638 to 0.766 pF | all four corners | dac_cap, extracted |
 | sampled_cap_drawn | at least 0.5 pF | 0.638 to 0.766 pF, DRC clean, LVS match | all four corners | dac_cap on signoff/dac_array.toml, extracted |
 | range_zero (own) | at least 1 | 24 to 28 | all four corners | transfer, extracted |
@@ -59,15 +59,25 @@ the specification's. Rows that are not met, and parts that are not built yet, ar
 | comparator_decision (own) | at most 250 ns | 234 ns | slow_cold | comparator |
 | comparator_cin_change (own) | at most 0.6 fF | 0.20 to 0.32 fF | all four corners | comparator |
 | comparator_cin_change_evaluating (own) | at most 0.6 fF | 1.06 to 10.9 fF, unmet | all four corners | comparator |
-| kit_rule_wide_metal (own) | 0 violations | 0 of 127 wide lines | drawn array | kit_rules on build/layout/dac_array.gds |
-| kit_rule_latchup (own) | 0 violations | not measured, no N+ area in the array | drawn array | kit_rules |
+| flow_routing | 0 violations | 0 | routed logic | flow (signoff sim), stock OpenROAD flow |
+| slack_slow | at least 0 ns | 0.466 ns (hold; setup 61.75 ns) | slow Liberty, 1.08 V, 125 C | flow (signoff sim), routed netlist with the flow's SPEF |
+| slack_fast | at least 0 ns | 0.196 ns (hold; setup 62.19 ns) | fast Liberty, 1.32 V, -40 C | flow (signoff sim), routed netlist with the flow's SPEF |
+| kit_rule_wide_metal (own) | 0 violations | 0 of 706 wide lines (127 in the array, 579 in the logic) | drawn array and routed logic | kit_rules (signoff sim) |
+| kit_rule_latchup (own) | 0 violations | 0 of 960 N+ areas, all in the routed logic | drawn array and routed logic | kit_rules (signoff sim) |
 
 A zero difference reads 24 to 34 and 0.40 V reads 974 to 993 over the corners and samples, so both
 ends keep more than 4.5 sigma of the comparator's offset (4.77 LSB over 200 samples at typical,
 doc/comparator_offset.rst) clear of codes 0 and 1023. The model rows (enob_slow, enob_typical,
-model_agreement) and the logic rows (logic_bench, logic_reset, flow_routing, slack_slow,
-slack_fast) have no bench yet and are pending. The crossings of the ranges are in
-doc/crossings.rst.
+model_agreement) and the logic rows logic_bench and logic_reset have no bench yet and are
+pending. The crossings of the ranges are in doc/crossings.rst.
+
+The logic's rows come from `make`, which takes sar_control through the kit's stock OpenROAD flow
+(flow/run_flow.sh, a 140 um die around a 100 um core, filled with sg13g2_fill cells only), and
+from the flow bench, which reads the routed result in build/flow and runs OpenSTA on it once for
+each Liberty corner with a 5% derate. Both corners use the one SPEF that the flow extracts with
+its own OpenRCX rules, so no corner of the wiring is applied. The hot stretch row (384 nA) is still
+the clean-clone figure, taken with the logic's leakage from the mapped netlist, and was not rerun
+on the routed one.
 
 The clean-clone run took 19 minutes of wall time and 112 CPU-minutes on the 8-core machine, about 0.4
 CPU-minutes for each whole-column frame (a transfer run of 18 frames took 433 s at most). The planted
@@ -117,8 +127,9 @@ frame requested on the eighth edge, 5.0 us after release in the worst phase, con
 ## Building and testing
 
 The project needs these tools on the PATH, all present on the build machine: ngspice (with d_cosim
-and `ngspice vlnggen`), Verilator, xschem, Yosys with read_slang, OpenROAD and OpenSTA, Icarus
-Verilog, Python 3 with NumPy and pytest, the klayout Python module (in `$PYTHON_EXE`, or in
+and `ngspice vlnggen`), Verilator, xschem, Yosys with read_slang, OpenROAD and OpenSTA, the
+OpenROAD flow scripts under `$FLOW_HOME` (/opt/orfs/flow unless set) with KLayout and PyYAML,
+Icarus Verilog, Python 3 with NumPy and pytest, the klayout Python module (in `$PYTHON_EXE`, or in
 `python3`), the IHP SG13G2 PDK under `$PDK_ROOT`, and `signoff`, the sign-off command installed on
 the machine. Only a last line of `SIGNOFF PASS` from `signoff run signoff/kusan_column.toml` is
 signed off, with `SIGNOFF PASS` from `signoff run signoff/dac_array.toml` for the drawn array.
@@ -126,7 +137,7 @@ signed off, with `SIGNOFF PASS` from `signoff run signoff/dac_array.toml` for th
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf schematics, builds the Verilator library for d_cosim, maps the logic to the kit's cells and draws the DAC array in Magic (build/layout/dac_array.gds) |
+| `make` | netlists the leaf schematics, builds the Verilator library for d_cosim, maps the logic to the kit's cells, draws the DAC array in Magic (build/layout/dac_array.gds) and takes sar_control through the kit's stock OpenROAD flow into build/flow |
 | `make convert` | runs the transfer bench at typical and prints the 16 codes |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI, and writes doc/crossings.rst |
 | `make comparator-offset` | searches the comparator's threshold over 200 mismatch samples at typical, outside CI, and writes doc/comparator_offset.rst |
@@ -143,6 +154,7 @@ bench, and prints `signoff/pending`.
 | xschem/ | leaf cells (dac_array.sch and dac_switches.sch are typed out by scripts/) |
 | spice/ | kusan_column_core (leaves wired by hand) and kusan_column (with the logic in d_cosim) |
 | rtl/ | sar_control and its cosimulation wrapper |
+| flow/ | configuration, constraints and script that take sar_control through the stock OpenROAD flow |
 | bench/ | bench models (pixel follower, column line, bias generator, level replica) and shared bench parts |
 | benches/ | ngspice decks of the sign-off and leaf benches |
 | layout/ | the Magic Tcl script that draws the DAC array |
