@@ -2,7 +2,10 @@ DAC bit weights, top-node inverse capacitance and references for the column mode
 
 * Sampling switches open and the comparator in reset, as in a bit trial. Each bottom plate alone is
 * driven by an AC source and both MSB top nodes are read. A unit AC current into a top node gives the
-* node's row of the inverse capacitance matrix, which sets kT/C and the droop. 1 TOhm only fixes DC.
+* node's row of the inverse capacitance matrix, which sets kT/C and the droop.
+* The top nodes are held at 0.55 V, the middle of their range at the end of a search, because the
+* switch junctions and the comparator's gates are nonlinear. 1 GOhm is 4600 times the nodes'
+* reactance at 1 MHz, and a leakage of some pA through it moves them by millivolts only.
 vdd vdd 0 {vdd}
 .include bench/references.spice
 vcol col 0 {0.5+0}
@@ -39,10 +42,11 @@ imp 0 mp dc 0 ac 0
 ilp 0 lp dc 0 ac 0
 imn 0 mn dc 0 ac 0
 iln 0 ln dc 0 ac 0
-rmp mp 0 1T
-rlp lp 0 1T
-rmn mn 0 1T
-rln ln 0 1T
+vtop top 0 {0.55+0}
+rmp mp top 1G
+rlp lp top 1G
+rmn mn top 1G
+rln ln top 1G
 
 .control
 * loop vectors before the first analysis, so that they sit in the constant plot

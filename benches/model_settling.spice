@@ -38,6 +38,9 @@ rltop ltop 0 1T
 rmn_idle mn_idle 0 1T
 rln_idle ln_idle 0 1T
 
+* The runs start from uic, so the interlock starts released, as in the column's own decks.
+.ic v(xswitches.gate_low)={vdd} v(xswitches.gate_on)=0
+
 .save v(mn) v(col) v(top) v(col_replica) v(drive_replica)
 
 .control
