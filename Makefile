@@ -41,6 +41,14 @@ build/layout/dac_array.gds: layout/dac_array.tcl
 doc/dac_array.png: build/layout/dac_array.gds scripts/plot_dac_array.py
 	$(PYTHON_EXE) scripts/plot_dac_array.py $< $@
 
+# the datasheet's curves and table, from the last `signoff run signoff/kusan_column.toml`
+SIGNOFF_RUN := build/signoff/kusan_column
+DATASHEET_RUN ?= the sign-off run in $(SIGNOFF_RUN)
+
+datasheet:
+	$(PYTHON) scripts/plot_datasheet.py $(SIGNOFF_RUN) doc
+	$(PYTHON) scripts/write_datasheet_table.py $(SIGNOFF_RUN)/spec/values.csv doc/datasheet_table.rst "$(DATASHEET_RUN)"
+
 # xschem writes the top level as a commented subcircuit, so the markers are restored
 build/schematic/%.spice: xschem/%.sch
 	@mkdir -p build/schematic $(HOME)/.xschem

@@ -52,35 +52,37 @@ rln ln top 1G
 * loop vectors before the first analysis, so that they sit in the constant plot
 let omega = 2*pi*1meg
 
-* weights at the side's own MSB top node, as a share of the reference step
+* weights at each side's own MSB top node, as a share of the reference step. The comparator is in
+* reset with its tail off, so the two sides are driven together and read apart.
 foreach bit 0 1 2 3 4 5 6 7 8 9
   alter vp$bit acmag = 1
-  ac lin 1 1meg 1meg
-  let share = real(v(mp))
-  echo "weight_p$bit = $&share"
-  alter vp$bit acmag = 0
   alter vn$bit acmag = 1
   ac lin 1 1meg 1meg
-  let share = real(v(mn))
-  echo "weight_n$bit = $&share"
+  let share_p = real(v(mp))
+  let share_n = real(v(mn))
+  echo "weight_p$bit = $&share_p"
+  echo "weight_n$bit = $&share_n"
+  alter vp$bit acmag = 0
   alter vn$bit acmag = 0
 end
 
-* inverse capacitance, volts on the MSB node for a charge of 1 pC on each top node
-foreach node mp lp
-  alter i$node acmag = 1
-  ac lin 1 1meg 1meg
-  let inverse = -omega*imag(v(mp))*1e-12
-  echo "cinv_p_$node = $&inverse"
-  alter i$node acmag = 0
-end
-foreach node mn ln
-  alter i$node acmag = 1
-  ac lin 1 1meg 1meg
-  let inverse = -omega*imag(v(mn))*1e-12
-  echo "cinv_n_$node = $&inverse"
-  alter i$node acmag = 0
-end
+* inverse capacitance, volts on each MSB node for a charge of 1 pC on its own or its LSB top node
+alter imp acmag = 1
+alter imn acmag = 1
+ac lin 1 1meg 1meg
+let inverse_p = -omega*imag(v(mp))*1e-12
+let inverse_n = -omega*imag(v(mn))*1e-12
+echo "cinv_p_mp = $&inverse_p"
+echo "cinv_n_mn = $&inverse_n"
+alter imp acmag = 0
+alter imn acmag = 0
+alter ilp acmag = 1
+alter iln acmag = 1
+ac lin 1 1meg 1meg
+let inverse_p = -omega*imag(v(mp))*1e-12
+let inverse_n = -omega*imag(v(mn))*1e-12
+echo "cinv_p_lp = $&inverse_p"
+echo "cinv_n_ln = $&inverse_n"
 
 op
 let vref = v(vrefp) - v(vrefn)

@@ -19,7 +19,7 @@ vdrive drive 0 pwl(0 1.2 1 1.2)
 
 .save v(vdd) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(valid) v(drive) v(col) v(xcolumn.xcore.gate_p) v(xcolumn.xcore.gate_n) v(xcolumn.xcore.bn9)
-+ v(col_replica) v(drive_replica)
++ v(col_replica) v(drive_replica) v(clk) v(xcolumn.xcore.mp) v(xcolumn.xcore.mn)
 
 .control
 set wr_singlescale
@@ -86,6 +86,10 @@ alter @vdrive[pwl] = points
 
 let tstop = tfirst + frames*tframe
 tran 1n $&tstop 0 5n uic
+
+* waveforms of the run, for the datasheet's frame plot
+set wr_vecnames
+wrdata frame.txt v(clk) v(col) v(xcolumn.xcore.gate_p) v(xcolumn.xcore.gate_n) v(xcolumn.xcore.mp) v(xcolumn.xcore.mn) v(valid)
 
 * guards in the first frame: P's gate off to the transfer gate, N's gate off to the first plate move
 let half = vecmax(v(vdd))/2

@@ -27,10 +27,9 @@ FIRST_STROBE = 5.5
 # the transfer bench's pixel reset level
 RESET_LEVEL_V = 0.65
 
-# the comparator benches' own search and noise common modes, and their LSB
-OFFSET_COMMON_V = (0.45, 0.65)
+# codes of the threshold search, and the noise bench's common modes
+THRESHOLD_CODES = (64, 960)
 NOISE_COMMON_V = (0.40, 0.70)
-BENCH_LSB_V = 0.39e-3
 
 # sine for the spectral test: centred at half of the 0.40 V input range, inside the unclipped codes
 SINE_CENTRE_V = 0.20
@@ -45,7 +44,7 @@ RAMP_POINTS = 1 << 16
 
 PARAMETER_BENCHES = (
     ("dac", "benches/model_dac.spice"),
-    ("offset", "benches/comparator_offset.spice"),
+    ("threshold", "benches/model_threshold.spice"),
     ("noise", "benches/comparator_noise.spice"),
     ("switch", "benches/model_switch.spice"),
     ("settling", "benches/model_settling.spice"),
@@ -86,7 +85,7 @@ class Parameters:
     weight_n: np.ndarray
     cinv_p: dict
     cinv_n: dict
-    offset_v: tuple
+    threshold_v: tuple
     noise_v: tuple
     injection_level_v: np.ndarray
     injection_p_v: np.ndarray
@@ -107,8 +106,8 @@ class Parameters:
             rows[f"cinv_n_{node}_per_pf"] = value * 1e-12
         rows["ktc_p_uv"] = np.sqrt(BOLTZMANN * self.temperature_k * self.cinv_p["mp"]) * 1e6
         rows["ktc_n_uv"] = np.sqrt(BOLTZMANN * self.temperature_k * self.cinv_n["mn"]) * 1e6
-        for common, offset in zip(OFFSET_COMMON_V, self.offset_v):
-            rows[f"offset_uv_cm{round(common * 100):03d}"] = offset * 1e6
+        for code, threshold in zip(THRESHOLD_CODES, self.threshold_v):
+            rows[f"threshold_uv_code{code}"] = threshold * 1e6
         for common, noise in zip(NOISE_COMMON_V, self.noise_v):
             rows[f"comparator_noise_uv_cm{round(common * 100):03d}"] = noise * 1e6
         rows["signal_residue"] = self.signal_residue
@@ -152,6 +151,11 @@ class Column:
         return (inverse[msb] * leakage.current(msb, top_v, col_v)
                 + inverse[lsb] * leakage.current(lsb, top_v, col_v))
 
+    def threshold(self, code):
+        """Straight line through the thresholds searched at two codes."""
+        (low_code, high_code), (low, high) = THRESHOLD_CODES, self.parameters.threshold_v
+        return low + (high - low) * (code - low_code) / (high_code - low_code)
+
     def dac_moves(self, state):
         """Top-node moves from the pedestal: a set bit lowers P by its share of vref and raises N."""
         parameters = self.parameters
@@ -188,10 +192,11 @@ class Column:
             top_p = sampled_p + droop_p + move_p - parameters.plate_residue * (move_p - previous_p)
             top_n = sampled_n + droop_n + move_n - parameters.plate_residue * (move_n - previous_n)
 
-            # comparator, its offset and noise at the trial's common mode
-            common = (top_p + top_n) / 2
-            threshold = np.interp(common, OFFSET_COMMON_V, parameters.offset_v)
-            sigma = np.interp(common, NOISE_COMMON_V, parameters.noise_v)
+            # comparator: its threshold on the column's loads follows the trial code, its noise the
+            # common mode
+            code = state @ (1 << np.arange(BITS))
+            threshold = self.threshold(code)
+            sigma = np.interp((top_p + top_n) / 2, NOISE_COMMON_V, parameters.noise_v)
             decision = (top_p - top_n) > threshold + self.gaussian(1.0, frames) * sigma
 
             state[:, bit] = decision
@@ -294,10 +299,10 @@ def measure(root, env):
     weight_n = np.array(need("dac", [f"weight_n{bit}" for bit in range(BITS)]))
     cinv_p = dict(zip(("mp", "lp"), np.array(need("dac", ["cinv_p_mp", "cinv_p_lp"])) * 1e12))
     cinv_n = dict(zip(("mn", "ln"), np.array(need("dac", ["cinv_n_mn", "cinv_n_ln"])) * 1e12))
-    (search_faults,) = need("offset", ["search_faults"])
+    (search_faults,) = need("threshold", ["search_faults"])
     if search_faults != 0:
-        raise ModelError("the comparator's offset search left its span")
-    offset_lsb = need("offset", ["offset_lsb_cm045", "offset_lsb_cm065"])
+        raise ModelError("the comparator's threshold search left its span")
+    threshold_uv = need("threshold", ["threshold_uv_low", "threshold_uv_high"])
     noise_uv = need("noise", ["noise_uv_cm040", "noise_uv_cm070"])
     (signal_residue, plate_residue) = need("settling", ["signal_residue", "plate_residue"])
     levels, step_p, step_n = read_injection(os.path.join(folder, "injection.txt"))
@@ -310,7 +315,7 @@ def measure(root, env):
         weight_n=weight_n,
         cinv_p=cinv_p,
         cinv_n=cinv_n,
-        offset_v=tuple(value * BENCH_LSB_V for value in offset_lsb),
+        threshold_v=tuple(value * 1e-6 for value in threshold_uv),
         noise_v=tuple(value * 1e-6 for value in noise_uv),
         injection_level_v=levels,
         injection_p_v=step_p,

@@ -22,7 +22,7 @@ def ideal_parameters(**changes):
         weight_n=2.0 ** np.arange(10) / 2048,
         cinv_p={"mp": 1 / 0.7e-12, "lp": 0.0},
         cinv_n={"mn": 1 / 0.7e-12, "ln": 0.0},
-        offset_v=(0.0, 0.0),
+        threshold_v=(0.0, 0.0),
         noise_v=(0.0, 0.0),
         injection_level_v=np.array([0.2, 0.7]),
         injection_p_v=np.zeros(2),
@@ -49,9 +49,15 @@ def test_ideal_column_counts_from_the_pedestal():
     assert list(codes) == [24 + step for step in STEPS]
 
 
-def test_offset_lowers_the_codes():
-    codes = convert(ideal_parameters(offset_v=(3 * LSB, 3 * LSB)), STEPS)
+def test_threshold_lowers_the_codes():
+    codes = convert(ideal_parameters(threshold_v=(3 * LSB, 3 * LSB)), STEPS)
     assert list(codes) == [24 + step - 3 for step in STEPS]
+
+
+def test_threshold_follows_the_code():
+    # 0 at code 64 and 4 LSB at code 960, so about 2 LSB at mid-scale
+    codes = convert(ideal_parameters(threshold_v=(0.0, 4 * LSB)), [40, 488, 936])
+    assert list(codes) == [24 + 40, 24 + 488 - 2, 24 + 936 - 4]
 
 
 def test_injection_on_each_side_moves_the_codes_apart():

@@ -1,0 +1,196 @@
+kusan-column datasheet
+======================
+
+kusan-column is one column of a column-parallel 10-bit SAR ADC for a global-shutter image sensor,
+a hard macro on IHP SG13G2 (sg13_lv devices and cap_cmim capacitors). A chip places one instance
+under every pixel column and shares the clock, the references, the bias current and the start and
+power-down lines among them. Each column converts the difference between the pixel's reset level
+and its signal level at 100 kS/s.
+
+The reset level is sampled onto the P half of a differential bridged capacitor DAC and the signal
+level onto the N half. The SAR search then compares the two halves directly, so correlated double
+sampling needs no subtractor, no amplifier and no trim. The column has no feedback amplifier and no
+self-biased block. Its only bias is the 250 nA that the chip's bias generator sinks into ibias,
+which a gated mirror copies to the column load. The wake bench shows the bias starting from ibias
+after power-down: the first conversion, started 5 us after pd is released, reads within 2 LSB of a
+settled one at every corner.
+
+Block diagram
+-------------
+
+::
+
+    pixel follower (vpix)          column line (1 pF)
+           |                             |
+           +--> col --+------------------+-----------------------------+
+                      |                  |                             |
+                column_load        sample_switch P (mp, lp)      sample_switch N (mn, ln)
+                2 uA, pd                 |                             |
+                      |            dac_array P half              dac_array N half
+                bias_mirror              | bottom plates               | bottom plates
+                ibias, pd          dac_switches P               dac_switches N
+                                         | (vrefp/vrefn, interlock)    |
+                                         +--> comparator (+)  (-) <----+
+                                                StrongARM, SR latch
+                                                     |
+                                           sar_control (SystemVerilog)
+                                                     +--> code[9:0], valid
+
+Each half of the DAC has an MSB half of 1, 2, 4, 8 and 16 units and an LSB half of the same,
+joined by a bridge capacitor. The unit is a 20 fF cap_cmim. A set bit moves a P bottom plate from
+vrefp to vrefn and an N bottom plate from vrefn to vrefp, so the comparator sees
+
+.. math::
+
+   V_{mp} - V_{mn} = (V_R - V_S) - 2\,a\,V_{REF}\,\frac{k - p}{1024}
+
+where *a* is the DAC's share of its top node's capacitance (about 0.91), *k* the trial code and
+*p* = 24 the pedestal. The DAC array is drawn in common centroid within each half, with P and N
+mirrored and a ring of dummy units (``layout/dac_array.tcl``).
+
+.. image:: dac_array.png
+   :width: 60%
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V, one supply for the analog part and the logic
+   * - col
+     - analog
+     - column line, driven by the pixel source follower
+   * - ibias
+     - analog in
+     - 250 nA sunk from the chip's bias generator, open in power-down
+   * - vrefp, vrefn
+     - analog in
+     - DAC references: vrefp = 0.232 V, vrefn a quiet 0 V kept apart from vss
+   * - clk
+     - in
+     - 1.6 MHz, sixteen clocks a frame
+   * - start
+     - in
+     - frame request, taken on the rising edge of clk
+   * - pd
+     - in
+     - power-down, asynchronous, active high
+   * - code[9:0], valid
+     - out
+     - result and its strobe, held from the output slot to the next clock 0
+
+Frame timing
+------------
+
+A frame is sixteen clocks of 625 ns, counted from the rising edge that accepts start.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock
+     - What happens
+   * - 0
+     - the SAR register loads the pedestal; the bottom plates already hold it
+   * - 1 to 2
+     - both halves sample the column; P opens on the falling edge in clock 2
+   * - 3 to 4
+     - the pixel's transfer gate fires at the start of clock 3; N keeps following the column
+   * - 5
+     - N opens on the rising edge; bit 9 is set and tried
+   * - 5 to 14
+     - bits 9 to 0: the DAC moves after the rising edge, the comparator is strobed on the falling
+       edge, and the bit is kept or dropped on the next rising edge
+   * - 15
+     - output slot: valid is high and code holds the result
+
+With start held high, frames run back to back. While idle, both halves follow the column, so a
+frame never starts from a stale level. The bottom plates of a half hold the pedestal until that
+half's sampling gate has turned off, so no plate moves while its top plate is still connected to
+the column. pd opens every switch and turns the load and the mirror off at once. Its release passes
+a two-flop synchroniser, ready rises on the seventh rising edge, and a frame requested on the eighth
+edge converts.
+
+Operating conditions and references
+-----------------------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Value
+   * - Supply vdd
+     - 1.08 to 1.32 V
+   * - Temperature
+     - -40 to 105 C
+   * - Conversion rate
+     - 100 kS/s (clk 1.6 MHz)
+   * - Input range
+     - reset minus signal level 0 to 0.40 V, reset level 0.60 to 0.70 V
+   * - vrefp, vrefn
+     - 0.232 V and 0 V, from a low-impedance source shared by the columns
+   * - Pedestal
+     - code 24: a zero difference reads about 24, and 0.40 V reads about 990
+   * - Pixel supply vpix
+     - 2.25 to 2.75 V (bench corners)
+
+The pedestal keeps 4.5 sigma of the comparator's offset (4.77 LSB over 200 mismatch samples at
+typical, ``doc/comparator_offset.rst``) clear of code 0 at a zero difference, so the dark level
+never clips, and vrefp leaves the same margin below code 1023 at 0.40 V.
+
+Performance
+-----------
+
+The table gives every row of the sign-off configuration with the worst figure of the run named in
+its first line, the corner or sample where it was measured, and what was simulated. Rows marked
+stretch gate nothing. Rows that are not met are listed in ``signoff/pending`` with their reason.
+Leaves are simulated on their schematics with estimated wire loads, and the DAC array is drawn and
+extracted for every bench that contains it.
+
+.. include:: datasheet_table.rst
+
+The comparator's noise is an estimate from ``.noise`` at its integration bias, because ngspice has
+no periodic noise analysis and its devices are silent in a transient. The model adds it, with kT/C
+of both halves, to each trial.
+
+Transfer error
+--------------
+
+The transfer bench converts 16 levels across the range on the transistors and fits one line of
+offset and gain. The error left is under 3 LSB at every corner.
+
+.. image:: transfer_error.png
+
+One frame on the transistors at typical, the first of that run, shows the two top plates closing
+on each other as the search proceeds:
+
+.. image:: frame.png
+
+Column model
+------------
+
+``kusan/model.py`` converts each frame as the circuit's equations, with every parameter taken from
+a block bench simulated at the same corner and mismatch sample in the same run. The DAC's bit
+weights, attenuation and inverse capacitance come from an AC bench on the extracted array with its
+switch and comparator loads. The comparator's threshold is searched on the column's own loads at
+two codes, because the comparator's kick at each strobe divides between the halves through the
+bottom-plate switches and moves the threshold with the code. Its noise comes from ``.noise``,
+injection and hold leakage from the sampling switch, and the settling of the signal sample and of
+the bottom plates from short transients. The model starts every frame from the pedestal, as the
+plates do.
+
+Records too long for the transistors come from the model: a coherent 4096-point sine of
+0.1875 V amplitude centred at 0.20 V (5 cycles, rectangular window, DC excluded) for ENOB, and a
+slow ramp of 65536 conversions, without noise, for DNL and INL over every code.
+
+.. image:: model_spectrum.png
+
+.. image:: model_linearity.png
+
+The agreement bench runs the transfer deck on the transistors and the model at the same 16 levels
+at every corner, without noise, and compares their codes with no fit.
