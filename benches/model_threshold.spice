@@ -5,28 +5,28 @@ Comparator threshold on the column's own loads, at two DAC codes, for the column
 * show therefore follows the DAC code, so it is searched here with the array, both switch cells and
 * the sampling switches in place. Each cell samples the reset level on P and the signal level on N,
 * moves its plates from the pedestal to its code on the edge that opens N, and is strobed once,
-* half a clock later. The threshold is taken as a straight line in the code between the cells.
+* half a clock later. The model bisects each cell's signal level and takes the threshold as a
+* straight line in the code between the cells.
 vdd vdd 0 {vdd}
 .include bench/references.spice
+.include bench/column_line.spice
 
 .param reset_level=0.65 lsb_guess=0.413m pedestal=24
 .func bit(value, place) {floor(value/place) - 2*floor(value/(2*place))}
 .param t_p=0.6u t_transfer=0.7u t_n=1u t_strobe={1u+312n} t_end={1u+625n}
 
-vsample_p sample_p_source 0 pwl(0 {vdd} {t_p} {vdd} {t_p+1n} 0)
-vsample_n sample_n_source 0 pwl(0 {vdd} {t_n} {vdd} {t_n+1n} 0)
-* compare straight from a logic bridge's 0.3 ns edge, as in the column
+* sampling gates and compare straight from a logic bridge's 0.3 ns edges, as in the column
+vsample_p sample_p_source 0 pwl(0 {vdd} {t_p} {vdd} {t_p+0.3n} 0)
+vsample_n sample_n_source 0 pwl(0 {vdd} {t_n} {vdd} {t_n+0.3n} 0)
 vcompare compare_source 0 pwl(0 0 {t_strobe} 0 {t_strobe+0.3n} {vdd} {t_end} {vdd})
 
 .subckt threshold_cell sample_p_source sample_n_source compare_source vrefp vrefn vdd
 + params: code=512 shift=0
 .param level={(code-24)*lsb_guess+shift}
 vcol col_source 0 pwl(0 {reset_level} {t_transfer} {reset_level} {t_transfer+10n} {reset_level-level})
-rfollower col_source col 16k
-ccol col 0 1p
-rsample_p sample_p_source sample_p 1k
-rsample_n sample_n_source sample_n 1k
-xsample col mp lp mn ln sample_p sample_n gate_p gate_n vdd 0 sample_switch
+rfollower col_source col_near 16k
+xline col_near col 0 column_line
+xsample col mp lp mn ln sample_p_source sample_n_source gate_p gate_n vdd 0 sample_switch
 xarray mp lp mn ln bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
 + bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 0 dac_array
 * bits hold the pedestal until the edge that opens N, then take the cell's code
@@ -47,7 +47,9 @@ xswitchn b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 gate_n
 xcomparator mp mn compare_source decision vdd 0 comparator
 .ends
 
-.param shift_low=0 shift_high=0
+* the model's search sets both shifts and the maximum step for each run
+.param shift_low=0 shift_high=0 max_step=2n
+.csparam max_step = {max_step}
 xlow sample_p_source sample_n_source compare_source vrefp vrefn vdd threshold_cell code=64 shift={shift_low}
 xhigh sample_p_source sample_n_source compare_source vrefp vrefn vdd threshold_cell code=960 shift={shift_high}
 
@@ -59,56 +61,18 @@ xhigh sample_p_source sample_n_source compare_source vrefp vrefn vdd threshold_c
 + v(xlow.mp) v(xlow.mn) v(xhigh.mp) v(xhigh.mn)
 
 .control
-* Bisection on each cell's signal level, +-16 mV about the guess, to 16 uV. The threshold is the
-* top-node difference 2 ns before the strobe, taken between the last low and high decisions.
+* one strobe: each cell's decision and its top-node difference 2 ns before the strobe
 let t_read = 1u + 312n + 300n
 let t_before = 1u + 310n
-let span = 16m
+tran 0.1n 1.625u 0 $&max_step uic
 foreach cell low high
-  let below_$cell = -span
-  let above_$cell = span
-  let top_below_$cell = 0
-  let top_above_$cell = 0
-end
-let step = 0
-while step lt 11
-  foreach cell low high
-    let middle_shift = (below_$cell + above_$cell)/2
-    alterparam shift_$cell=$&middle_shift
-  end
-  reset
-  tran 0.1n 1.625u 0 2n uic
-  let vhalf = v(vdd)[0]/2
-  foreach cell low high
-    meas tran decision_$cell find v(x{$cell}.decision) at=$&t_read
-    meas tran top_p_$cell find v(x{$cell}.mp) at=$&t_before
-    meas tran top_n_$cell find v(x{$cell}.mn) at=$&t_before
-    let top_$cell = top_p_$cell - top_n_$cell
-    let middle_shift = (below_$cell + above_$cell)/2
-* a larger shift is a larger difference, so a high decision moves the upper end down
-    if decision_$cell gt vhalf
-      let above_$cell = middle_shift
-      let top_above_$cell = top_$cell
-    else
-      let below_$cell = middle_shift
-      let top_below_$cell = top_$cell
-    end
-  end
-  let step = step + 1
-end
-
-let search_faults = 0
-foreach cell low high
-  let search_faults = search_faults + (below_$cell eq -span) + (above_$cell eq span)
-end
-print search_faults
-if search_faults eq 0
-  foreach cell low high
-    let threshold = (top_below_$cell + top_above_$cell)/2*1e6
-    echo "threshold_uv_$cell = $&threshold"
-  end
-else
-  echo "error: a threshold lies outside +-16 mV of its guess, so none is printed"
+  meas tran decision_$cell find v(x{$cell}.decision) at=$&t_read
+  meas tran top_p_$cell find v(x{$cell}.mp) at=$&t_before
+  meas tran top_n_$cell find v(x{$cell}.mn) at=$&t_before
+  let top = top_p_$cell - top_n_$cell
+  let high = decision_$cell gt v(vdd)[0]/2
+  echo "high_$cell = $&high"
+  echo "top_v_$cell = $&top"
 end
 .endc
 .end

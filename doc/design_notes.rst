@@ -159,6 +159,31 @@ from the outer and inner columns without a min and max. DRC found 92 Metal4 end-
 (M4.c1) at Via3, fixed by running the tracks 0.15 um past the buses. Both are covered by
 ``signoff run signoff/dac_array.toml``.
 
+Column model
+------------
+
+**Weights read with the top nodes floating at DC.** The first DAC bench of the model held the top
+nodes through 1 TOhm to ground, as the dac_weights bench does. A leakage of a few pA through 1 TOhm
+leaves the nodes volts away from where the column holds them, and the switch junctions and the
+comparator's gates are nonlinear, so the weights came out at an arbitrary bias. The model's DAC
+bench now holds the top nodes at 0.55 V through 1 GOhm, which moved bit 9's share from 0.45610 to
+0.45637 at typical. Covered by the agreement bench.
+
+**Interlock and timestep at the start of a bench.** Two of the model's decks start from uic with
+the bottom-plate switches in place, and the interlock's detector started halfway through its slow
+release. The settling deck stopped with 'timestep too small' at slow_hot sample 1, and the threshold
+deck stopped when the P plates moved to their code while N was still sampling. The decks now give
+the detector its released state as an initial condition, and the threshold deck holds the bits at
+the pedestal until the edge that opens N, as the logic does.
+
+**Threshold search lost its timestep at gate edges.** With the search inside one ngspice run, a
+single strobe that stopped with 'timestep too small' a few ns after a sampling gate turned off
+voided the whole bench: 1 of 5 slow_hot samples and the fast_hot run failed (``signoff sim`` model).
+A 1 ns maximum step or a 1 ns print step did not cure every case, and the column line's own ladder
+in place of a lumped 1 pF cured one of them. The model now drives the bisection itself, one ngspice
+run a strobe, and repeats a run that fails at 1.5, 3 and 1 ns before it gives up, so a numerical
+failure at one step costs a rerun, and a failure at every step still fails the bench.
+
 Whole column
 ------------
 
@@ -277,3 +302,18 @@ change reads 1 or 2 depending on where the carry's edges fall. The switches are 
 widths, which keep level_shift within 1 LSB, and the carry rows stay pending with 1.5 LSB as the best
 figure. Balancing the on resistance of the vrefp and vrefn switches, so that the kick stays common
 mode at every code, is the next fix to try.
+
+**Model agreement, three attempts at typical, open.** Attempt 1 took the comparator's offset from
+its own bench (inputs through 3 kOhm from ideal sources) and read 2.70 LSB RMS against the
+transistors (``signoff sim`` agreement, typical): model minus transistor went from -3 at the lowest
+level to +5 at the highest. The transfer deck, rerun for four frames with the top plates saved,
+showed why. The comparator's common-mode kick of 21 to 25 mV at each strobe divides between the two
+halves through the bottom-plate switches, whose on resistance differs between vrefp and vrefn, so a
+differential kick of -1.2 to +0.7 mV (at 2 ns) follows the DAC code, and the threshold that the
+column shows runs from about -1.35 mV at code 63 to +2.0 mV at code 939. Attempt 2 searched the
+threshold with the array, both switch cells and the sampling switches in place, at codes 64 and 960
+(-1.07 and +2.78 mV), and read 1.39 LSB. Attempt 3 gave that search the column's own timing (bits
+held at the pedestal until N opens, the strobe straight from a 0.3 ns edge), which read -1.02 and
++1.63 mV and 1.03 LSB, with the model between 1 LSB low at the bottom and 2 LSB high at the top. A
+strobe before the test strobe left the threshold where it was. The same kick sets the carry rows,
+so balancing the switches' on resistance is the fix for both.

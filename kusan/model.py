@@ -42,9 +42,17 @@ RAMP_START_V = -0.01
 RAMP_STOP_V = 0.42
 RAMP_POINTS = 1 << 16
 
+THRESHOLD_BENCH = "benches/model_threshold.spice"
+THRESHOLD_CELLS = ("low", "high")
+SHIFT_LINE = ".param shift_low=0 shift_high=0 max_step=2n"
+# The search runs +-16 mV about each cell's nominal level and stops at 16 uV. A run that loses its
+# timestep at a gate edge is repeated at the next maximum step; only the last failure counts.
+SEARCH_SPAN_V = 16e-3
+SEARCH_STEPS = 11
+RETRY_STEPS = ("2n", "1.5n", "3n", "1n")
+
 PARAMETER_BENCHES = (
     ("dac", "benches/model_dac.spice"),
-    ("threshold", "benches/model_threshold.spice"),
     ("noise", "benches/comparator_noise.spice"),
     ("switch", "benches/model_switch.spice"),
     ("settling", "benches/model_settling.spice"),
@@ -270,6 +278,43 @@ def read_leakage(path):
     return LeakageTable(plate_v, col_v, current)
 
 
+def strobe(folder, deck, shifts, step):
+    """One strobe of both threshold cells; returns each cell's decision and top-node difference."""
+    if deck.count(SHIFT_LINE) != 1:
+        raise ModelError(f"{THRESHOLD_BENCH} has no single line '{SHIFT_LINE}'")
+    line = ".param " + " ".join(f"shift_{cell}={shift:.9g}" for cell, shift in zip(THRESHOLD_CELLS, shifts))
+    failure = None
+    for max_step in RETRY_STEPS:
+        text = deck.replace(SHIFT_LINE, f"{line} max_step={max_step}")
+        try:
+            figures = column_run.run_ngspice(folder, f"model_threshold_{step:02d}.sp", text)
+        except column_run.RunError as error:
+            failure = error
+            continue
+        names = [f"{kind}_{cell}" for cell in THRESHOLD_CELLS for kind in ("high", "top_v")]
+        values = column_run.require(figures, names, THRESHOLD_BENCH)
+        return [(bool(values[2 * index]), values[2 * index + 1]) for index in range(len(THRESHOLD_CELLS))]
+    raise ModelError(f"{THRESHOLD_BENCH}: every maximum step failed, the last with: {failure}")
+
+
+def search_thresholds(folder, deck):
+    """Bisects both cells at once; the threshold lies between the last low and high decisions."""
+    below = [-SEARCH_SPAN_V] * len(THRESHOLD_CELLS)
+    above = [SEARCH_SPAN_V] * len(THRESHOLD_CELLS)
+    top_below = [None] * len(THRESHOLD_CELLS)
+    top_above = [None] * len(THRESHOLD_CELLS)
+    for step in range(SEARCH_STEPS):
+        middle = [(low + high) / 2 for low, high in zip(below, above)]
+        for index, (high, top) in enumerate(strobe(folder, deck, middle, step)):
+            if high:
+                above[index], top_above[index] = middle[index], top
+            else:
+                below[index], top_below[index] = middle[index], top
+    if None in top_below or None in top_above:
+        raise ModelError("a comparator threshold lies outside the search's span")
+    return tuple((low + high) / 2 for low, high in zip(top_below, top_above))
+
+
 def measure(root, env):
     """Runs every parameter bench at signoff's corner and sample; returns the parameters."""
     folder = env["SIGNOFF_DIR"]
@@ -299,10 +344,8 @@ def measure(root, env):
     weight_n = np.array(need("dac", [f"weight_n{bit}" for bit in range(BITS)]))
     cinv_p = dict(zip(("mp", "lp"), np.array(need("dac", ["cinv_p_mp", "cinv_p_lp"])) * 1e12))
     cinv_n = dict(zip(("mn", "ln"), np.array(need("dac", ["cinv_n_mn", "cinv_n_ln"])) * 1e12))
-    (search_faults,) = need("threshold", ["search_faults"])
-    if search_faults != 0:
-        raise ModelError("the comparator's threshold search left its span")
-    threshold_uv = need("threshold", ["threshold_uv_low", "threshold_uv_high"])
+    threshold_v = search_thresholds(folder, bench_deck(root, THRESHOLD_BENCH, env["SIGNOFF_HEADER"],
+                                                        env["SIGNOFF_NETLIST"]))
     noise_uv = need("noise", ["noise_uv_cm040", "noise_uv_cm070"])
     (signal_residue, plate_residue) = need("settling", ["signal_residue", "plate_residue"])
     levels, step_p, step_n = read_injection(os.path.join(folder, "injection.txt"))
@@ -315,7 +358,7 @@ def measure(root, env):
         weight_n=weight_n,
         cinv_p=cinv_p,
         cinv_n=cinv_n,
-        threshold_v=tuple(value * 1e-6 for value in threshold_uv),
+        threshold_v=threshold_v,
         noise_v=tuple(value * 1e-6 for value in noise_uv),
         injection_level_v=levels,
         injection_p_v=step_p,
