@@ -11,7 +11,7 @@ vdd vdd 0 {vdd}
 .include bench/references.spice
 .include bench/column_line.spice
 
-.param reset_level=0.65 lsb_guess=0.413m pedestal=24
+.param reset_level=0.65 pedestal=24
 .func bit(value, place) {floor(value/place) - 2*floor(value/(2*place))}
 .param t_p=0.6u t_transfer=0.7u t_n=1u t_strobe={1u+312n} t_end={1u+625n}
 
@@ -21,8 +21,7 @@ vsample_n sample_n_source 0 pwl(0 {vdd} {t_n} {vdd} {t_n+0.3n} 0)
 vcompare compare_source 0 pwl(0 0 {t_strobe} 0 {t_strobe+0.3n} {vdd} {t_end} {vdd})
 
 .subckt threshold_cell sample_p_source sample_n_source compare_source vrefp vrefn vdd
-+ params: code=512 shift=0
-.param level={(code-24)*lsb_guess+shift}
++ params: code=512 level=0.2
 vcol col_source 0 pwl(0 {reset_level} {t_transfer} {reset_level} {t_transfer+10n} {reset_level-level})
 rfollower col_source col_near 16k
 xline col_near col 0 column_line
@@ -47,11 +46,11 @@ xswitchn b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 gate_n
 xcomparator mp mn compare_source decision vdd 0 comparator
 .ends
 
-* the model's search sets both shifts and the maximum step for each run
-.param shift_low=0 shift_high=0 max_step=2n
+* the model's search sets both signal levels and the maximum step for each run
+.param level_low=0.0165 level_high=0.3868 max_step=2n
 .csparam max_step = {max_step}
-xlow sample_p_source sample_n_source compare_source vrefp vrefn vdd threshold_cell code=64 shift={shift_low}
-xhigh sample_p_source sample_n_source compare_source vrefp vrefn vdd threshold_cell code=960 shift={shift_high}
+xlow sample_p_source sample_n_source compare_source vrefp vrefn vdd threshold_cell code=64 level={level_low}
+xhigh sample_p_source sample_n_source compare_source vrefp vrefn vdd threshold_cell code=960 level={level_high}
 
 * The runs start from uic, so each interlock starts released, as in the column's own decks.
 .ic v(xlow.xswitchp.gate_low)={vdd} v(xlow.xswitchp.gate_on)=0 v(xlow.xswitchn.gate_low)={vdd} v(xlow.xswitchn.gate_on)=0

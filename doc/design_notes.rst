@@ -315,5 +315,16 @@ threshold with the array, both switch cells and the sampling switches in place, 
 (-1.07 and +2.78 mV), and read 1.39 LSB. Attempt 3 gave that search the column's own timing (bits
 held at the pedestal until N opens, the strobe straight from a 0.3 ns edge), which read -1.02 and
 +1.63 mV and 1.03 LSB, with the model between 1 LSB low at the bottom and 2 LSB high at the top. A
-strobe before the test strobe left the threshold where it was. The same kick sets the carry rows,
-so balancing the switches' on resistance is the fix for both.
+strobe before the test strobe left the threshold where it was. A sweep of eight levels at code 960
+(typical, one strobe each) then showed the decision itself is not monotonic in the input: 1.69 to
+1.99 mV decided high, 2.14 and 2.29 mV low, and 2.44 mV high again, so a bisection lands anywhere
+between 1.4 and 2.4 mV and no search pins the threshold to better than about 1 LSB. In the clean-clone
+sign-off run the agreement reads 1.00 LSB at typical, 1.39 at slow_hot, 2.05 at fast_hot and 3.36 at
+slow_cold. The same kick sets the carry rows, so balancing the switches' on resistance is the fix
+for both.
+
+**Model fault not caught for want of a figure.** With the planted 2 pF on ln, the model's threshold
+search, centred on the level that the measured weights balance, found every decision low at code
+960: the top nodes still stood 18.6 mV apart there, beyond the 16 mV span, and the bench printed no
+ENOB, which a fault check does not count as a catch. The search now strobes once at that level,
+reads how far apart the top nodes are, and centres its span where they meet.

@@ -143,15 +143,16 @@ row names another run.
      - high
      - The pedestal is the code the bottom-plate switches force while a side samples (bits 4 and 3
        at their set reference), and sar_control starts the register from it.
-     - range rows; dac_switches bench (early movement against each bit's sampling state);
-       agreement, not built yet
+     - range rows; dac_switches bench (early movement against each bit's sampling state); the
+       model starts each frame from the pedestal read from sar_control, and the agreement bench
+       compares it with the transistors at every corner
    * - 15
      - Five seeds sized the range. With sigma about 4.4 LSB, 5 to 11% of columns would still clip
        their dark level.
      - medium
      - Sigma from 200 samples (4.77 LSB at 0.45 V common mode, typical, schematic, buffered comparator), and the pedestal
        and headroom sized from it.
-     - ``make comparator-offset``; datasheet, not built yet
+     - ``make comparator-offset``; datasheet (operating conditions)
    * - 16
      - Whole-column runs were too slow for CI: 33 minutes and 188 CPU-minutes, about 0.9 CPU-minutes a
        frame.

@@ -44,9 +44,10 @@ RAMP_POINTS = 1 << 16
 
 THRESHOLD_BENCH = "benches/model_threshold.spice"
 THRESHOLD_CELLS = ("low", "high")
-SHIFT_LINE = ".param shift_low=0 shift_high=0 max_step=2n"
-# The search runs +-16 mV about each cell's nominal level and stops at 16 uV. A run that loses its
-# timestep at a gate edge is repeated at the next maximum step; only the last failure counts.
+LEVEL_LINE = ".param level_low=0.0165 level_high=0.3868 max_step=2n"
+# The search runs +-16 mV about the level at which each cell's top nodes meet and stops at 16 uV.
+# A run that loses its timestep at a gate edge is repeated at the next maximum step; only the last
+# failure counts.
 SEARCH_SPAN_V = 16e-3
 SEARCH_STEPS = 11
 RETRY_STEPS = ("2n", "1.5n", "3n", "1n")
@@ -143,7 +144,7 @@ class Column:
         self.parameters = parameters
         self.noise = noise
         self.random = np.random.default_rng(seed)
-        self.pedestal_bits = np.array([(parameters.pedestal >> bit) & 1 for bit in range(BITS)])
+        self.pedestal_bits = code_bits(parameters.pedestal)
 
     def gaussian(self, sigma, shape):
         if not self.noise:
@@ -220,6 +221,10 @@ class Column:
 
 # parameter benches
 
+def code_bits(code):
+    return np.array([(code >> bit) & 1 for bit in range(BITS)])
+
+
 def read_pedestal(root):
     path = os.path.join(root, "rtl", "sar_control.sv")
     try:
@@ -278,14 +283,14 @@ def read_leakage(path):
     return LeakageTable(plate_v, col_v, current)
 
 
-def strobe(folder, deck, shifts, step):
+def strobe(folder, deck, levels, step):
     """One strobe of both threshold cells; returns each cell's decision and top-node difference."""
-    if deck.count(SHIFT_LINE) != 1:
-        raise ModelError(f"{THRESHOLD_BENCH} has no single line '{SHIFT_LINE}'")
-    line = ".param " + " ".join(f"shift_{cell}={shift:.9g}" for cell, shift in zip(THRESHOLD_CELLS, shifts))
+    if deck.count(LEVEL_LINE) != 1:
+        raise ModelError(f"{THRESHOLD_BENCH} has no single line '{LEVEL_LINE}'")
+    line = ".param " + " ".join(f"level_{cell}={level:.9g}" for cell, level in zip(THRESHOLD_CELLS, levels))
     failure = None
     for max_step in RETRY_STEPS:
-        text = deck.replace(SHIFT_LINE, f"{line} max_step={max_step}")
+        text = deck.replace(LEVEL_LINE, f"{line} max_step={max_step}")
         try:
             figures = column_run.run_ngspice(folder, f"model_threshold_{step:02d}.sp", text)
         except column_run.RunError as error:
@@ -297,13 +302,19 @@ def strobe(folder, deck, shifts, step):
     raise ModelError(f"{THRESHOLD_BENCH}: every maximum step failed, the last with: {failure}")
 
 
-def search_thresholds(folder, deck):
-    """Bisects both cells at once; the threshold lies between the last low and high decisions."""
-    below = [-SEARCH_SPAN_V] * len(THRESHOLD_CELLS)
-    above = [SEARCH_SPAN_V] * len(THRESHOLD_CELLS)
+def search_thresholds(folder, deck, balance_v):
+    """Bisects both cells' levels at once; the threshold lies between the last low and high decisions.
+
+    A first strobe at the DAC's balance reads how far the top nodes still are from each other, and
+    the bisection is centred where they meet, since a top-node difference follows the level one for
+    one."""
+    first = strobe(folder, deck, balance_v, 0)
+    centre = [level - top for level, (_, top) in zip(balance_v, first)]
+    below = [level - SEARCH_SPAN_V for level in centre]
+    above = [level + SEARCH_SPAN_V for level in centre]
     top_below = [None] * len(THRESHOLD_CELLS)
     top_above = [None] * len(THRESHOLD_CELLS)
-    for step in range(SEARCH_STEPS):
+    for step in range(1, SEARCH_STEPS + 1):
         middle = [(low + high) / 2 for low, high in zip(below, above)]
         for index, (high, top) in enumerate(strobe(folder, deck, middle, step)):
             if high:
@@ -344,15 +355,18 @@ def measure(root, env):
     weight_n = np.array(need("dac", [f"weight_n{bit}" for bit in range(BITS)]))
     cinv_p = dict(zip(("mp", "lp"), np.array(need("dac", ["cinv_p_mp", "cinv_p_lp"])) * 1e12))
     cinv_n = dict(zip(("mn", "ln"), np.array(need("dac", ["cinv_n_mn", "cinv_n_ln"])) * 1e12))
-    threshold_v = search_thresholds(folder, bench_deck(root, THRESHOLD_BENCH, env["SIGNOFF_HEADER"],
-                                                        env["SIGNOFF_NETLIST"]))
     noise_uv = need("noise", ["noise_uv_cm040", "noise_uv_cm070"])
     (signal_residue, plate_residue) = need("settling", ["signal_residue", "plate_residue"])
     levels, step_p, step_n = read_injection(os.path.join(folder, "injection.txt"))
     leakage = read_leakage(os.path.join(folder, "leakage.txt"))
+    pedestal = read_pedestal(root)
+    balance = [vref * (weight_p + weight_n) @ (code_bits(code) - code_bits(pedestal))
+               for code in THRESHOLD_CODES]
+    threshold_v = search_thresholds(folder, bench_deck(root, THRESHOLD_BENCH, env["SIGNOFF_HEADER"],
+                                                       env["SIGNOFF_NETLIST"]), balance)
     return Parameters(
         temperature_k=temperature_k,
-        pedestal=read_pedestal(root),
+        pedestal=pedestal,
         vref_v=vref,
         weight_p=weight_p,
         weight_n=weight_n,

@@ -186,10 +186,13 @@ def test_pedestal_comes_from_the_logic(tmp_path):
         model.read_pedestal(str(tmp_path))
 
 
+BALANCE = (0.0165, 0.3868)
+
+
 def fake_strobe(thresholds, slope=1.0):
     """A comparator whose top-node difference follows the shift, deciding high above its threshold."""
-    def strobe(folder, deck, shifts, step):
-        tops = [slope * shift + 0.2e-3 for shift in shifts]
+    def strobe(folder, deck, levels, step):
+        tops = [slope * (level - balance) - 25e-3 for level, balance in zip(levels, BALANCE)]
         return [(top > threshold, top) for top, threshold in zip(tops, thresholds)]
     return strobe
 
@@ -197,11 +200,11 @@ def fake_strobe(thresholds, slope=1.0):
 @pytest.mark.parametrize("thresholds", [(-1.2e-3, 2.5e-3), (2.5e-3, -1.2e-3)])
 def test_threshold_search_finds_each_cell(monkeypatch, thresholds):
     monkeypatch.setattr(model, "strobe", fake_strobe(thresholds))
-    found = model.search_thresholds("unused", "unused")
+    found = model.search_thresholds("unused", "unused", BALANCE)
     assert found == pytest.approx(thresholds, abs=20e-6)
 
 
 def test_threshold_outside_the_span_fails(monkeypatch):
     monkeypatch.setattr(model, "strobe", fake_strobe((0.0, 40e-3)))
     with pytest.raises(model.ModelError):
-        model.search_thresholds("unused", "unused")
+        model.search_thresholds("unused", "unused", BALANCE)

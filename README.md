@@ -117,6 +117,14 @@ frame requested on the eighth edge, 5.0 us after release in the worst phase, con
 
 After a frame with no start pending, valid stays high with the code until the next clock 0 or pd.
 
+kusan/model.py converts frames as the circuit's equations: each half's kT/C, bit weights and
+attenuation, the comparator's threshold and noise, injection and hold leakage of the sampling
+switches, and the settling of the signal sample and the bottom plates, all from block benches that
+the model bench simulates at the corner and mismatch sample it runs at. Its 4096-point coherent sine
+gives ENOB through kusan/spectrum.py, and a slow ramp gives DNL and INL over every code. The
+agreement bench runs the transfer deck on the transistors and the model at the same 16 levels and
+prints the RMS difference of their codes.
+
 The logic bench runs two Icarus testbenches on rtl/sar_control.sv and on the mapped netlist with the
 kit's cell models. The self-checking bench converts 295 frames against a behavioural comparator that
 decides 250 ns after each strobe: the ends of the range, the pedestal, the major carry and 240
@@ -156,6 +164,7 @@ signed off, with `SIGNOFF PASS` from `signoff run signoff/dac_array.toml` for th
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI, and writes doc/crossings.rst |
 | `make comparator-offset` | searches the comparator's threshold over 200 mismatch samples at typical, outside CI, and writes doc/comparator_offset.rst |
 | `make plots` | draws doc/dac_array.png from the layout |
+| `make datasheet` | draws the datasheet's curves and writes its table of rows from the last `signoff run signoff/kusan_column.toml` in build/signoff |
 | `make test` | the test command: the Python tests, then `signoff run` on signoff/dac_array.toml and signoff/kusan_column.toml |
 
 CI runs `.ci/run`, which calls `make test`, prints its wall and CPU time and the run time of each
@@ -172,8 +181,8 @@ bench, and prints `signoff/pending`.
 | bench/ | bench models (pixel follower, column line, bias generator, level replica), shared bench parts and the logic's Icarus testbenches |
 | benches/ | ngspice decks of the sign-off and leaf benches |
 | layout/ | the Magic Tcl script that draws the DAC array |
-| kusan/ | measurement code (transfer fit, carry sweep, power, standby and logic commands, the kit-rule script, the offset record) |
-| doc/ | design review, design notes, crossings, comparator offset and the picture of the array |
+| kusan/ | the column model and its agreement bench, the spectral and linearity code, measurement code (transfer fit, carry sweep, power, standby, logic and flow commands, the kit-rule script, the offset record) |
+| doc/ | datasheet with its curves, design review, design notes, crossings, comparator offset and the picture of the array |
 | signoff/ | configurations, the locked limits and the pending list |
 | crossings/ | configuration of the crossing corners, kept out of signoff/ so that CI does not run it |
 | characterise/ | configuration of the comparator offset run, kept out of signoff/ for the same reason |
