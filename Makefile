@@ -46,8 +46,8 @@ SIGNOFF_RUN := build/signoff/kusan_column
 DATASHEET_RUN ?= the sign-off run in $(SIGNOFF_RUN)
 
 datasheet:
-	$(PYTHON) scripts/plot_datasheet.py $(SIGNOFF_RUN) doc
-	$(PYTHON) scripts/write_datasheet_table.py $(SIGNOFF_RUN)/spec/values.csv doc/datasheet_table.rst "$(DATASHEET_RUN)"
+	PYTHONPATH=. $(PYTHON) scripts/plot_datasheet.py $(SIGNOFF_RUN) doc
+	PYTHONPATH=. $(PYTHON) scripts/write_datasheet_table.py $(SIGNOFF_RUN)/spec/values.csv doc/datasheet_table.rst "$(DATASHEET_RUN)"
 
 # xschem writes the top level as a commented subcircuit, so the markers are restored
 build/schematic/%.spice: xschem/%.sch

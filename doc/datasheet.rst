@@ -12,7 +12,7 @@ level onto the N half. The SAR search then compares the two halves directly, so 
 sampling needs no subtractor, no amplifier and no trim. The column has no feedback amplifier and no
 self-biased block. Its only bias is the 250 nA that the chip's bias generator sinks into ibias,
 which a gated mirror copies to the column load. The wake bench shows the bias starting from ibias
-after power-down: the first conversion, started 5 us after pd is released, reads within 2 LSB of a
+after power-down: the first conversion, started 5 us after pd is released, reads the same code as a
 settled one at every corner.
 
 Block diagram
@@ -141,14 +141,16 @@ Operating conditions and references
 
 The pedestal keeps 4.5 sigma of the comparator's offset (4.77 LSB over 200 mismatch samples at
 typical, ``doc/comparator_offset.rst``) clear of code 0 at a zero difference, so the dark level
-never clips, and vrefp leaves the same margin below code 1023 at 0.40 V.
+never clips, and vrefp leaves the same margin below code 1023 at 0.40 V. The column therefore has
+an offset of about 26 LSB and spans about 960 codes for 0.40 V, which the one-line fit of the
+transfer rows takes out. No trim is applied.
 
 Performance
 -----------
 
-The table gives every row of the sign-off configuration with the worst figure of the run named in
-its first line, the corner or sample where it was measured, and what was simulated. Rows marked
-stretch gate nothing. Rows that are not met are listed in ``signoff/pending`` with their reason.
+The table gives every row of the sign-off configuration with its worst figure in the clean-clone
+sign-off run of ``.ci/run`` at commit 05a8b48, the corner or sample where it was measured, and what
+was simulated. Rows marked stretch gate nothing. Rows that are not met are listed in ``signoff/pending`` with their reason.
 Leaves are simulated on their schematics with estimated wire loads, and the DAC array is drawn and
 extracted for every bench that contains it.
 
@@ -162,7 +164,8 @@ Transfer error
 --------------
 
 The transfer bench converts 16 levels across the range on the transistors and fits one line of
-offset and gain. The error left is under 3 LSB at every corner.
+offset and gain. The error left is 0.82 LSB at typical and at most 2.03 LSB at the corners (slow_hot),
+against 3 LSB.
 
 .. image:: transfer_error.png
 
@@ -186,11 +189,19 @@ plates do.
 
 Records too long for the transistors come from the model: a coherent 4096-point sine of
 0.1875 V amplitude centred at 0.20 V (5 cycles, rectangular window, DC excluded) for ENOB, and a
-slow ramp of 65536 conversions, without noise, for DNL and INL over every code.
+slow ramp of 65536 conversions, without noise, for DNL and INL over every code. In the sign-off run
+the sine reads 449 LSB of amplitude, and the model gives ENOB 8.87 to 9.04 bit over the five slow_hot
+samples and 9.12 bit at typical, with DNL within 0.32 LSB and INL within 0.35 LSB at typical and no
+missing code.
 
 .. image:: model_spectrum.png
 
 .. image:: model_linearity.png
 
 The agreement bench runs the transfer deck on the transistors and the model at the same 16 levels
-at every corner, without noise, and compares their codes with no fit.
+at every corner, without noise, and compares their codes with no fit. It reads 1.09 LSB RMS at
+typical and up to 3.36 LSB at the corners, against 1 LSB, so the model is not yet a faithful stand-in
+for the transistors. The comparator's kick at each strobe divides between the halves through
+bottom-plate switches of unequal on resistance, and near full scale its decision is not even
+monotonic in the input over about 1 mV, which no threshold search can pin down. The ENOB and
+linearity above carry that uncertainty. Balancing the switches' on resistance is the planned fix.

@@ -260,6 +260,13 @@ It simulates 10 us of level search and 165 us of frames with a 2 ns maximum step
 transistors and 193 capacitors (estimated wire and plate loads included). The bottom-plate switches hold 378 of those transistors, so they set most of the
 run time.
 
+With the latch nodes loaded, a 10 ns maximum step gave the same 18 codes as 5 ns at typical and
+fast_hot, but lost the timestep at 161 us at slow_cold (``signoff sim`` transfer, extracted array),
+so the decks stay at 5 ns. trtol=15 gave the same codes and no saving at slow_cold and typical
+(389 s against 376 s). A two-frame run with ``rusage`` spends 91% of its time loading the devices
+(17,636 time points, 3 Newton iterations each), so the cost follows the number of time points and
+devices, not the matrix.
+
 Rows and their attempts
 -----------------------
 
@@ -318,10 +325,12 @@ held at the pedestal until N opens, the strobe straight from a 0.3 ns edge), whi
 strobe before the test strobe left the threshold where it was. A sweep of eight levels at code 960
 (typical, one strobe each) then showed the decision itself is not monotonic in the input: 1.69 to
 1.99 mV decided high, 2.14 and 2.29 mV low, and 2.44 mV high again, so a bisection lands anywhere
-between 1.4 and 2.4 mV and no search pins the threshold to better than about 1 LSB. In the clean-clone
-sign-off run the agreement reads 1.00 LSB at typical, 1.39 at slow_hot, 2.05 at fast_hot and 3.36 at
-slow_cold. The same kick sets the carry rows, so balancing the switches' on resistance is the fix
-for both.
+between 1.4 and 2.4 mV and no search pins the threshold to better than about 1 LSB. A clean-clone
+sign-off run with the span centred on the nominal level read 1.00 LSB at typical, 1.39 at slow_hot,
+2.05 at fast_hot and 3.36 at slow_cold. The next one, with the span centred where the top nodes meet
+(below), read 1.09, 2.12, 3.36 and 3.36, and fast_hot's threshold at code 960 moved from 3.68 to
+0.09 mV. The same kick sets the carry rows, so balancing the switches' on resistance is the fix for
+both.
 
 **Model fault not caught for want of a figure.** With the planted 2 pF on ln, the model's threshold
 search, centred on the level that the measured weights balance, found every decision low at code

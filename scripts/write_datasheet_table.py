@@ -5,8 +5,14 @@ Every row of the configuration is listed, with the worst figure of the run, or s
 """
 
 import csv
+import os
 import sys
 import tomllib
+
+from kusan import transfer
+
+TRANSFER_RUNS = ("typical", "slow_cold", "slow_hot", "fast_hot") + tuple(
+    f"typical_sample_{sample}" for sample in range(1, 6))
 
 CONFIGURATION = "signoff/kusan_column.toml"
 
@@ -107,8 +113,39 @@ def main(argv):
             f"     - {where}",
             f"     - {SOURCE.get(bench, bench)}",
         ]
+    lines += offset_table(os.path.join(os.path.dirname(values_path), "transfer"))
     with open(out_path, "w", encoding="ascii") as handle:
         handle.write("\n".join(lines) + "\n")
+
+
+def offset_table(folder):
+    """Offset and gain of the one-line fit at each transfer run, from its codes."""
+    lines = [
+        "",
+        "The transfer bench's fit, from the codes of each run (offset at a zero difference, gain error",
+        "against 1024 codes for 0.40 V):",
+        "",
+        ".. list-table::",
+        "   :header-rows: 1",
+        "",
+        "   * - Run",
+        "     - Offset (LSB)",
+        "     - Gain error (%)",
+        "     - Largest error (LSB)",
+    ]
+    for run in TRANSFER_RUNS:
+        path = os.path.join(folder, run, "codes.txt")
+        try:
+            figures = transfer.measure(transfer.read_frames(path))
+        except (OSError, transfer.CodesError) as error:
+            sys.exit(f"write_datasheet_table: {error}")
+        lines += [
+            f"   * - {run.replace('_', ' ')}",
+            f"     - {figures['offset_lsb']:.1f}",
+            f"     - {figures['gain_error_pct']:+.2f}",
+            f"     - {figures['error_lsb']:.2f}",
+        ]
+    return lines
 
 
 if __name__ == "__main__":

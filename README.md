@@ -29,9 +29,9 @@ column under a shared clock, reference and bias.
 
 Every figure below comes from one clean-clone run of `.ci/run` (`signoff run` on both
 configurations), with every leaf on its schematic except the DAC array, which is drawn and extracted
-(marked extracted), unless its row names another run. Rows marked own are the project's rows, not
-the specification's. Rows that are not met, and parts that are not built yet, are listed in
-`signoff/pending`.
+(marked extracted). Rows marked own are the project's rows, not the specification's. Rows that are
+not met are listed in `signoff/pending`. The datasheet, doc/datasheet.rst, gives every row with its
+worst figure, the curves and the model.
 
 | Row | Limit | Figure | Where | Bench |
 |---|---|---|---|---|
@@ -43,12 +43,15 @@ the specification's. Rows that are not met, and parts that are not built yet, ar
 | level_shift | at most 1 LSB | 1 LSB (mean change -0.25 to -0.75 LSB) | all four corners | levels, extracted |
 | wake | at most 2 LSB | 0 LSB | all four corners | wake, extracted |
 | active_power | at most 12 uW | 9.26 uW | typical | power, extracted |
-| powerdown_current | at most 50 nA | 30.0 nA (logic 24.5 nA) | typical | standby (signoff sim at typical), extracted, logic from the routed and filled netlist |
-| powerdown_current_hot (stretch) | at most 500 nA | 384 nA | fast_hot | standby, extracted, logic from the mapped netlist |
+| powerdown_current | at most 50 nA | 30.0 nA (logic 24.5 nA) | typical | standby, extracted, logic from the routed and filled netlist |
+| powerdown_current_hot (stretch) | at most 500 nA | 393.6 nA | fast_hot | standby, extracted, logic from the routed and filled netlist |
+| enob_slow | at least 8.3 bit | 8.87 to 9.04 bit | five samples at slow_hot | model |
+| enob_typical (stretch) | at least 9 bit | 9.12 bit | typical | model |
+| model_agreement | at most 1 LSB RMS | 1.09 to 3.36 LSB, unmet after three attempts | all four corners | agreement, model against transistors with the extracted array |
 | sampled_cap | at least 0.5 pF | 0.638 to 0.766 pF | all four corners | dac_cap, extracted |
 | sampled_cap_drawn | at least 0.5 pF | 0.638 to 0.766 pF, DRC clean, LVS match | all four corners | dac_cap on signoff/dac_array.toml, extracted |
-| logic_bench | 0 failed checks | 0 of 74563 checks on each view | typical | logic, `signoff sim` at typical, RTL and mapped netlist |
-| logic_reset | 0 unknown outputs | 0 of 16 output bits on each view | typical | logic, `signoff sim` at typical, RTL and mapped netlist |
+| logic_bench | 0 failed checks | 0 of 74563 checks on each view | typical | logic, RTL and mapped netlist |
+| logic_reset | 0 unknown outputs | 0 of 16 output bits on each view | typical | logic, RTL and mapped netlist |
 | range_zero (own) | at least 1 | 24 to 28 | all four corners | transfer, extracted |
 | range_zero_mismatch (own) | at least 1 | 24 to 34 | five samples at typical | transfer, extracted |
 | range_full (own) | at most 1022 | 974 to 991 | all four corners | transfer, extracted |
@@ -61,32 +64,31 @@ the specification's. Rows that are not met, and parts that are not built yet, ar
 | comparator_decision (own) | at most 250 ns | 234 ns | slow_cold | comparator |
 | comparator_cin_change (own) | at most 0.6 fF | 0.20 to 0.32 fF | all four corners | comparator |
 | comparator_cin_change_evaluating (own) | at most 0.6 fF | 1.06 to 10.9 fF, unmet | all four corners | comparator |
-| flow_routing | 0 violations | 0 | routed logic | flow (signoff sim), stock OpenROAD flow |
-| slack_slow | at least 0 ns | 0.466 ns (hold; setup 61.75 ns) | slow Liberty, 1.08 V, 125 C | flow (signoff sim), routed netlist with the flow's SPEF |
-| slack_fast | at least 0 ns | 0.196 ns (hold; setup 62.19 ns) | fast Liberty, 1.32 V, -40 C | flow (signoff sim), routed netlist with the flow's SPEF |
-| kit_rule_wide_metal (own) | 0 violations | 0 of 706 wide lines (127 in the array, 579 in the logic) | drawn array and routed logic | kit_rules (signoff sim) |
-| kit_rule_latchup (own) | 0 violations | 0 of 960 N+ areas, all in the routed logic | drawn array and routed logic | kit_rules (signoff sim) |
+| flow_routing | 0 violations | 0 | routed logic | flow, stock OpenROAD flow |
+| slack_slow | at least 0 ns | 0.466 ns (hold; setup 61.75 ns) | slow Liberty, 1.08 V, 125 C | flow, routed netlist with the flow's SPEF |
+| slack_fast | at least 0 ns | 0.196 ns (hold; setup 62.19 ns) | fast Liberty, 1.32 V, -40 C | flow, routed netlist with the flow's SPEF |
+| kit_rule_wide_metal (own) | 0 violations | 0 of 706 wide lines (127 in the array, 579 in the logic) | drawn array and routed logic | kit_rules |
+| kit_rule_latchup (own) | 0 violations | 0 of 960 N+ areas, all in the routed logic | drawn array and routed logic | kit_rules |
 
 A zero difference reads 24 to 34 and 0.40 V reads 974 to 993 over the corners and samples, so both
 ends keep more than 4.5 sigma of the comparator's offset (4.77 LSB over 200 samples at typical,
-doc/comparator_offset.rst) clear of codes 0 and 1023. The model rows (enob_slow, enob_typical,
-model_agreement) have no bench yet and are pending. The crossings of the ranges are in
+doc/comparator_offset.rst) clear of codes 0 and 1023. The crossings of the ranges are in
 doc/crossings.rst.
 
 The logic's rows come from `make`, which takes sar_control through the kit's stock OpenROAD flow
 (flow/run_flow.sh, a 140 um die around a 100 um core, filled with sg13g2_fill cells only), and
 from the flow bench, which reads the routed result in build/flow and runs OpenSTA on it once for
 each Liberty corner with a 5% derate. Both corners use the one SPEF that the flow extracts with
-its own OpenRCX rules, so no corner of the wiring is applied. The hot stretch row (384 nA) is still
-the clean-clone figure, taken with the logic's leakage from the mapped netlist, and was not rerun
-on the routed one.
+its own OpenRCX rules, so no corner of the wiring is applied.
 
-The clean-clone run took 19 minutes of wall time and 112 CPU-minutes on the 8-core machine, about 0.4
-CPU-minutes for each whole-column frame (a transfer run of 18 frames took 433 s at most). The planted
-faults (the comparator's latch reset input left unbuffered, caught by comparator_history, and a via
-loop one column short in the array, caught by LVS) are rerun by the same command. The logic fault (P's
-hold one clock short, caught by logic_bench) was added after that run and has been run only on a
-patched copy with `signoff sim`.
+The clean-clone run took 31 minutes of wall time and 185 CPU-minutes on the 8-core machine, against
+the 30 minutes and 120 CPU-minutes aimed at. A whole-column frame costs about 0.42 CPU-minutes (the
+nine transfer runs of 18 frames took 4047 s). The agreement bench adds 64 whole-column frames at the
+four corners, and its four runs took 2231 s with the model's block benches; the model bench's six
+runs took 1103 s. The four planted faults are rerun by the same command: the comparator's latch
+reset input left unbuffered (caught by comparator_history), a via loop one column short in the array
+(caught by LVS), the wire load on N's LSB top node typed as 2 pF (caught by enob_slow, where the
+model reads about 6.1 bits), and P's hold one clock short (caught by logic_bench).
 
 ![The drawn DAC array](doc/dac_array.png)
 
