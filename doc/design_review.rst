@@ -159,7 +159,7 @@ row names another run.
      - high
      - A 10 ns maximum step (same codes as 2 ns), the level search at 20 ns, and eight devices a bit
        in the bottom-plate switches in place of eighteen (182 transistors for both sides in place of
-       378). The whole-column decks run at a 5 ns step on gear; the 10 ns step lost the timestep at slow_cold (design notes). With the model and the agreement runs at four corners, the clean-clone run took 31 minutes and 185 CPU-minutes, about 0.42 CPU-minutes a frame, so the 0.25 CPU-minute, 30-minute and 120 CPU-minute aims are not met and stay pending (run_cost).
+       378). The whole-column decks run at a 5 ns step on gear; the 10 ns step lost the timestep at slow_cold (design notes). With the model and the agreement runs at four corners, two clean-clone runs took 28 and 31 minutes and 172 and 185 CPU-minutes, about 0.42 CPU-minutes a frame, so the 0.25 CPU-minute, 30-minute and 120 CPU-minute aims are not met and stay pending (run_cost).
      - ``.ci/run`` prints the wall and CPU time of the test command and the run time of each bench
    * - 17
      - The bridge was weak before layout: b5_excess 0.71 LSB at typical and 0.81 at fast_hot.
