@@ -83,7 +83,7 @@ its own OpenRCX rules, so no corner of the wiring is applied.
 
 The clean-clone runs took 28 to 31 minutes of wall time and 172 to 185 CPU-minutes on the 8-core
 machine (the same figures in two runs on this design), against the 30 minutes and 120 CPU-minutes
-aimed at. A whole-column frame costs about 0.42 CPU-minutes (the
+aimed at. In the run of commit 05a8b48 a whole-column frame cost about 0.42 CPU-minutes (the
 nine transfer runs of 18 frames took 4047 s). The agreement bench adds 64 whole-column frames at the
 four corners, and its four runs took 2231 s with the model's block benches; the model bench's six
 runs took 1103 s. The four planted faults are rerun by the same command: the comparator's latch
