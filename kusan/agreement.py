@@ -17,17 +17,11 @@ FRAMES_LINE = ".param frames = 18"
 
 
 def transfer_deck(root, header, netlist):
-    path = os.path.join(root, TRANSFER_DECK)
-    try:
-        with open(path, encoding="ascii") as handle:
-            title, body = handle.read().split("\n", 1)
-    except (OSError, ValueError) as error:
-        raise model.ModelError(f"cannot read {path}: {error}") from None
-    if body.count(FRAMES_LINE) != 1:
-        raise model.ModelError(f"{path} has no single line '{FRAMES_LINE}' to set the frame count")
-    body = body.replace(FRAMES_LINE, f".param frames = {transfer.LEVEL_COUNT}")
-    body = body.replace("$ROOT", root)
-    return "\n".join([title, f".include {header}", f".include {netlist}", body])
+    deck = model.bench_deck(root, TRANSFER_DECK, header, netlist)
+    if deck.count(FRAMES_LINE) != 1:
+        raise model.ModelError(f"{TRANSFER_DECK} has no single line '{FRAMES_LINE}' to set the frame count")
+    deck = deck.replace(FRAMES_LINE, f".param frames = {transfer.LEVEL_COUNT}")
+    return deck.replace("$ROOT", root)
 
 
 def compare(model_codes, transistor_codes):

@@ -47,21 +47,31 @@ def column_deck(title, body_file, root, header, netlist):
     ])
 
 
+def run_tool(command, folder, log_name):
+    """Runs a tool in the run folder with its output in a log; returns the log's text."""
+    log_path = os.path.join(folder, log_name)
+    try:
+        with open(log_path, "w", encoding="ascii") as log:
+            result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT, check=False)
+    except FileNotFoundError as error:
+        raise RunError(f"{command[0]} is not installed: {error}") from None
+    with open(log_path, encoding="ascii", errors="replace") as log:
+        text = log.read()
+    if result.returncode != 0:
+        last_lines = " | ".join(text.strip().splitlines()[-3:])
+        raise RunError(f"{command[0]} exited {result.returncode} ({last_lines}), see {log_path}")
+    return text
+
+
 def run_ngspice(folder, deck_name, deck_text):
     path = os.path.join(folder, deck_name)
     with open(path, "w", encoding="ascii") as handle:
         handle.write(deck_text)
-    log_path = os.path.splitext(path)[0] + ".log"
-    with open(log_path, "w", encoding="ascii") as log:
-        result = subprocess.run(["ngspice", "-b", deck_name], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT, check=False)
-    with open(log_path, encoding="ascii", errors="replace") as log:
-        text = log.read()
-    if result.returncode != 0:
-        raise RunError(f"ngspice exited {result.returncode}, see {log_path}")
+    log_name = os.path.splitext(deck_name)[0] + ".log"
+    text = run_tool(["ngspice", "-b", deck_name], folder, log_name)
     for marker in ("Error", "simulation(s) aborted", "Simulation interrupted"):
         if marker in text:
-            raise RunError(f"ngspice reported '{marker}', see {log_path}")
+            raise RunError(f"ngspice reported '{marker}', see {os.path.join(folder, log_name)}")
     return parse_figures(text)
 
 

@@ -4,9 +4,10 @@ import hashlib
 import math
 import os
 import re
-import subprocess
 import sys
 import tempfile
+
+from kusan.column_run import RunError, run_tool
 
 FLOW = os.path.join("build", "flow")
 RESULTS = os.path.join(FLOW, "results", "ihp-sg13g2", "sar_control", "base")
@@ -203,20 +204,15 @@ def run_timing(corner, folder):
     script = os.path.join(folder, f"timing_{corner}.tcl")
     with open(script, "w", encoding="ascii") as handle:
         handle.write(timing_script(liberty, os.path.abspath(NETLIST), os.path.abspath(SPEF), os.path.abspath(SDC)))
-    log_path = os.path.join(folder, f"timing_{corner}.log")
-    with open(log_path, "w", encoding="ascii") as log:
-        try:
-            result = subprocess.run(["sta", "-no_init", "-exit", script], stdout=log, stderr=subprocess.STDOUT,
-                                    check=False)
-        except FileNotFoundError:
-            raise FlowError("OpenSTA (sta) is not on the PATH") from None
-    text = read(log_path)
-    if result.returncode != 0:
-        raise FlowError(f"sta exited {result.returncode}, see {log_path}")
+    log_name = f"timing_{corner}.log"
+    try:
+        text = run_tool(["sta", "-no_init", "-exit", os.path.abspath(script)], folder, log_name)
+    except RunError as error:
+        raise FlowError(str(error)) from None
     try:
         return read_timing(text)
     except FlowError as error:
-        raise FlowError(f"{corner} corner: {error}, see {log_path}") from None
+        raise FlowError(f"{corner} corner: {error}, see {os.path.join(folder, log_name)}") from None
 
 
 def check_sources(text, root="."):

@@ -2,8 +2,9 @@
 
 import os
 import re
-import subprocess
 import sys
+
+from kusan.column_run import RunError, run_tool
 
 VIEWS = {
     "rtl": ("rtl/sar_control.sv",),
@@ -54,22 +55,6 @@ def read_bench_log(text, bench, source):
     return {"result": result, "checks": checks, "misses": misses}
 
 
-def run_tool(command, folder, log_name):
-    log_path = os.path.join(folder, log_name)
-    try:
-        with open(log_path, "w", encoding="ascii") as log:
-            completed = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT,
-                                       check=False)
-    except FileNotFoundError as error:
-        raise LogicError(f"{command[0]} is not installed: {error}") from error
-    with open(log_path, encoding="ascii", errors="replace") as log:
-        text = log.read()
-    if completed.returncode != 0:
-        last_lines = " | ".join(text.strip().splitlines()[-3:])
-        raise LogicError(f"{command[0]} exited {completed.returncode} ({last_lines}), see {log_path}")
-    return text
-
-
 def simulate(root, folder, bench, view):
     root = os.path.abspath(root)
     sources = [os.path.join(root, BENCHES[bench][0])]
@@ -106,7 +91,7 @@ def main():
         for bench in BENCHES:
             for view in VIEWS:
                 runs[bench, view] = simulate(root, folder, bench, view)
-    except LogicError as error:
+    except (LogicError, RunError) as error:
         print(f"logic: {error}", file=sys.stderr)
         return 1
     print("views: rtl/sar_control.sv, and build/logic/sar_control_mapped.v on the cell models in "

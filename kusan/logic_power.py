@@ -2,9 +2,8 @@
 
 import os
 import re
-import subprocess
 
-from kusan.column_run import RunError
+from kusan.column_run import RunError, run_tool
 
 LIBERTY_FOLDER = os.path.join("ihp-sg13g2", "libs.ref", "sg13g2_stdcell", "lib")
 # view: (file, the Liberty's own supply in volts)
@@ -27,17 +26,6 @@ def liberty_volts(view):
     return LIBERTY[view][1]
 
 
-def run(command, folder, log_name):
-    log_path = os.path.join(folder, log_name)
-    with open(log_path, "w", encoding="ascii") as log:
-        result = subprocess.run(command, cwd=folder, stdout=log, stderr=subprocess.STDOUT, check=False)
-    with open(log_path, encoding="ascii", errors="replace") as log:
-        text = log.read()
-    if result.returncode != 0:
-        raise RunError(f"{command[0]} exited {result.returncode}, see {log_path}")
-    return text
-
-
 def simulate(root, folder, arguments, netlist_file):
     netlist = os.path.join(root, netlist_file)
     cells = os.path.join(root, "build", "logic", "cells_sim.v")
@@ -45,8 +33,8 @@ def simulate(root, folder, arguments, netlist_file):
         if not os.path.isfile(path):
             raise RunError(f"{path} is missing: run make first")
     bench = os.path.join(root, "bench", "sar_control_activity.sv")
-    run(["iverilog", "-g2012", "-o", "activity.vvp", bench, netlist, cells], folder, "iverilog.log")
-    text = run(["vvp", "-n", "activity.vvp", "+vcd=activity.vcd"] + arguments, folder, "vvp.log")
+    run_tool(["iverilog", "-g2012", "-o", "activity.vvp", bench, netlist, cells], folder, "iverilog.log")
+    text = run_tool(["vvp", "-n", "activity.vvp", "+vcd=activity.vcd"] + arguments, folder, "vvp.log")
     if "activity:" in text or "FATAL" in text:
         raise RunError(f"the gate simulation failed, see {os.path.join(folder, 'vvp.log')}")
     return os.path.join(folder, "activity.vcd")
@@ -68,7 +56,7 @@ def report_power(root, folder, view, vcd, netlist_file):
             "exit",
             "",
         ]))
-    text = run(["sta", "-no_init", "-exit", script], folder, "sta.log")
+    text = run_tool(["sta", "-no_init", "-exit", script], folder, "sta.log")
     match = re.search(r"^unannotated\s+(\d+)", text, re.MULTILINE)
     if not match:
         raise RunError("OpenSTA printed no annotation report")
