@@ -51,9 +51,9 @@ rbit0 bit0_source bit0 {r_source}
 
 * devices under test
 xp bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 gate
-+ p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 refn_p refp_p vdd vss dac_switches
++ p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 refp_p refn_p vdd vss dac_switches_p
 xn bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 gate
-+ n9 n8 n7 n6 n5 n4 n3 n2 n1 n0 refp_n refn_n vdd vss dac_switches
++ n9 n8 n7 n6 n5 n4 n3 n2 n1 n0 refp_n refn_n vdd vss dac_switches_n
 
 * DAC bottom plates, units plus 10% plate parasitic
 cp9 p9 vss {16*cu*1.1}
@@ -193,7 +193,7 @@ foreach side p n
 end
 
 * charge through the reference each plate leaves, averaged over 20 ns from the bit edge
-* A set edge leaves ref_clear (vrefp on P, vrefn on N) and a clear edge leaves ref_set.
+* A set edge leaves the clear reference (vrefp on P, vrefn on N) and a clear edge leaves the set reference.
 * At edge 12 the side starts sampling: bits 4 and 3, the pedestal, are already set and stay.
 let reference_overlap_na = 0
 foreach edge 1 2 3 4 5 6 7 8 9 10 11 12

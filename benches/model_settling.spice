@@ -29,7 +29,7 @@ xreplica drive_replica col_replica vdd vpix 0 level_replica
 vbit bit_source 0 pwl(0 0 1u 0 1.0003u {vdd})
 vlow low 0 {0+0}
 xswitches bit_source low low low low low low low low low low
-+ plate9 plate8 plate7 plate6 plate5 plate4 plate3 plate2 plate1 plate0 vrefn vrefp vdd 0 dac_switches
++ plate9 plate8 plate7 plate6 plate5 plate4 plate3 plate2 plate1 plate0 vrefp vrefn vdd 0 dac_switches_p
 xplates top ltop mn_idle ln_idle plate9 plate8 plate7 plate6 plate5 plate4 plate3 plate2 plate1 plate0
 + zero zero zero zero zero zero zero zero zero zero 0 dac_array
 xcomparator_plates top mn_idle zero decision_plates vdd 0 comparator

@@ -28,7 +28,7 @@ Block diagram
                 2 uA, pd                 |                             |
                       |            dac_array P half              dac_array N half
                 bias_mirror              | bottom plates               | bottom plates
-                ibias, pd          dac_switches P               dac_switches N
+                ibias, pd          dac_switches_p               dac_switches_n
                                          | (vrefp/vrefn, interlock)    |
                                          +--> comparator (+)  (-) <----+
                                                 StrongARM, SR latch

@@ -23,8 +23,7 @@ the design notes.
        an offset that no block bench sees.
      - high
      - P opens on the falling edge in clock 2, 312 ns before the transfer gate.
-     - transfer (prints ``guard_p_ns``); logic (P's window in each half clock); agreement, not built
-       yet
+     - transfer (prints ``guard_p_ns``); logic (P's window in each half clock)
    * - 2
      - N opened on the clock-5 edge on which b9 moves. With 0.5 ns of overlap, MN bleeds 4 to 19 LSB
        back into the column.
@@ -196,7 +195,12 @@ row names another run.
      - Two causes. The SR latch loaded outp and outn by its stored state, which the history bench
        showed as 0.31 to 0.59 LSB; the latch now sits behind two inverters per side (0.01 LSB). In
        the column the tail's 40 mV common-mode kick met P and N plates on opposite references at the
-       major carry and turns differential during the decision, which is still open. Wider switches were reverted because they took level_shift at fast_hot to 2 LSB, so carry_widest reads 3.5 LSB and stays pending after three attempts (design notes); carry_missing reads 0.
+       major carry and turned differential during the decision. Wider switches were reverted because
+       they took level_shift at fast_hot to 2 LSB. The switches are now a P and an N cell whose switch
+       to vrefp is 1.2 times as wide as the one to vrefn, so the kick divides alike between the
+       halves; carry_widest reads 1.5 LSB at typical and carry_missing 0. At fast_hot a sweep
+       centred on that corner's carry skips code 511, which stays in the pending list
+       (carry_fast_hot, design notes).
      - row comparator_history at every corner; rows carry_missing and carry_widest at typical
    * - 22
      - The level shift was at its limit at fast_hot, every pair moving by -1 LSB.

@@ -17,9 +17,9 @@ xarray mp lp mn ln bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
 * bottom-plate switches
 * A set bit moves a P plate from vrefp to vrefn and an N plate from vrefn to vrefp.
 xswitchp bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 gate_p
-+ bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vrefn vrefp vdd vss dac_switches
++ bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vrefp vrefn vdd vss dac_switches_p
 xswitchn bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 gate_n
-+ bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vrefp vrefn vdd vss dac_switches
++ bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vrefp vrefn vdd vss dac_switches_n
 
 * comparator on the MSB top plates
 xcomparator mp mn compare decision vdd vss comparator

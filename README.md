@@ -16,7 +16,7 @@ column under a shared clock, reference and bias.
              2 uA, pd                 |                             |
                    |            dac_array P half              dac_array N half
              bias_mirror              | bottom plates               | bottom plates
-             ibias, pd          dac_switches P               dac_switches N
+             ibias, pd          dac_switches_p               dac_switches_n
                                       | (vrefp/vrefn, interlock)    |
                                       +--> comparator (+)  (-) <----+
                                              StrongARM, SR latch
@@ -177,7 +177,7 @@ bench, and prints `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells (dac_array.sch and dac_switches.sch are typed out by scripts/) |
+| xschem/ | leaf cells (dac_array.sch, dac_switches_p.sch and dac_switches_n.sch are typed out by scripts/) |
 | spice/ | kusan_column_core (leaves wired by hand) and kusan_column (with the logic in d_cosim) |
 | rtl/ | sar_control and its cosimulation wrapper |
 | flow/ | configuration, constraints and script that take sar_control through the stock OpenROAD flow |
