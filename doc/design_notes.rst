@@ -214,6 +214,13 @@ clkb, had no capacitance in the schematic, so the latch's regeneration ran betwe
 tenths of a femtofarad. Each of them now carries an estimated 1 fF of wire, as outp and outn did.
 With that, the failing transfer runs at slow_cold and slow_hot, the levels run at slow_cold and the
 power run all pass on gear at reltol 1e-4 and a 5 ns step, which the whole-column decks use.
+With the P and N switch cells, the transfer bench's fifth mismatch sample at typical lost its
+timestep again, at 54.4 us, 6 ns after the last trial's strobe (clean-clone sign-off run). Rerun
+alone, the same deck passed that point with reltol=5e-5, with a 2 ns step, with rshunt=1e12, with
+the trapezoidal method, and with 2 fF in place of 1 fF on each of those nine comparator nodes, while
+gmin=1e-11 and maxord=2 failed as before. The nodes now carry 2 fF, which is nearer what wiring
+between two gates adds than 1 fF; decision time at slow_cold went from 234 to 230 ns and the
+history shift stayed at 0.01 LSB (``signoff sim`` comparator and comparator_history, schematic).
 
 **Standby operating point found no solution.** With the eight-device bottom-plate switches the
 standby deck's operating point failed every stepping method and its transient stopped with too many
@@ -287,7 +294,7 @@ typical, schematic), with code changes of -1, +2, +2 and +1 over the four pairs.
 tail moved the held P plate by an amount that followed the column's swing. With the tail held in
 reset, the whole sign-off run reads 1 LSB at every corner (schematic).
 
-**Input capacitance at the end of an evaluation, attempt 1, open.** The comparator bench reads a
+**Input capacitance at the end of an evaluation, two attempts, open.** The comparator bench reads a
 change of 2.6 fF at typical and 11.2 fF at slow_cold from 0.5 to 0.6 V common mode, against the
 project's 0.6 fF, while the reset-state change is 0.20 to 0.32 fF. Late in an evaluation the pair
 inverts with its tail near vdd, and at slow_cold a 0.1 V step in common mode moves it across the
@@ -296,6 +303,18 @@ reset, so it does not stay on the plates from one trial to the next, and level_s
 every corner. A smaller pair
 would lower it, but decision time at slow_cold is already 231 ns of 250 ns. The row stays in the
 pending list.
+
+Attempt 2 returned the core to reset as soon as it had decided: a NOR of the two buffered latch
+outputs set a NAND latch that held the compare gate off until compare fell, while the SR latch held
+the decision (14 more devices). The comparator bench then read 0.21 to 0.39 fF at the four corners,
+decision time 234 ns at slow_cold, and 98 and 116 uV of noise at typical and slow_hot (``signoff sim``
+comparator and comparator_noise, schematic, with the noise bench pinning the new latch before its
+decision). On this circuit the bench's charge integral needed tighter settings: at reltol=1e-4 and
+the default chgtol it read 5.05 fF at typical, at reltol=1e-5 1.56 fF, at chgtol=1e-18 0.72 fF, at
+both 0.39 fF and at reltol=1e-6 with chgtol=1e-18 0.33 fF, close to the reset-state change of 0.31
+fF, so the figures of 1 to 3 fF that the bench reads at fast_hot and typical carry an integration
+error of the same size. In the column, though, the transfer bench at typical lost its timestep in
+four of its five mismatch samples (at 49, 72, 93 and 173 us), so the early reset was not kept.
 
 **Carry rows, met at attempt 4.** Attempt 1 put the comparator's SR latch behind two inverters
 per side, which took its own history shift from 0.31 to 0.01 LSB (comparator_history bench), but the

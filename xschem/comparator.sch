@@ -185,33 +185,33 @@ T {est. wire, to the logic's bridge} 2680 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 2700 0 0 0 {name=C3 model=cparasitic C=5f spiceprefix=X}
 C {lab_pin.sym} 2700 -30 0 1 {name=l97 lab=decision}
 C {lab_pin.sym} 2700 30 0 1 {name=l98 lab=vss}
-T {est. wire, latch outputs} 2680 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2700 220 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
+T {est. wire, latch outputs, 2 fF as on every node between the latch stages} 2680 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 2700 220 0 0 {name=C4 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2700 190 0 1 {name=l99 lab=outp}
 C {lab_pin.sym} 2700 250 0 1 {name=l100 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 2900 220 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 2900 220 0 0 {name=C5 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 2900 190 0 1 {name=l101 lab=outn}
 C {lab_pin.sym} 2900 250 0 1 {name=l102 lab=vss}
-T {est. wire, so that no node between the latch stages is left without capacitance} 3100 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 3100 220 0 0 {name=C6 model=cparasitic C=1f spiceprefix=X}
+T {est. wire, so that no node between the latch stages is left without capacitance; at 1 fF a mismatch sample of the column lost its timestep at a decision} 3100 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 3100 220 0 0 {name=C6 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 3100 190 0 1 {name=l301 lab=outp_bar}
 C {lab_pin.sym} 3100 250 0 1 {name=l302 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3300 220 0 0 {name=C7 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3300 220 0 0 {name=C7 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 3300 190 0 1 {name=l303 lab=outn_bar}
 C {lab_pin.sym} 3300 250 0 1 {name=l304 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3500 220 0 0 {name=C8 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3500 220 0 0 {name=C8 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 3500 190 0 1 {name=l305 lab=outp_buffer}
 C {lab_pin.sym} 3500 250 0 1 {name=l306 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3700 220 0 0 {name=C9 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3700 220 0 0 {name=C9 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 3700 190 0 1 {name=l307 lab=outn_buffer}
 C {lab_pin.sym} 3700 250 0 1 {name=l308 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 3900 220 0 0 {name=C10 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 3900 220 0 0 {name=C10 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 3900 190 0 1 {name=l309 lab=q}
 C {lab_pin.sym} 3900 250 0 1 {name=l310 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4100 220 0 0 {name=C11 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 4100 220 0 0 {name=C11 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 4100 190 0 1 {name=l311 lab=qb}
 C {lab_pin.sym} 4100 250 0 1 {name=l312 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 4300 220 0 0 {name=C12 model=cparasitic C=1f spiceprefix=X}
+C {sg13g2_pr/cap_cpara.sym} 4300 220 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 4300 190 0 1 {name=l313 lab=clkb}
 C {lab_pin.sym} 4300 250 0 1 {name=l314 lab=vss}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=inp}
