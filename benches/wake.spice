@@ -10,6 +10,10 @@ Wake from power-down
 .param t_second = {t_first + 32*tclk}
 
 .include bench/column_bench.spice
+
+* At reltol=1e-4 the run at slow_cold lost its timestep 51 ns after the start, on col, as the column
+* rises from the initial conditions with its load powered down.
+.option reltol=5e-5
 .model kusan_logic d_cosim simulation="$ROOT/build/logic/kusan_logic.so"
 
 * stopped clock and two single requests, through 1 kOhm with 1 ns edges

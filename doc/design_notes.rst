@@ -221,6 +221,11 @@ the trapezoidal method, and with 2 fF in place of 1 fF on each of those nine com
 gmin=1e-11 and maxord=2 failed as before. The nodes now carry 2 fF, which is nearer what wiring
 between two gates adds than 1 fF; decision time at slow_cold went from 234 to 230 ns and the
 history shift stayed at 0.01 LSB (``signoff sim`` comparator and comparator_history, schematic).
+The clean-clone run with those 2 fF then lost the timestep in the wake bench at slow_cold, 51 ns
+after the start, on col, as the column rises from its initial conditions with the load powered down;
+every other run passed. Rerun alone, that deck passed at reltol=5e-5, with a 2 ns step and with the
+trapezoidal method, each reading the same first code (740). The wake deck now runs at reltol=5e-5,
+and reads 0 LSB at the four corners (``signoff sim`` wake, extracted array).
 
 **Standby operating point found no solution.** With the eight-device bottom-plate switches the
 standby deck's operating point failed every stepping method and its transient stopped with too many
@@ -313,7 +318,9 @@ decision). On this circuit the bench's charge integral needed tighter settings: 
 the default chgtol it read 5.05 fF at typical, at reltol=1e-5 1.56 fF, at chgtol=1e-18 0.72 fF, at
 both 0.39 fF and at reltol=1e-6 with chgtol=1e-18 0.33 fF, close to the reset-state change of 0.31
 fF, so the figures of 1 to 3 fF that the bench reads at fast_hot and typical carry an integration
-error of the same size. In the column, though, the transfer bench at typical lost its timestep in
+error of the same size. The comparator that stays (with 2 fF on its latch-stage nodes, below)
+reads 0.96 to 13.8 fF at those tighter settings, 2.12 fF at typical, so its miss is no integration
+error. In the column, though, the transfer bench at typical lost its timestep in
 four of its five mismatch samples (at 49, 72, 93 and 173 us), so the early reset was not kept.
 
 **Carry rows, met at attempt 4.** Attempt 1 put the comparator's SR latch behind two inverters

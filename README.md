@@ -37,40 +37,40 @@ worst figure, the curves and the model.
 |---|---|---|---|---|
 | function_typical | 0 faults | 0 | typical | transfer, extracted |
 | function_corners | 0 faults | 0 | all four corners | transfer, extracted |
-| transfer_typical | at most 2 LSB | 0.82 LSB | typical | transfer, extracted |
-| transfer_mismatch | at most 2 LSB | 1.04 to 1.65 LSB | five samples at typical | transfer, extracted |
-| transfer_corners | at most 3 LSB | 0.82 to 2.03 LSB | all four corners | transfer, extracted |
-| level_shift | at most 1 LSB | 1 LSB (mean change -0.25 to -0.75 LSB) | all four corners | levels, extracted |
+| transfer_typical | at most 2 LSB | 0.50 LSB | typical | transfer, extracted |
+| transfer_mismatch | at most 2 LSB | 0.73 to 1.08 LSB | five samples at typical | transfer, extracted |
+| transfer_corners | at most 3 LSB | 0.50 to 2.31 LSB | all four corners | transfer, extracted |
+| level_shift | at most 1 LSB | 0 to 1 LSB (mean change 0 to -1 LSB) | all four corners | levels, extracted |
 | wake | at most 2 LSB | 0 LSB | all four corners | wake, extracted |
-| active_power | at most 12 uW | 9.26 uW | typical | power, extracted |
+| active_power | at most 12 uW | 9.25 uW | typical | power, extracted |
 | powerdown_current | at most 50 nA | 30.0 nA (logic 24.5 nA) | typical | standby, extracted, logic from the routed and filled netlist |
-| powerdown_current_hot (stretch) | at most 500 nA | 393.6 nA | fast_hot | standby, extracted, logic from the routed and filled netlist |
-| enob_slow | at least 8.3 bit | 8.87 to 9.04 bit | five samples at slow_hot | model |
-| enob_typical (stretch) | at least 9 bit | 9.12 bit | typical | model |
-| model_agreement | at most 1 LSB RMS | 1.09 to 3.36 LSB, unmet after three attempts | all four corners | agreement, model against transistors with the extracted array |
+| powerdown_current_hot (stretch) | at most 500 nA | 399.3 nA | fast_hot | standby, extracted, logic from the routed and filled netlist |
+| enob_slow | at least 8.3 bit | 8.85 to 9.04 bit | five samples at slow_hot | model |
+| enob_typical (stretch) | at least 9 bit | 9.16 bit | typical | model |
+| model_agreement | at most 1 LSB RMS | 0.75 to 1.58 LSB, met at typical and fast_hot, unmet at slow_cold and slow_hot after four attempts | all four corners | agreement, model against transistors with the extracted array |
 | sampled_cap | at least 0.5 pF | 0.638 to 0.766 pF | all four corners | dac_cap, extracted |
 | sampled_cap_drawn | at least 0.5 pF | 0.638 to 0.766 pF, DRC clean, LVS match | all four corners | dac_cap on signoff/dac_array.toml, extracted |
 | logic_bench | 0 failed checks | 0 of 74563 checks on each view | typical | logic, RTL and mapped netlist |
 | logic_reset | 0 unknown outputs | 0 of 16 output bits on each view | typical | logic, RTL and mapped netlist |
-| range_zero (own) | at least 1 | 24 to 28 | all four corners | transfer, extracted |
-| range_zero_mismatch (own) | at least 1 | 24 to 34 | five samples at typical | transfer, extracted |
-| range_full (own) | at most 1022 | 974 to 991 | all four corners | transfer, extracted |
-| range_full_mismatch (own) | at most 1022 | 983 to 993 | five samples at typical | transfer, extracted |
+| range_zero (own) | at least 1 | 24 to 26 | all four corners | transfer, extracted |
+| range_zero_mismatch (own) | at least 1 | 23 to 33 | five samples at typical | transfer, extracted |
+| range_full (own) | at most 1022 | 976 to 994 | all four corners | transfer, extracted |
+| range_full_mismatch (own) | at most 1022 | 985 to 995 | five samples at typical | transfer, extracted |
 | dac_bit5_excess (own) | within 0.25 LSB | -0.03 to +0.01 LSB | all four corners | dac_weights, extracted |
 | dac_bit9_excess (own) | within 0.5 LSB | +0.29 to +0.32 LSB | all four corners | dac_weights, extracted |
 | carry_missing (own) | 0 codes | 0 | typical | carry, extracted |
-| carry_widest (own) | at most 2 LSB | 3.5 LSB, unmet after three attempts | typical | carry, extracted |
+| carry_widest (own) | at most 2 LSB | 1.5 LSB (attempt 4) | typical | carry, extracted |
 | comparator_history (own) | at most 0.1 LSB | 0.01 LSB (the search's step) | all four corners | comparator_history |
-| comparator_decision (own) | at most 250 ns | 234 ns | slow_cold | comparator |
+| comparator_decision (own) | at most 250 ns | 230 ns | slow_cold | comparator |
 | comparator_cin_change (own) | at most 0.6 fF | 0.20 to 0.32 fF | all four corners | comparator |
-| comparator_cin_change_evaluating (own) | at most 0.6 fF | 1.06 to 10.9 fF, unmet | all four corners | comparator |
+| comparator_cin_change_evaluating (own) | at most 0.6 fF | 0.90 to 11.4 fF, unmet after two attempts | all four corners | comparator |
 | flow_routing | 0 violations | 0 | routed logic | flow, stock OpenROAD flow |
 | slack_slow | at least 0 ns | 0.466 ns (hold; setup 61.75 ns) | slow Liberty, 1.08 V, 125 C | flow, routed netlist with the flow's SPEF |
 | slack_fast | at least 0 ns | 0.196 ns (hold; setup 62.19 ns) | fast Liberty, 1.32 V, -40 C | flow, routed netlist with the flow's SPEF |
 | kit_rule_wide_metal (own) | 0 violations | 0 of 706 wide lines (127 in the array, 579 in the logic) | drawn array and routed logic | kit_rules |
 | kit_rule_latchup (own) | 0 violations | 0 of 960 N+ areas, all in the routed logic | drawn array and routed logic | kit_rules |
 
-A zero difference reads 24 to 34 and 0.40 V reads 974 to 993 over the corners and samples, so both
+A zero difference reads 23 to 33 and 0.40 V reads 976 to 995 over the corners and samples, so both
 ends keep more than 4.5 sigma of the comparator's offset (4.77 LSB over 200 samples at typical,
 doc/comparator_offset.rst) clear of codes 0 and 1023. The crossings of the ranges are in
 doc/crossings.rst.
