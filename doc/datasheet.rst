@@ -139,7 +139,7 @@ Operating conditions and references
    * - Pixel supply vpix
      - 2.25 to 2.75 V (bench corners)
 
-The pedestal keeps 4.5 sigma of the comparator's offset (4.77 LSB over 200 mismatch samples at
+The pedestal keeps 4.5 sigma of the comparator's offset (4.79 LSB over 200 mismatch samples at
 typical, ``doc/comparator_offset.rst``) clear of code 0 at a zero difference, so the dark level
 never clips, and vrefp leaves the same margin below code 1023 at 0.40 V. The column therefore has
 an offset of about 26 LSB and spans about 960 codes for 0.40 V, which the one-line fit of the
@@ -149,7 +149,7 @@ Performance
 -----------
 
 The table gives every row of the sign-off configuration with its worst figure in the clean-clone
-sign-off run of ``.ci/run`` at commit 05a8b48, the corner or sample where it was measured, and what
+sign-off run of ``.ci/run`` at commit 2b72665, the corner or sample where it was measured, and what
 was simulated. Rows marked stretch gate nothing. Rows that are not met are listed in ``signoff/pending`` with their reason.
 Leaves are simulated on their schematics with estimated wire loads, and the DAC array is drawn and
 extracted for every bench that contains it.
@@ -164,8 +164,12 @@ Transfer error
 --------------
 
 The transfer bench converts 16 levels across the range on the transistors and fits one line of
-offset and gain. The error left is 0.82 LSB at typical and at most 2.03 LSB at the corners (slow_hot),
-against 3 LSB.
+offset and gain. The error left is 0.50 LSB at typical and at most 2.31 LSB at the corners (fast_hot),
+against 3 LSB. The largest errors are at the top level, -2.3 LSB at fast_hot and -1.7 LSB at
+slow_hot, where the codes fall behind the fitted line. At fast_hot the codes also step by about 2 LSB
+more than their neighbours at the carries of bits 8 and 9, and a half-LSB sweep across the major carry
+there skips code 511, so the column has a narrow code at that corner; at typical code 511 is 1.5 LSB
+wide and no code is missing (carry bench).
 
 .. image:: transfer_error.png
 
@@ -190,8 +194,8 @@ plates do.
 Records too long for the transistors come from the model: a coherent 4096-point sine of
 0.1875 V amplitude centred at 0.20 V (5 cycles, rectangular window, DC excluded) for ENOB, and a
 slow ramp of 65536 conversions, without noise, for DNL and INL over every code. In the sign-off run
-the sine reads 449 LSB of amplitude, and the model gives ENOB 8.87 to 9.04 bit over the five slow_hot
-samples and 9.12 bit at typical, with DNL within 0.32 LSB and INL within 0.35 LSB at typical and no
+the sine reads 451 LSB of amplitude, and the model gives ENOB 8.85 to 9.04 bit over the five slow_hot
+samples and 9.16 bit at typical, with DNL within 0.33 LSB and INL within 0.32 LSB at typical and no
 missing code.
 
 .. image:: model_spectrum.png
@@ -199,9 +203,10 @@ missing code.
 .. image:: model_linearity.png
 
 The agreement bench runs the transfer deck on the transistors and the model at the same 16 levels
-at every corner, without noise, and compares their codes with no fit. It reads 1.09 LSB RMS at
-typical and up to 3.36 LSB at the corners, against 1 LSB, so the model is not yet a faithful stand-in
-for the transistors. The comparator's kick at each strobe divides between the halves through
-bottom-plate switches of unequal on resistance, and near full scale its decision is not even
-monotonic in the input over about 1 mV, which no threshold search can pin down. The ENOB and
-linearity above carry that uncertainty. Balancing the switches' on resistance is the planned fix.
+at every corner, without noise, and compares their codes with no fit. It reads 0.75 LSB RMS at
+typical and 0.97 LSB at fast_hot, but 1.58 LSB at slow_cold and 1.54 LSB at slow_hot, against 1 LSB,
+so at the slow corners the model is not yet a faithful stand-in for the transistors. The bottom-plate
+switch to vrefp is 1.2 times as wide as the one to vrefn, so the comparator's kick at each strobe
+divides nearly alike between the halves; near full scale the decision is still not monotonic in the
+input over about 1 mV, which no threshold search can pin down. The ENOB and linearity above carry
+that uncertainty at the slow corners.

@@ -191,7 +191,7 @@ Whole column
 **Input range clipped at both ends.** With the plates sampling at code 0 and vrefp at 0.21 V, a
 zero difference read 3 LSB above 0 at typical and below 0 in one of five mismatch samples, and 0.40 V
 would have read about 1039. The comparator's offset over 200 mismatch samples at typical has a sigma
-of 4.77 LSB with the buffered comparator (4.70 before, doc/comparator_offset.rst), so 4.5 sigma is 21.5 LSB. The pedestal of 24 codes leaves a
+of 4.77 LSB with the buffered comparator (4.70 before, and 4.79 with 2 fF on its latch-stage nodes, doc/comparator_offset.rst), so 4.5 sigma is 21.6 LSB. The pedestal of 24 codes leaves a
 zero difference at 26 to 28 over the corners, and vrefp is 0.232 V on the extracted array, which
 puts 0.40 V at 984 to 991 (transfer bench, typical and fast_hot, before the sign-off run). Covered by
 the range rows on ``code_zero`` and ``code_full``.
@@ -317,11 +317,11 @@ comparator and comparator_noise, schematic, with the noise bench pinning the new
 decision). On this circuit the bench's charge integral needed tighter settings: at reltol=1e-4 and
 the default chgtol it read 5.05 fF at typical, at reltol=1e-5 1.56 fF, at chgtol=1e-18 0.72 fF, at
 both 0.39 fF and at reltol=1e-6 with chgtol=1e-18 0.33 fF, close to the reset-state change of 0.31
-fF, so the figures of 1 to 3 fF that the bench reads at fast_hot and typical carry an integration
-error of the same size. The comparator that stays (with 2 fF on its latch-stage nodes, below)
-reads 0.96 to 13.8 fF at those tighter settings, 2.12 fF at typical, so its miss is no integration
-error. In the column, though, the transfer bench at typical lost its timestep in
-four of its five mismatch samples (at 49, 72, 93 and 173 us), so the early reset was not kept.
+fF, so on that circuit the default settings carry an integration error of a few fF. The comparator
+that stays (with 2 fF on its latch-stage nodes, under Whole column) reads 0.96 to 13.8 fF at the
+tighter settings, 2.12 fF at typical against 2.28 fF at the default ones, so its miss is no
+integration error. In the column, though, the transfer bench at typical lost its timestep in four of
+its five mismatch samples (at 49, 72, 93 and 173 us), so the early reset was not kept.
 
 **Carry rows, met at attempt 4.** Attempt 1 put the comparator's SR latch behind two inverters
 per side, which took its own history shift from 0.31 to 0.01 LSB (comparator_history bench), but the
@@ -349,14 +349,15 @@ carry deck with the sweep centred on fast_hot's carry (run once each, extracted 
 2 LSB wide at 1.0 times, skipped code 511 at 1.2 times and skipped 509 to 511 at 1.4 times: fast_hot
 wants a smaller ratio than its on resistance suggests, and no single ratio serves both corners.
 Every switch twice as wide, at 1.2 and at 1.3 times, read as the single width at 1.2 times (1.5 LSB
-at typical, code 511 skipped at fast_hot), and the levels bench at fast_hot read 2 LSB at 1.2 times. A 23 fF MIM capacitor from the comparator's
-inverted strobe to each input, to cancel the kick's charge, moved the offset by 16 LSB and left code
-511 half an LSB wide at typical, so it was not taken further. The switch to vrefp is now 1.2 times as
-wide: code 511 reads 1.5 LSB wide at typical with no code missing, level_shift reads 0 to 1 LSB over the
-corners, and transfer_corners reads 0.50 LSB at typical, 0.98 at slow_cold and 1.74 at slow_hot,
-but 2.31 at fast_hot, where codes step by about 2 LSB more than their neighbours at the carries of
-bits 8 and 9 (``signoff sim`` transfer, extracted array, before the sign-off run). That corner stays
-in the pending list (carry_fast_hot).
+at typical, code 511 skipped at fast_hot), and the levels bench at fast_hot read 2 LSB at 1.2 times.
+A 23 fF MIM capacitor from the comparator's inverted strobe to each input, to cancel the kick's
+charge, moved the offset by 16 LSB and left code 511 half an LSB wide at typical, so it was not taken
+further. The switch to vrefp is now 1.2 times as wide: code 511 reads 1.5 LSB wide at typical with no
+code missing, level_shift reads 0 to 1 LSB over the corners, and transfer_corners reads 0.50 LSB at typical, 0.98 at slow_cold and 1.74 at slow_hot,
+but 2.31 at fast_hot, where the top level falls 2.3 LSB behind the fitted line and the codes step by
+about 2 LSB more than their neighbours at the carries of bits 8 and 9 (clean-clone sign-off run,
+extracted array, the same figures as ``signoff sim`` transfer before it). That corner stays in the
+pending list (carry_fast_hot).
 
 **Model agreement, four attempts, open.** Attempt 1 took the comparator's offset from
 its own bench (inputs through 3 kOhm from ideal sources) and read 2.70 LSB RMS against the
@@ -380,10 +381,12 @@ sign-off run with the span centred on the nominal level read 1.00 LSB at typical
 0.09 mV. Attempt 4 is the balanced switches of the carry rows above: with the vrefp switch 1.2
 times as wide the bench read 0.75 LSB at typical, 3.06 at fast_hot, 2.63 at slow_cold and 1.44 at
 slow_hot (``signoff sim`` agreement, extracted array), against 1.09, 3.36, 3.36 and 2.12 before. At
-1.8 times it read 0.71, 2.35, 1.52 and 0.66, but that ratio skips code 511 at typical. At the
-corners that still miss, the transistors' codes show no slope that the model's threshold does not:
-the threshold searched at codes 64 and 960 differs by up to 3 mV between them, which the search's
-path sets as much as the circuit, so the row stays pending.
+1.8 times it read 0.71, 2.35, 1.52 and 0.66, but that ratio skips code 511 at typical. With 2 fF on
+the comparator's latch-stage nodes as well (under Whole column), the clean-clone sign-off run reads
+0.75 at typical, 0.97 at fast_hot, 1.58 at slow_cold and 1.54 at slow_hot. At the two slow corners,
+which still miss, model minus transistor is 0 to -1 LSB at the ends of the range and down to -3 LSB
+in its middle, and the threshold searched at codes 64 and 960 differs by 2.2 and 2.7 mV between
+them, so the row stays pending.
 
 **Model fault not caught for want of a figure.** With the planted 2 pF on ln, the model's threshold
 search, centred on the level that the measured weights balance, found every decision low at code

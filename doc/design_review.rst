@@ -131,9 +131,9 @@ row names another run.
        difference read 0 in one.
      - high
      - A pedestal of 24 codes and vrefp = 0.232 V, chosen on the extracted array. The comparator's
-       offset sigma over 200 mismatch samples is 4.77 LSB at typical, so the pedestal holds 4.5 sigma
-       (21.5 LSB) above a zero difference with the systematic offset of every corner, and the top
-       leaves at least 21 codes above 0.40 V. In the clean-clone sign-off run (extracted array) a zero difference reads 24 to 28 over the corners and 24 to 34 over the five samples, and 0.40 V reads 974 to 991 and 983 to 993.
+       offset sigma over 200 mismatch samples is 4.79 LSB at typical, so the pedestal holds 4.5 sigma
+       (21.6 LSB) above a zero difference with the systematic offset of every corner, and the top
+       leaves at least 21 codes above 0.40 V. In the clean-clone sign-off run (extracted array) a zero difference reads 24 to 26 over the corners and 23 to 33 over the five samples, and 0.40 V reads 976 to 994 and 985 to 995.
      - transfer (``code_zero``, ``code_full``), rows range_zero, range_full and their mismatch rows;
        ``make comparator-offset`` (doc/comparator_offset.rst)
    * - 14
@@ -149,7 +149,7 @@ row names another run.
      - Five seeds sized the range. With sigma about 4.4 LSB, 5 to 11% of columns would still clip
        their dark level.
      - medium
-     - Sigma from 200 samples (4.77 LSB at 0.45 V common mode, typical, schematic, buffered comparator), and the pedestal
+     - Sigma from 200 samples (4.79 LSB at 0.45 V common mode, typical, schematic, buffered comparator with 2 fF on its latch-stage nodes), and the pedestal
        and headroom sized from it.
      - ``make comparator-offset``; datasheet (operating conditions)
    * - 16
@@ -158,7 +158,7 @@ row names another run.
      - high
      - A 10 ns maximum step (same codes as 2 ns), the level search at 20 ns, and eight devices a bit
        in the bottom-plate switches in place of eighteen (182 transistors for both sides in place of
-       378). The whole-column decks run at a 5 ns step on gear; the 10 ns step lost the timestep at slow_cold (design notes). With the model and the agreement runs at four corners, two clean-clone runs took 28 and 31 minutes and 172 and 185 CPU-minutes, about 0.42 CPU-minutes a frame, so the 0.25 CPU-minute, 30-minute and 120 CPU-minute aims are not met and stay pending (run_cost).
+       378). The whole-column decks run at a 5 ns step on gear; the 10 ns step lost the timestep at slow_cold (design notes). With the model and the agreement runs at four corners, the clean-clone run of commit 2b72665 took 29 minutes and 180 CPU-minutes, about 0.40 CPU-minutes a frame, so the 0.25 CPU-minute and 120 CPU-minute aims are not met and stay pending (run_cost).
      - ``.ci/run`` prints the wall and CPU time of the test command and the run time of each bench
    * - 17
      - The bridge was weak before layout: b5_excess 0.71 LSB at typical and 0.81 at fast_hot.

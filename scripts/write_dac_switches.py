@@ -9,8 +9,9 @@ import sys
 
 BITS = range(9, -1, -1)
 # Switch width by units on the plate. The switch to vrefp has 0.23 V less gate drive than the one to
-# vrefn, so it is wider: the comparator's kick at each strobe then splits alike between a P plate and
-# the N plate of the same bit, which always sit on opposite references.
+# vrefn, so it is wider, and the comparator's kick at each strobe splits nearly alike between a P plate
+# and the N plate of the same bit, which always sit on opposite references. The carry bench wants
+# about 1.4 times at typical and 1.0 at fast_hot; 1.2 keeps code 511 within 2 LSB at typical.
 VREFN_WIDTH = {16: "0.6u", 8: "0.3u", 4: "0.15u", 2: "0.15u", 1: "0.15u"}
 VREFP_WIDTH = {16: "0.72u", 8: "0.36u", 4: "0.18u", 2: "0.18u", 1: "0.18u"}
 # A set bit moves a P plate from vrefp to vrefn and an N plate from vrefn to vrefp.

@@ -27,7 +27,7 @@ column under a shared clock, reference and bias.
 
 ## Results
 
-Every figure below comes from one clean-clone run of `.ci/run` (`signoff run` on both
+Every figure below comes from the clean-clone run of `.ci/run` at commit 2b72665 (`signoff run` on both
 configurations), with every leaf on its schematic except the DAC array, which is drawn and extracted
 (marked extracted). Rows marked own are the project's rows, not the specification's. Rows that are
 not met are listed in `signoff/pending`. The datasheet, doc/datasheet.rst, gives every row with its
@@ -71,7 +71,7 @@ worst figure, the curves and the model.
 | kit_rule_latchup (own) | 0 violations | 0 of 960 N+ areas, all in the routed logic | drawn array and routed logic | kit_rules |
 
 A zero difference reads 23 to 33 and 0.40 V reads 976 to 995 over the corners and samples, so both
-ends keep more than 4.5 sigma of the comparator's offset (4.77 LSB over 200 samples at typical,
+ends keep more than 4.5 sigma of the comparator's offset (4.79 LSB over 200 samples at typical,
 doc/comparator_offset.rst) clear of codes 0 and 1023. The crossings of the ranges are in
 doc/crossings.rst.
 
@@ -81,12 +81,12 @@ from the flow bench, which reads the routed result in build/flow and runs OpenST
 each Liberty corner with a 5% derate. Both corners use the one SPEF that the flow extracts with
 its own OpenRCX rules, so no corner of the wiring is applied.
 
-The clean-clone runs took 28 to 31 minutes of wall time and 172 to 185 CPU-minutes on the 8-core
-machine (the same figures in two runs on this design), against the 30 minutes and 120 CPU-minutes
-aimed at. In the run of commit 05a8b48 a whole-column frame cost about 0.42 CPU-minutes (the
-nine transfer runs of 18 frames took 4047 s). The agreement bench adds 64 whole-column frames at the
-four corners, and its four runs took 2231 s with the model's block benches; the model bench's six
-runs took 1103 s. The four planted faults are rerun by the same command: the comparator's latch
+The clean-clone run of commit 2b72665 took 29 minutes of wall time and 180 CPU-minutes on the
+8-core machine (earlier runs on this design took 28 to 31 minutes and 170 to 185 CPU-minutes),
+against the 30 minutes and 120 CPU-minutes aimed at. A whole-column frame cost about 0.40
+CPU-minutes (the nine transfer runs of 18 frames took 3848 s). The agreement bench adds 64
+whole-column frames at the four corners, and its four runs took 2037 s with the model's block
+benches; the model bench's six runs took 824 s. The four planted faults are rerun by the same command: the comparator's latch
 reset input left unbuffered (caught by comparator_history), a via loop one column short in the array
 (caught by LVS), the wire load on N's LSB top node typed as 2 pF (caught by enob_slow, where the
 model reads about 6.1 bits), and P's hold one clock short (caught by logic_bench).
