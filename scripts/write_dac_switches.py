@@ -8,12 +8,12 @@ ten bit slices and the gate detector.
 import sys
 
 BITS = range(9, -1, -1)
-# Switch width by units on the plate. The switch to vrefp has 0.23 V less gate drive than the one to
-# vrefn, so it is wider, and the comparator's kick at each strobe splits nearly alike between a P plate
-# and the N plate of the same bit, which always sit on opposite references. The carry bench wants
-# about 1.4 times at typical and 1.0 at fast_hot; 1.2 keeps code 511 within 2 LSB at typical.
-VREFN_WIDTH = {16: "0.6u", 8: "0.3u", 4: "0.15u", 2: "0.15u", 1: "0.15u"}
-VREFP_WIDTH = {16: "0.72u", 8: "0.36u", 4: "0.18u", 2: "0.18u", 1: "0.18u"}
+# Switch width by units on the plate, the same to both references. The comparator's kick at each
+# strobe reaches a P plate and the N plate of the same bit through opposite references, so any
+# difference in those paths turns it differential. The switches are wide enough to settle the kick
+# well inside the latch's integration time at slow_cold, where the vrefp switch is weakest, so no
+# width ratio has to balance the two references at one corner.
+SWITCH_WIDTH = {16: "1.8u", 8: "0.9u", 4: "0.45u", 2: "0.45u", 1: "0.45u"}
 # A set bit moves a P plate from vrefp to vrefn and an N plate from vrefn to vrefp.
 SET_REFERENCE = {"p": "vrefn", "n": "vrefp"}
 UNITS = {9: 16, 8: 8, 7: 4, 6: 2, 5: 1, 4: 16, 3: 8, 2: 4, 1: 2, 0: 1}
@@ -66,9 +66,8 @@ class Sheet:
         self.label += 1
 
 
-def switch_size(reference, bit):
-    width = VREFP_WIDTH if reference == "vrefp" else VREFN_WIDTH
-    return width[UNITS[bit]], "0.13u"
+def switch_size(bit):
+    return SWITCH_WIDTH[UNITS[bit]], "0.13u"
 
 
 def bit_slice(sheet, bit, x, side):
@@ -95,8 +94,8 @@ def bit_slice(sheet, bit, x, side):
     rows += [
         ("nmos", "set_n", set_gate, clear_gate, "vss", DRIVE_N),
         ("pmos", "set_p", set_gate, clear_gate, "vdd", WEAK_P),
-        ("nmos", "switch_set", plate, set_gate, set_reference, switch_size(set_reference, bit)),
-        ("nmos", "switch_clear", plate, clear_gate, clear_reference, switch_size(clear_reference, bit)),
+        ("nmos", "switch_set", plate, set_gate, set_reference, switch_size(bit)),
+        ("nmos", "switch_clear", plate, clear_gate, clear_reference, switch_size(bit)),
     ]
     for row, (kind, role, drain, gate, source, size) in enumerate(rows):
         sheet.mos(kind, f"M{role}{bit}", x, row * PITCH_Y, drain, gate, source, size)
