@@ -80,6 +80,12 @@ echo "vrefp_uw = $&vrefp_uw"
 echo "vrefn_uw = $&vrefn_uw"
 echo "ibias_uw = $&ibias_uw"
 
+* charge that one conversion draws from each reference, through its share of the bank's network
+let vrefp_fc = -vrefp_a*tframe*1e15
+let vrefn_fc = -vrefn_a*tframe*1e15
+echo "vrefp_charge_fc = $&vrefp_fc"
+echo "vrefn_charge_fc = $&vrefn_fc"
+
 * codes, which set the logic's activity
 let half = vecmax(v(vdd))/2
 let slot = 0

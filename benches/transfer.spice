@@ -6,7 +6,7 @@ Transfer at 16 levels
 .param t_release = 0.5u
 .param t_start = 5.0u
 .param tfirst = {tclk/2 + 8*tclk}
-.param frames = 18
+.param frames = 19
 .csparam frames = {frames}
 .param t_stop = {tfirst + frames*tframe - tclk}
 
@@ -19,7 +19,7 @@ vdrive drive 0 pwl(0 1.2 1 1.2)
 
 .save v(vdd) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(valid) v(drive) v(col) v(xcolumn.xcore.gate_p) v(xcolumn.xcore.gate_n) v(xcolumn.xcore.bn9)
-+ v(col_replica) v(drive_replica) v(clk) v(xcolumn.xcore.mp) v(xcolumn.xcore.mn)
++ v(col_replica) v(drive_replica) v(clk) v(xcolumn.xcore.mp) v(xcolumn.xcore.mn) v(vrefn)
 
 .control
 set wr_singlescale
@@ -28,9 +28,11 @@ let tframe = 16*tclk
 let tfirst = tclk/2 + 8*tclk
 let reset_level = 0.65
 
-* 16 fit levels, each after a far one, then a zero and a full-scale difference outside the fit.
-* The agreement bench runs this deck with frames = 16, which leaves the last two out.
-let levels = vector(18)
+* 16 fit levels, each after a far one, then range frames outside the fit: a zero and a full-scale
+* difference, and a zero difference from a 0.70 V reset level, where the comparator decides at its
+* highest common mode
+let levels = vector(19)
+let resets = vector(19)*0 + reset_level
 let k = 0
 while k < 16
   let levels[k] = 0.015 + 0.0244*k
@@ -38,7 +40,9 @@ while k < 16
 end
 let levels[16] = 0
 let levels[17] = 0.40
-let order = vector(18)
+let levels[18] = 0
+let resets[18] = 0.70
+let order = vector(19)
 let slot = 0
 while slot < 8
   let order[2*slot] = slot
@@ -47,35 +51,40 @@ while slot < 8
 end
 let order[16] = 16
 let order[17] = 17
+let order[18] = 18
 
 * pixel drive for each column level: a slow ramp on the replica while the column is powered down
 alter @vdrive_replica[pwl] = [ 0 0.6 2u 0.6 12u 2.0 ]
 tran 20n 12u 0 20n uic
-meas tran drive_reset find v(drive_replica) when v(col_replica)=$&reset_level
 let drives = vector(frames)
+let reset_drives = vector(frames)
 let k = 0
 while k < frames
-  let target = reset_level - levels[k]
+  let target = resets[k] - levels[k]
   meas tran drive_level find v(drive_replica) when v(col_replica)=$&target
   let drives[k] = drive_level
+  let target = resets[k]
+  meas tran drive_level find v(drive_replica) when v(col_replica)=$&target
+  let reset_drives[k] = drive_level
   let k = k + 1
 end
 
 * drive waveform: reset in clock 0, transfer at the start of clock 3
 let points = vector(4 + frames*8)
 let points[0] = 0
-let points[1] = drive_reset
+let first = order[0]
+let points[1] = reset_drives[first]
 let points[2] = tfirst
-let points[3] = drive_reset
+let points[3] = reset_drives[first]
 let slot = 0
 while slot < frames
   let start = tfirst + slot*tframe
   let level = order[slot]
   let base = 4 + slot*8
   let points[base] = start + 1n
-  let points[base+1] = drive_reset
+  let points[base+1] = reset_drives[level]
   let points[base+2] = start + 3*tclk
-  let points[base+3] = drive_reset
+  let points[base+3] = reset_drives[level]
   let points[base+4] = start + 3*tclk + 10n
   let points[base+5] = drives[level]
   let points[base+6] = start + tframe
@@ -99,19 +108,22 @@ meas tran t_gate_p when v(xcolumn.xcore.gate_p)=0.2 fall=1 from=$&t_window
 let guard_p = (t_transfer - t_gate_p)*1e9
 let t_window = tfirst + 4.5*tclk
 meas tran t_gate_n when v(xcolumn.xcore.gate_n)=0.2 fall=1 from=$&t_window
-meas tran t_plate_n when v(xcolumn.xcore.bn9)=0.001 rise=1 from=$&t_window
+* The plate is read against vrefn, which itself moves through the reference network as the gate opens.
+let plate_n9 = v(xcolumn.xcore.bn9) - v(vrefn)
+meas tran t_plate_n when plate_n9=0.001 rise=1 from=$&t_window
 let guard_n = (t_plate_n - t_gate_n)*1e9
 echo "guard_p_ns = $&guard_p"
 echo "guard_n_ns = $&guard_n"
 
 * codes in each output slot, fit frames in codes.txt and range frames in range.txt
-echo "* slot level_v code valid" > codes.txt
-echo "* slot level_v code valid" > range.txt
+echo "* slot level_v code valid reset_v" > codes.txt
+echo "* slot level_v code valid reset_v" > range.txt
 let slot = 0
 while slot < frames
   let t_read = tfirst + slot*tframe + 15.5*tclk
   let level = order[slot]
   let level_v = levels[level]
+  let reset_v = resets[level]
   meas tran valid_level find v(valid) at=$&t_read
   let code = 0
   let weight = 512
@@ -129,10 +141,10 @@ while slot < frames
     let flag = 1
   end
   if slot < 16
-    echo "$&slot $&level_v $&code $&flag" >> codes.txt
+    echo "$&slot $&level_v $&code $&flag $&reset_v" >> codes.txt
     echo "code_level$&level = $&code"
   else
-    echo "$&slot $&level_v $&code $&flag" >> range.txt
+    echo "$&slot $&level_v $&code $&flag $&reset_v" >> range.txt
   end
   let slot = slot + 1
 end

@@ -1,6 +1,6 @@
 """Column model: each frame as the circuit's equations, with parameters from the block benches.
 
-Run by signoff as the command bench model, or as a library by the agreement bench.
+Run by signoff as the command bench model, or as a library by the transfer bench.
 """
 
 import dataclasses

@@ -9,6 +9,7 @@ import sys
 from kusan import column_run, logic_power
 
 PARTS = ("column_uw", "analog_vdd_uw", "vrefp_uw", "vrefn_uw", "ibias_uw")
+REFERENCE_CHARGES = ("vrefp_charge_fc", "vrefn_charge_fc")
 
 
 def main():
@@ -21,6 +22,7 @@ def main():
                                       env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
         figures = column_run.run_ngspice(folder, "power.sp", deck)
         parts = column_run.require(figures, PARTS, "the power deck")
+        charges = column_run.require(figures, REFERENCE_CHARGES, "the power deck")
         codes = column_run.require(figures, [f"frame_code{index}" for index in range(4)], "the power deck")
         logic = logic_power.frame_power(root, folder, codes)
     except column_run.RunError as error:
@@ -28,6 +30,8 @@ def main():
         return 1
     logic_uw = logic["total_w"] * 1e6
     for name, value in zip(PARTS, parts):
+        print(f"{name} = {value:.4g}")
+    for name, value in zip(REFERENCE_CHARGES, charges):
         print(f"{name} = {value:.4g}")
     print(f"logic_uw = {logic_uw:.4g}")
     print(f"active_uw = {sum(parts) + logic_uw:.4g}")

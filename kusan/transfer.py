@@ -1,9 +1,10 @@
-"""Transfer error of the 16-level bench after a one-line offset and gain fit.
+"""Transfer error at the 16 levels after a one-line offset and gain fit, the range frames, and the
+model against the transistors at the same levels.
 
-Usage: python3 -m kusan.transfer [CODES_FILE RANGE_FILE]
-Each file holds one line a frame, "slot level_v code valid"; with no argument they are
-$SIGNOFF_DIR/codes.txt and $SIGNOFF_DIR/range.txt. Prints error_lsb, offset_lsb, gain_error_pct,
-function_faults, and code_zero and code_full from the two range frames outside the fit.
+Run by signoff as the command bench transfer: it runs benches/transfer.spice in $SIGNOFF_DIR, and at
+a corner without mismatch the model's block benches and the model at the same 16 levels. With two
+files, "python3 -m kusan.transfer CODES_FILE RANGE_FILE", it only fits codes that a run wrote. Each
+file holds one line a frame, "slot level_v code valid [reset_v]".
 """
 
 import os
@@ -11,9 +12,16 @@ import sys
 
 import numpy as np
 
+from kusan import column_run, model
+
 FULL_SCALE_V = 0.40
 CODES = 1024
 LEVEL_COUNT = 16
+RANGE_COUNT = 3
+RESET_LEVEL_V = 0.65
+HIGH_RESET_V = 0.70
+DECK = "benches/transfer.spice"
+DECK_FIGURES = ("guard_", "code_level")
 
 
 class CodesError(ValueError):
@@ -28,33 +36,39 @@ def read_frames(path, count=LEVEL_COUNT):
             if not text or text.startswith("*"):
                 continue
             fields = text.split()
-            if len(fields) != 4:
-                raise CodesError(f"{path}:{number}: expected 4 fields, got {len(fields)}")
+            if len(fields) not in (4, 5):
+                raise CodesError(f"{path}:{number}: expected 4 or 5 fields, got {len(fields)}")
             try:
                 slot = int(float(fields[0]))
                 level = float(fields[1])
                 code = int(round(float(fields[2])))
                 valid = float(fields[3])
+                reset = float(fields[4]) if len(fields) == 5 else RESET_LEVEL_V
             except ValueError as error:
                 raise CodesError(f"{path}:{number}: {error}") from None
             if valid not in (0.0, 1.0) or not 0 <= code < CODES:
                 raise CodesError(f"{path}:{number}: code {code} or valid {valid} out of range")
-            frames.append((slot, level, code, int(valid)))
+            frames.append((slot, level, code, int(valid), reset))
     if len(frames) != count:
         raise CodesError(f"{path}: expected {count} frames, found {len(frames)}")
     return frames
 
 
 def range_codes(frames, path="range frames"):
-    """Codes of the zero and the full-scale difference; each frame must be valid."""
+    """Codes of the zero difference from both reset levels and of the full-scale difference.
+
+    code_zero is the lower of the two zero codes; each frame must be valid."""
     codes = {}
-    for name, target in (("code_zero", 0.0), ("code_full", FULL_SCALE_V)):
-        matches = [frame for frame in frames if abs(frame[1] - target) < 1e-6]
+    cases = (("code_zero_reset065", 0.0, RESET_LEVEL_V), ("code_zero_reset070", 0.0, HIGH_RESET_V),
+             ("code_full", FULL_SCALE_V, RESET_LEVEL_V))
+    for name, target, reset in cases:
+        matches = [frame for frame in frames if abs(frame[1] - target) < 1e-6 and abs(frame[4] - reset) < 1e-6]
         if len(matches) != 1:
-            raise CodesError(f"{path}: expected one frame at {target} V, found {len(matches)}")
+            raise CodesError(f"{path}: expected one frame at {target} V from {reset} V, found {len(matches)}")
         if not matches[0][3]:
-            raise CodesError(f"{path}: the frame at {target} V gave no valid code")
+            raise CodesError(f"{path}: the frame at {target} V from {reset} V gave no valid code")
         codes[name] = matches[0][2]
+    codes["code_zero"] = min(codes["code_zero_reset065"], codes["code_zero_reset070"])
     return codes
 
 
@@ -93,27 +107,88 @@ def measure(frames):
     return figures
 
 
+def compare(model_codes, transistor_codes):
+    """RMS and largest difference, model minus transistor, in LSB."""
+    model_codes = np.asarray(model_codes, dtype=float)
+    transistor_codes = np.asarray(transistor_codes, dtype=float)
+    if model_codes.shape != transistor_codes.shape or model_codes.size == 0:
+        raise CodesError(f"{model_codes.size} model codes against {transistor_codes.size} transistor codes")
+    difference = model_codes - transistor_codes
+    worst = int(np.argmax(np.abs(difference)))
+    return float(np.sqrt(np.mean(difference ** 2))), float(difference[worst]), difference
+
+
+def figures_from_files(codes_path, range_path):
+    frames = read_frames(codes_path)
+    figures = measure(frames)
+    figures.update(range_codes(read_frames(range_path, count=RANGE_COUNT), range_path))
+    return frames, figures
+
+
+def print_figures(figures):
+    for name in ("error_lsb", "offset_lsb", "gain_error_pct", "function_faults", "code_zero",
+                 "code_zero_reset065", "code_zero_reset070", "code_full"):
+        print(f"{name} = {figures[name]:.6g}")
+
+
+def agreement(root, env, frames):
+    """The model's block benches at this corner, then the model at the frames' levels, without noise."""
+    parameters = model.measure(root, env)
+    levels = np.array([frame[1] for frame in frames])
+    reset = np.array([frame[4] for frame in frames])
+    model_codes = model.Column(parameters, noise=False).convert(reset, reset - levels)
+    rms, worst, difference = compare(model_codes, [frame[2] for frame in frames])
+
+    print("slot level_v transistor model")
+    for frame, code in zip(frames, model_codes):
+        print(f"  {frame[0]:2d} {frame[1]:.4f} {frame[2]:4d} {int(code):4d}")
+    for name, value in parameters.figures().items():
+        print(f"{name} = {value:.6g}")
+    for rank, index in enumerate(np.argsort(levels)):
+        print(f"agreement_level{rank} = {difference[index]:.6g}")
+    print(f"agreement_worst_lsb = {worst:.6g}")
+    print(f"agreement_rms_lsb = {rms:.6g}")
+
+
+def run_bench():
+    """The whole-column deck in signoff's run folder, then the model where the run has no mismatch."""
+    root = os.getcwd()
+    try:
+        env = column_run.environment()
+        folder = env["SIGNOFF_DIR"]
+        column_run.write_spiceinit(folder, root)
+        deck = model.bench_deck(root, DECK, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+        printed = column_run.run_ngspice(folder, "transfer.sp", deck.replace("$ROOT", root))
+        frames, figures = figures_from_files(os.path.join(folder, "codes.txt"), os.path.join(folder, "range.txt"))
+        for name, value in printed.items():
+            if name.startswith(DECK_FIGURES):
+                print(f"{name} = {value:.6g}")
+        print_figures(figures)
+
+        # No row asks for the agreement on a mismatch sample, so its block benches are not run there.
+        sample = os.environ.get("SIGNOFF_SEED", "").strip()
+        if sample:
+            print(f"agreement: not run in mismatch sample {sample}, no row reads it there")
+        else:
+            agreement(root, env, frames)
+    except (OSError, CodesError, column_run.RunError, model.ModelError) as error:
+        print(f"transfer: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
 def main(argv):
-    if len(argv) == 3:
-        codes_path, range_path = argv[1:]
-    elif len(argv) == 1:
-        folder = os.environ.get("SIGNOFF_DIR")
-        if not folder:
-            print("no codes files given and SIGNOFF_DIR is not set", file=sys.stderr)
-            return 2
-        codes_path = os.path.join(folder, "codes.txt")
-        range_path = os.path.join(folder, "range.txt")
-    else:
+    if len(argv) == 1:
+        return run_bench()
+    if len(argv) != 3:
         print("usage: python3 -m kusan.transfer [CODES_FILE RANGE_FILE]", file=sys.stderr)
         return 2
     try:
-        figures = measure(read_frames(codes_path))
-        figures.update(range_codes(read_frames(range_path, count=2), range_path))
+        _, figures = figures_from_files(argv[1], argv[2])
     except (OSError, CodesError) as error:
         print(f"transfer: {error}", file=sys.stderr)
         return 1
-    for name in ("error_lsb", "offset_lsb", "gain_error_pct", "function_faults", "code_zero", "code_full"):
-        print(f"{name} = {figures[name]:.6g}")
+    print_figures(figures)
     return 0
 
 

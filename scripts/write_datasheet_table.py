@@ -19,7 +19,6 @@ CONFIGURATION = "signoff/kusan_column.toml"
 # what each bench simulates; the DAC array is extracted in every run that contains it
 SOURCE = {
     "model": "model, parameters from schematic leaves and the extracted array",
-    "agreement": "model against schematic leaves with the extracted array",
     "transfer": "schematic leaves, extracted array",
     "levels": "schematic leaves, extracted array",
     "wake": "schematic leaves, extracted array",
@@ -34,6 +33,8 @@ SOURCE = {
     "flow": "routed layout",
     "kit_rules": "drawn array and routed logic",
 }
+# rows whose bench simulates more than their figure reads
+ROW_SOURCE = {"model_agreement": "model against schematic leaves with the extracted array, in the transfer run"}
 
 
 def load_rows():
@@ -111,7 +112,7 @@ def main(argv):
             f"     - {limit_text(row)}",
             f"     - {figure}",
             f"     - {where}",
-            f"     - {SOURCE.get(bench, bench)}",
+            f"     - {ROW_SOURCE.get(row['name'], SOURCE.get(bench, bench))}",
         ]
     lines += offset_table(os.path.join(os.path.dirname(values_path), "transfer"))
     with open(out_path, "w", encoding="ascii") as handle:

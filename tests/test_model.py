@@ -3,7 +3,7 @@ import os
 import numpy as np
 import pytest
 
-from kusan import agreement, model, spectrum
+from kusan import model, spectrum
 
 LSB = 0.4 / 1024
 RESET = 0.6
@@ -115,19 +115,6 @@ def test_sine_record_stays_unclipped_and_near_ten_bits():
     assert result.amplitude_lsb == pytest.approx(amplitude_lsb, rel=0.01)
     ideal_sndr = 6.02 * 10 + 1.76 + 20 * np.log10(amplitude_lsb / 512)
     assert result.sndr_db == pytest.approx(ideal_sndr, abs=0.5)
-
-
-@pytest.mark.parametrize("model_codes, transistor_codes", [([10, 20], [11, 17]), ([20, 10], [17, 11])])
-def test_agreement_keeps_the_largest_difference_in_either_order(model_codes, transistor_codes):
-    rms, worst, difference = agreement.compare(model_codes, transistor_codes)
-    assert worst == 3
-    assert rms == pytest.approx(np.sqrt(5))
-    assert sorted(difference) == [-1, 3]
-
-
-def test_agreement_needs_equal_records():
-    with pytest.raises(model.ModelError):
-        agreement.compare([1, 2, 3], [1, 2])
 
 
 def write_leakage(path, rows):

@@ -80,34 +80,46 @@ def test_missing_valid_and_falling_codes_are_faults(tmp_path):
     assert figures["function_faults"] == 2
 
 
-def write_range(path, zero=30, full=990, valid=(1, 1)):
+def write_range(path, zero=30, full=990, zero_high=28, valid=(1, 1, 1)):
     with open(path, "w", encoding="ascii") as handle:
-        handle.write("* slot level_v code valid\n")
-        handle.write(f"16 0.000000e+00 {zero} {valid[0]}\n")
-        handle.write(f"17 4.000000e-01 {full} {valid[1]}\n")
+        handle.write("* slot level_v code valid reset_v\n")
+        handle.write(f"16 0.000000e+00 {zero} {valid[0]} 0.65\n")
+        handle.write(f"17 4.000000e-01 {full} {valid[1]} 0.65\n")
+        handle.write(f"18 0.000000e+00 {zero_high} {valid[2]} 0.70\n")
     return path
 
 
 def test_range_frames_give_their_codes(tmp_path, capsys):
     codes = write_codes(tmp_path / "c.txt", ideal_codes())
-    for zero, full in ((3, 1020), (25, 990)):
-        path = write_range(tmp_path / "r.txt", zero=zero, full=full)
+    for zero, full, zero_high in ((3, 1020, 9), (25, 990, 21)):
+        path = write_range(tmp_path / "r.txt", zero=zero, full=full, zero_high=zero_high)
         assert transfer.main(["transfer", str(codes), str(path)]) == 0
         printed = capsys.readouterr().out
-        assert f"code_zero = {zero}\n" in printed
+        assert f"code_zero = {min(zero, zero_high)}\n" in printed
+        assert f"code_zero_reset065 = {zero}\n" in printed
+        assert f"code_zero_reset070 = {zero_high}\n" in printed
         assert f"code_full = {full}\n" in printed
 
 
 def test_range_frames_swapped_in_the_file(tmp_path):
     path = tmp_path / "r.txt"
-    path.write_text("* slot level_v code valid\n17 0.4 1001 1\n16 0 7 1\n", encoding="ascii")
-    codes = transfer.range_codes(transfer.read_frames(path, count=2))
-    assert codes == {"code_zero": 7, "code_full": 1001}
+    path.write_text("* slot level_v code valid reset_v\n18 0 5 1 0.70\n17 0.4 1001 1 0.65\n16 0 7 1 0.65\n",
+                    encoding="ascii")
+    codes = transfer.range_codes(transfer.read_frames(path, count=3))
+    assert codes == {"code_zero": 5, "code_zero_reset065": 7, "code_zero_reset070": 5, "code_full": 1001}
+
+
+def test_range_without_the_high_reset_frame_fails(tmp_path):
+    path = tmp_path / "r.txt"
+    path.write_text("* slot level_v code valid reset_v\n17 0.4 1001 1 0.65\n16 0 7 1 0.65\n18 0 5 1 0.65\n",
+                    encoding="ascii")
+    with pytest.raises(transfer.CodesError):
+        transfer.range_codes(transfer.read_frames(path, count=3))
 
 
 def test_range_frame_without_valid_fails(tmp_path):
     codes = write_codes(tmp_path / "c.txt", ideal_codes())
-    for valid in ((0, 1), (1, 0)):
+    for valid in ((0, 1, 1), (1, 0, 1), (1, 1, 0)):
         path = write_range(tmp_path / "r.txt", valid=valid)
         assert transfer.main(["transfer", str(codes), str(path)]) == 1
 
@@ -136,6 +148,23 @@ def test_truncated_record_fails(tmp_path):
         transfer.read_frames(path)
 
 
-def test_no_folder_and_no_file_fails(monkeypatch):
+def test_not_run_by_signoff_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert transfer.main(["transfer"]) == 2
+    assert transfer.main(["transfer"]) == 1
+
+
+def test_one_file_is_a_usage_error(tmp_path):
+    assert transfer.main(["transfer", str(tmp_path / "c.txt")]) == 2
+
+@pytest.mark.parametrize("model_codes, transistor_codes", [([10, 20], [11, 17]), ([20, 10], [17, 11])])
+def test_agreement_keeps_the_largest_difference_in_either_order(model_codes, transistor_codes):
+    rms, worst, difference = transfer.compare(model_codes, transistor_codes)
+    assert worst == 3
+    assert rms == pytest.approx(np.sqrt(5))
+    assert sorted(difference) == [-1, 3]
+
+
+def test_agreement_needs_equal_records():
+    with pytest.raises(transfer.CodesError):
+        transfer.compare([1, 2, 3], [1, 2])
+
