@@ -227,6 +227,13 @@ every other run passed. Rerun alone, that deck passed at reltol=5e-5, with a 2 n
 trapezoidal method, each reading the same first code (740). The wake deck now runs at reltol=5e-5,
 and reads 0 LSB at the four corners (``signoff sim`` wake, extracted array).
 
+**N's guard read negative behind the reference network.** With vrefp and vrefn each behind 1 kOhm
+and 1 pF, the transfer bench read ``guard_n_ns`` = -0.63 at typical: the bench timed the first plate
+move by bn9 rising 1 mV above ground, and vrefn itself, which bn9 sits on, moves by that much as the
+sampling gate turns off. Read against vrefn, the guard is 1.64 ns, as it was with ideal references
+(1.64 and 1.51 ns on a three-frame copy of the deck with ideal references, new and old switches).
+The bench now reads the plate against vrefn.
+
 **Standby operating point found no solution.** With the eight-device bottom-plate switches the
 standby deck's operating point failed every stepping method and its transient stopped with too many
 iterations. The deck now starts from rest (uic) and still averages the currents from 30 to 40 us, by
@@ -279,6 +286,24 @@ so the decks stay at 5 ns. trtol=15 gave the same codes and no saving at slow_co
 (389 s against 376 s). A two-frame run with ``rusage`` spends 91% of its time loading the devices
 (17,636 time points, 3 Newton iterations each), so the cost follows the number of time points and
 devices, not the matrix.
+
+**A frame by phase.** We counted the time points of the typical transfer run with the references
+behind their network and the wider switches (``signoff sim`` transfer, typical, extracted array,
+19 frames, 103,849 points, 5,466 a frame) with scripts/frame_profile.py. The ten trial clocks hold
+75% of them, the four sampling clocks 14%, and the reset and output clocks 9%. Inside a trial clock
+(about 410 points) the 10 ns after the rising edge hold 30% of all points, where the logic's bridges
+switch with 0.3 ns edges and the bottom plates move, and the 10 ns after the strobe another 29%,
+where the latch regenerates. The remaining 41% are the 5 ns step cap between edges. A copy of the
+deck on the old switches and ideal references gave the same points within 4% (three frames, 16,860
+against 17,541), so neither change made a frame dearer. The deck took 852 s for its 19 frames, 45 s
+a frame, against about 24 s in the earlier runs recorded above, with the same count of points: this
+machine evaluates a time point about 1.9 times slower.
+
+**trtol has no say while the logic is in the circuit.** ngspice lowers trtol from 7 to 1 whenever
+XSPICE devices are present ("Reducing trtol to 1 for xspice 'A' devices"), which is why trtol=15
+saved nothing above. The control variable xtrtol overrides it. With ``set xtrtol=7`` three frames
+took 22% less CPU at typical with the same codes, but at slow_cold the third frame read code 0
+against 118 at trtol=1, so the setting was not kept.
 
 Rows and their attempts
 -----------------------
