@@ -185,8 +185,9 @@ Column model
 a block bench simulated at the same corner and mismatch sample in the same run. The DAC's bit
 weights, attenuation and inverse capacitance come from an AC bench on the extracted array with its
 switch and comparator loads. The comparator's threshold is searched on the column's own loads at
-two codes, because the comparator's kick at each strobe divides between the halves through the
-bottom-plate switches and moves the threshold with the code. Its noise comes from ``.noise``,
+codes 64, 512 and 960 and interpolated in the code between them, because the comparator's kick at
+each strobe divides between the halves through the bottom-plate switches and can move the threshold
+with the code. Its noise comes from ``.noise``,
 injection and hold leakage from the sampling switch, and the settling of the signal sample and of
 the bottom plates from short transients. The model starts every frame from the pedestal, as the
 plates do.

@@ -10,7 +10,7 @@ import sys
 
 import numpy as np
 
-from kusan import column_run, linearity, spectrum
+from kusan import column_run, linearity, spectrum, threshold
 
 BOLTZMANN = 1.380649e-23
 BITS = 10
@@ -28,7 +28,7 @@ FIRST_STROBE = 5.5
 RESET_LEVEL_V = 0.65
 
 # codes of the threshold search, and the noise bench's common modes
-THRESHOLD_CODES = (64, 960)
+THRESHOLD_CODES = threshold.CODES
 NOISE_COMMON_V = (0.40, 0.70)
 
 # sine for the spectral test: centred at half of the 0.40 V input range, inside the unclipped codes
@@ -41,16 +41,6 @@ SINE_POINTS = 4096
 RAMP_START_V = -0.01
 RAMP_STOP_V = 0.42
 RAMP_POINTS = 1 << 16
-
-THRESHOLD_BENCH = "benches/model_threshold.spice"
-THRESHOLD_CELLS = ("low", "high")
-LEVEL_LINE = ".param level_low=0.0165 level_high=0.3868 max_step=2n"
-# The search runs +-16 mV about the level at which each cell's top nodes meet and stops at 16 uV.
-# A run that loses its timestep at a gate edge is repeated at the next maximum step; only the last
-# failure counts.
-SEARCH_SPAN_V = 16e-3
-SEARCH_STEPS = 11
-RETRY_STEPS = ("2n", "1.5n", "3n", "1n")
 
 PARAMETER_BENCHES = (
     ("dac", "benches/model_dac.spice"),
@@ -115,8 +105,8 @@ class Parameters:
             rows[f"cinv_n_{node}_per_pf"] = value * 1e-12
         rows["ktc_p_uv"] = np.sqrt(BOLTZMANN * self.temperature_k * self.cinv_p["mp"]) * 1e6
         rows["ktc_n_uv"] = np.sqrt(BOLTZMANN * self.temperature_k * self.cinv_n["mn"]) * 1e6
-        for code, threshold in zip(THRESHOLD_CODES, self.threshold_v):
-            rows[f"threshold_uv_code{code}"] = threshold * 1e6
+        for code, value in zip(THRESHOLD_CODES, self.threshold_v):
+            rows[f"threshold_uv_code{code}"] = value * 1e6
         for common, noise in zip(NOISE_COMMON_V, self.noise_v):
             rows[f"comparator_noise_uv_cm{round(common * 100):03d}"] = noise * 1e6
         rows["signal_residue"] = self.signal_residue
@@ -161,9 +151,8 @@ class Column:
                 + inverse[lsb] * leakage.current(lsb, top_v, col_v))
 
     def threshold(self, code):
-        """Straight line through the thresholds searched at two codes."""
-        (low_code, high_code), (low, high) = THRESHOLD_CODES, self.parameters.threshold_v
-        return low + (high - low) * (code - low_code) / (high_code - low_code)
+        """Piecewise straight through the thresholds searched at three codes, flat beyond the ends."""
+        return np.interp(code, THRESHOLD_CODES, self.parameters.threshold_v)
 
     def dac_moves(self, state):
         """Top-node moves from the pedestal: a set bit lowers P by its share of vref and raises N."""
@@ -283,49 +272,6 @@ def read_leakage(path):
     return LeakageTable(plate_v, col_v, current)
 
 
-def strobe(folder, deck, levels, step):
-    """One strobe of both threshold cells; returns each cell's decision and top-node difference."""
-    if deck.count(LEVEL_LINE) != 1:
-        raise ModelError(f"{THRESHOLD_BENCH} has no single line '{LEVEL_LINE}'")
-    line = ".param " + " ".join(f"level_{cell}={level:.9g}" for cell, level in zip(THRESHOLD_CELLS, levels))
-    failure = None
-    for max_step in RETRY_STEPS:
-        text = deck.replace(LEVEL_LINE, f"{line} max_step={max_step}")
-        try:
-            figures = column_run.run_ngspice(folder, f"model_threshold_{step:02d}.sp", text)
-        except column_run.RunError as error:
-            failure = error
-            continue
-        names = [f"{kind}_{cell}" for cell in THRESHOLD_CELLS for kind in ("high", "top_v")]
-        values = column_run.require(figures, names, THRESHOLD_BENCH)
-        return [(bool(values[2 * index]), values[2 * index + 1]) for index in range(len(THRESHOLD_CELLS))]
-    raise ModelError(f"{THRESHOLD_BENCH}: every maximum step failed, the last with: {failure}")
-
-
-def search_thresholds(folder, deck, balance_v):
-    """Bisects both cells' levels at once; the threshold lies between the last low and high decisions.
-
-    A first strobe at the DAC's balance reads how far the top nodes still are from each other, and
-    the bisection is centred where they meet, since a top-node difference follows the level one for
-    one."""
-    first = strobe(folder, deck, balance_v, 0)
-    centre = [level - top for level, (_, top) in zip(balance_v, first)]
-    below = [level - SEARCH_SPAN_V for level in centre]
-    above = [level + SEARCH_SPAN_V for level in centre]
-    top_below = [None] * len(THRESHOLD_CELLS)
-    top_above = [None] * len(THRESHOLD_CELLS)
-    for step in range(1, SEARCH_STEPS + 1):
-        middle = [(low + high) / 2 for low, high in zip(below, above)]
-        for index, (high, top) in enumerate(strobe(folder, deck, middle, step)):
-            if high:
-                above[index], top_above[index] = middle[index], top
-            else:
-                below[index], top_below[index] = middle[index], top
-    if None in top_below or None in top_above:
-        raise ModelError("a comparator threshold lies outside the search's span")
-    return tuple((low + high) / 2 for low, high in zip(top_below, top_above))
-
-
 def measure(root, env):
     """Runs every parameter bench at signoff's corner and sample; returns the parameters."""
     folder = env["SIGNOFF_DIR"]
@@ -362,8 +308,12 @@ def measure(root, env):
     pedestal = read_pedestal(root)
     balance = [vref * (weight_p + weight_n) @ (code_bits(code) - code_bits(pedestal))
                for code in THRESHOLD_CODES]
-    threshold_v = search_thresholds(folder, bench_deck(root, THRESHOLD_BENCH, env["SIGNOFF_HEADER"],
-                                                       env["SIGNOFF_NETLIST"]), balance)
+    try:
+        threshold_v = threshold.thresholds(
+            folder, threshold.bench_deck(root, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]), balance,
+            name="model_threshold")
+    except threshold.ThresholdError as error:
+        raise ModelError(str(error)) from None
     return Parameters(
         temperature_k=temperature_k,
         pedestal=pedestal,

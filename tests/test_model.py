@@ -22,7 +22,7 @@ def ideal_parameters(**changes):
         weight_n=2.0 ** np.arange(10) / 2048,
         cinv_p={"mp": 1 / 0.7e-12, "lp": 0.0},
         cinv_n={"mn": 1 / 0.7e-12, "ln": 0.0},
-        threshold_v=(0.0, 0.0),
+        threshold_v=(0.0, 0.0, 0.0),
         noise_v=(0.0, 0.0),
         injection_level_v=np.array([0.2, 0.7]),
         injection_p_v=np.zeros(2),
@@ -50,14 +50,22 @@ def test_ideal_column_counts_from_the_pedestal():
 
 
 def test_threshold_lowers_the_codes():
-    codes = convert(ideal_parameters(threshold_v=(3 * LSB, 3 * LSB)), STEPS)
+    codes = convert(ideal_parameters(threshold_v=(3 * LSB, 3 * LSB, 3 * LSB)), STEPS)
     assert list(codes) == [24 + step - 3 for step in STEPS]
 
 
 def test_threshold_follows_the_code():
-    # 0 at code 64 and 4 LSB at code 960, so about 2 LSB at mid-scale
-    codes = convert(ideal_parameters(threshold_v=(0.0, 4 * LSB)), [40, 488, 936])
-    assert list(codes) == [24 + 40, 24 + 488 - 2, 24 + 936 - 4]
+    # 0 at code 64, 4 LSB at 512 and 0 again at 960: a straight line through the ends would read 0
+    codes = convert(ideal_parameters(threshold_v=(0.0, 4 * LSB, 0.0)), [40, 288, 488, 936])
+    assert list(codes) == [24 + 40, 24 + 288 - 2, 24 + 488 - 4, 24 + 936]
+
+
+def test_threshold_is_interpolated_between_the_searched_codes():
+    column = model.Column(ideal_parameters(threshold_v=(-1e-3, 1e-3, 3e-3)), noise=False)
+    assert column.threshold(64) == pytest.approx(-1e-3)
+    assert column.threshold(288) == pytest.approx(0.0)
+    assert column.threshold(736) == pytest.approx(2e-3)
+    assert column.threshold(1000) == pytest.approx(3e-3)
 
 
 def test_injection_on_each_side_moves_the_codes_apart():
@@ -184,27 +192,3 @@ def test_pedestal_comes_from_the_logic(tmp_path):
     (tmp_path / "rtl" / "sar_control.sv").write_text("module sar_control; endmodule\n")
     with pytest.raises(model.ModelError):
         model.read_pedestal(str(tmp_path))
-
-
-BALANCE = (0.0165, 0.3868)
-
-
-def fake_strobe(thresholds, slope=1.0):
-    """A comparator whose top-node difference follows the shift, deciding high above its threshold."""
-    def strobe(folder, deck, levels, step):
-        tops = [slope * (level - balance) - 25e-3 for level, balance in zip(levels, BALANCE)]
-        return [(top > threshold, top) for top, threshold in zip(tops, thresholds)]
-    return strobe
-
-
-@pytest.mark.parametrize("thresholds", [(-1.2e-3, 2.5e-3), (2.5e-3, -1.2e-3)])
-def test_threshold_search_finds_each_cell(monkeypatch, thresholds):
-    monkeypatch.setattr(model, "strobe", fake_strobe(thresholds))
-    found = model.search_thresholds("unused", "unused", BALANCE)
-    assert found == pytest.approx(thresholds, abs=20e-6)
-
-
-def test_threshold_outside_the_span_fails(monkeypatch):
-    monkeypatch.setattr(model, "strobe", fake_strobe((0.0, 40e-3)))
-    with pytest.raises(model.ModelError):
-        model.search_thresholds("unused", "unused", BALANCE)

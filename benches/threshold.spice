@@ -1,12 +1,14 @@
-Comparator threshold on the column's own loads, at two DAC codes, for the column model
+Comparator threshold on the column's own loads, at three DAC codes
 
-* The comparator's kick at the strobe divides between the two top nodes through the bottom-plate
-* switches, whose on resistance differs between vrefp and vrefn. The threshold that the transistors
-* show therefore follows the DAC code, so it is searched here with the array, both switch cells and
-* the sampling switches in place. Each cell samples the reset level on P and the signal level on N,
-* moves its plates from the pedestal to its code on the edge that opens N, and is strobed once,
-* half a clock later. The model bisects each cell's signal level and takes the threshold as a
-* straight line in the code between the cells.
+* Each cell samples the reset level on P and the signal level on N with the array, both switch
+* cells, the sampling switches, the references and the column line in place, moves its plates from
+* the pedestal to its code on the edge that opens N, and is strobed once, half a clock later.
+* kusan.threshold sets the three signal levels and the maximum step of each run.
+
+* A threshold search at reltol=1e-4 carries about 1 mV of numerical error, so this deck sets its
+* own tolerance over the sign-off's.
+.option reltol=1e-5
+
 vdd vdd 0 {vdd}
 .include bench/references.spice
 .include bench/column_line.spice
@@ -46,25 +48,29 @@ xswitchn b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 gate_n
 xcomparator mp mn compare_source decision vdd 0 comparator
 .ends
 
-* the model's search sets both signal levels and the maximum step for each run
-.param level_low=0.0165 level_high=0.3868 max_step=2n
+* set by the search for every run
+.param level_code64=0.0165 level_code512=0.2016 level_code960=0.3868 max_step=2n
 .csparam max_step = {max_step}
-xlow sample_p_source sample_n_source compare_source vrefp vrefn vdd threshold_cell code=64 level={level_low}
-xhigh sample_p_source sample_n_source compare_source vrefp vrefn vdd threshold_cell code=960 level={level_high}
+xcode64 sample_p_source sample_n_source compare_source vrefp vrefn vdd threshold_cell code=64 level={level_code64}
+xcode512 sample_p_source sample_n_source compare_source vrefp vrefn vdd threshold_cell code=512 level={level_code512}
+xcode960 sample_p_source sample_n_source compare_source vrefp vrefn vdd threshold_cell code=960 level={level_code960}
 
 * The runs start from uic, so each interlock starts released, as in the column's own decks.
-.ic v(xlow.xswitchp.gate_low)={vdd} v(xlow.xswitchp.gate_on)=0 v(xlow.xswitchn.gate_low)={vdd} v(xlow.xswitchn.gate_on)=0
-.ic v(xhigh.xswitchp.gate_low)={vdd} v(xhigh.xswitchp.gate_on)=0 v(xhigh.xswitchn.gate_low)={vdd} v(xhigh.xswitchn.gate_on)=0
+.ic v(xcode64.xswitchp.gate_low)={vdd} v(xcode64.xswitchp.gate_on)=0 v(xcode64.xswitchn.gate_low)={vdd} v(xcode64.xswitchn.gate_on)=0
+.ic v(xcode512.xswitchp.gate_low)={vdd} v(xcode512.xswitchp.gate_on)=0 v(xcode512.xswitchn.gate_low)={vdd} v(xcode512.xswitchn.gate_on)=0
+.ic v(xcode960.xswitchp.gate_low)={vdd} v(xcode960.xswitchp.gate_on)=0 v(xcode960.xswitchn.gate_low)={vdd} v(xcode960.xswitchn.gate_on)=0
 
-.save v(vdd) v(xlow.decision) v(xhigh.decision)
-+ v(xlow.mp) v(xlow.mn) v(xhigh.mp) v(xhigh.mn)
+.save v(vdd) v(xcode64.decision) v(xcode512.decision) v(xcode960.decision)
++ v(xcode64.mp) v(xcode64.mn) v(xcode512.mp) v(xcode512.mn) v(xcode960.mp) v(xcode960.mn)
 
 .control
 * one strobe: each cell's decision and its top-node difference 2 ns before the strobe
 let t_read = 1u + 312n + 300n
 let t_before = 1u + 310n
 tran 0.1n 1.625u 0 $&max_step uic
-foreach cell low high
+* the tolerances in force, for the search to check
+option
+foreach cell code64 code512 code960
   meas tran decision_$cell find v(x{$cell}.decision) at=$&t_read
   meas tran top_p_$cell find v(x{$cell}.mp) at=$&t_before
   meas tran top_n_$cell find v(x{$cell}.mn) at=$&t_before
