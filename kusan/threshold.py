@@ -32,12 +32,10 @@ LEVEL_LINE = ".param level_code64=0.0165 level_code512=0.2016 level_code960=0.38
 # failure counts.
 RETRY_STEPS = ("2n", "1.5n", "3n", "1n")
 
-# Search ladder about the level at which the top nodes meet, then bisection. The model bisects to
-# 16 uV; the bench stops at a quarter millivolt and lets its sweep pin the threshold down.
+# search ladder about the level at which the top nodes meet, then bisection
 FIRST_STEP_V = 1e-3
 SEARCH_SPAN_V = 16e-3
-MODEL_RESOLUTION_V = 16e-6
-BENCH_RESOLUTION_V = 0.25e-3
+RESOLUTION_V = 16e-6
 MAXIMUM_RUNS = 30
 
 DECK_RELTOL = re.compile(r"^\.options?\s+reltol=(\S+)\s*$", re.MULTILINE)
@@ -109,8 +107,8 @@ class Bracket:
         if not high and (self.below is None or level > self.below[0]):
             self.below = (level, top)
 
-    def closed(self, resolution):
-        return self.below is not None and self.above is not None and self.above[0] - self.below[0] <= resolution
+    def closed(self):
+        return self.below is not None and self.above is not None and self.above[0] - self.below[0] <= RESOLUTION_V
 
     def rungs(self):
         """The centre and levels stepping out from it, doubling from the first step to the span."""
@@ -140,8 +138,8 @@ class Bracket:
         return (self.below[0] + self.above[0]) / 2
 
 
-def search(folder, deck, start_v, resolution, name="threshold_search"):
-    """Brackets every cell's threshold to the resolution; returns the brackets and the runs made.
+def search(folder, deck, start_v, name="threshold_search"):
+    """Brackets every cell's threshold to 16 uV; returns the brackets and the runs made.
 
     A first strobe at the start levels reads how far each cell's top nodes still are from each
     other. Since the top-node difference follows the level one for one, the search is centred where
@@ -151,7 +149,7 @@ def search(folder, deck, start_v, resolution, name="threshold_search"):
     for bracket, level, (high, top) in zip(brackets, start_v, first):
         bracket.record(level, high, top)
     runs = 1
-    while not all(bracket.closed(resolution) for bracket in brackets):
+    while not all(bracket.closed() for bracket in brackets):
         if runs >= MAXIMUM_RUNS:
             raise ThresholdError(f"the search did not close within {MAXIMUM_RUNS} runs")
         levels = [bracket.next_level() for bracket in brackets]
@@ -162,8 +160,8 @@ def search(folder, deck, start_v, resolution, name="threshold_search"):
 
 
 def thresholds(folder, deck, start_v, name="threshold_search"):
-    """Each cell's threshold as a top-node difference, in volts, bisected to the model's resolution."""
-    brackets, _ = search(folder, deck, start_v, MODEL_RESOLUTION_V, name)
+    """Each cell's threshold as a top-node difference, in volts."""
+    brackets, _ = search(folder, deck, start_v, name)
     return tuple(bracket.threshold() for bracket in brackets)
 
 
@@ -171,8 +169,8 @@ def sweep_levels(centre_v):
     return centre_v + (np.arange(SWEEP_STEPS) - (SWEEP_STEPS - 1) / 2) * SWEEP_STEP_V
 
 
-def ordered_sweep(levels, decisions):
-    """Levels and decisions in rising level, after checking that they are a sweep across a threshold."""
+def reversals(levels, decisions):
+    """Decision changes along rising levels beyond the first change from low to high."""
     levels = np.asarray(levels, dtype=float)
     if levels.ndim != 1 or len(levels) < 2 or len(decisions) != len(levels):
         raise ThresholdError(f"a sweep needs two or more levels with one decision each, got "
@@ -187,29 +185,8 @@ def ordered_sweep(levels, decisions):
     ordered = np.asarray(decisions, dtype=int)[order]
     if ordered.min() == ordered.max():
         raise ThresholdError("every decision of the sweep is the same, so it missed the threshold")
-    return levels[order], ordered, order
-
-
-def reversals(levels, decisions):
-    """Decision changes along rising levels beyond the first change from low to high."""
-    _, ordered, _ = ordered_sweep(levels, decisions)
     steps = np.diff(ordered)
     return int(np.count_nonzero(steps)) - int(np.any(steps > 0))
-
-
-def sweep_threshold(levels, decisions, tops):
-    """Top-node difference at the level that leaves as many steps below it as decided low.
-
-    On a monotonic sweep this is halfway between the last low and the first high; with reversals it
-    still counts every decision once."""
-    ordered_levels, ordered, order = ordered_sweep(levels, decisions)
-    tops = np.asarray(tops, dtype=float)
-    if tops.shape != ordered_levels.shape or not np.all(np.isfinite(tops)):
-        raise ThresholdError("a sweep needs one top-node difference a level")
-    lows = len(ordered) - int(ordered.sum())
-    step = (ordered_levels[-1] - ordered_levels[0]) / (len(ordered_levels) - 1)
-    level = ordered_levels[0] + (lows - 0.5) * step
-    return float(np.interp(level, ordered_levels, tops[order]))
 
 
 def spread_lsb(values_v):
@@ -226,7 +203,7 @@ def main():
         folder = env["SIGNOFF_DIR"]
         column_run.write_spiceinit(folder, root)
         deck = bench_deck(root, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
-        brackets, runs = search(folder, deck, NOMINAL_LEVEL_V, BENCH_RESOLUTION_V)
+        brackets, runs = search(folder, deck, NOMINAL_LEVEL_V)
 
         centres = [sweep_levels(bracket.level()) for bracket in brackets]
         sweeps = [[] for _ in CELLS]
@@ -236,7 +213,7 @@ def main():
                 sweep.append((level, high, top))
         runs += SWEEP_STEPS
 
-        found = [sweep_threshold(*zip(*sweep)) for sweep in sweeps]
+        found = [bracket.threshold() for bracket in brackets]
         counts = [reversals([row[0] for row in sweep], [int(row[1]) for row in sweep]) for sweep in sweeps]
         spread = spread_lsb(found)
     except (ThresholdError, column_run.RunError) as error:

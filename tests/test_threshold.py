@@ -29,19 +29,18 @@ def fake_strobe(thresholds, runs=None):
 def test_search_finds_each_cell_to_the_model_resolution(monkeypatch, thresholds):
     monkeypatch.setattr(threshold, "strobe", fake_strobe(thresholds))
     found = threshold.thresholds("unused", "unused", START)
-    assert found == pytest.approx(thresholds, abs=threshold.MODEL_RESOLUTION_V)
+    assert found == pytest.approx(thresholds, abs=threshold.RESOLUTION_V)
 
 
-def test_bench_search_stops_at_its_resolution_in_fewer_runs(monkeypatch):
-    fine, coarse = [], []
-    monkeypatch.setattr(threshold, "strobe", fake_strobe((-0.4e-3, 0.1e-3, 0.6e-3), fine))
-    threshold.search("unused", "unused", START, threshold.MODEL_RESOLUTION_V)
-    monkeypatch.setattr(threshold, "strobe", fake_strobe((-0.4e-3, 0.1e-3, 0.6e-3), coarse))
-    brackets, runs = threshold.search("unused", "unused", START, threshold.BENCH_RESOLUTION_V)
-    assert runs == len(coarse) < len(fine) <= 9
-    for bracket, value in zip(brackets, (-0.4e-3, 0.1e-3, 0.6e-3)):
+def test_search_steps_out_from_where_the_tops_meet(monkeypatch):
+    runs = []
+    monkeypatch.setattr(threshold, "strobe", fake_strobe((-0.4e-3, 0.1e-3, 0.6e-3), runs))
+    brackets, count = threshold.search("unused", "unused", START)
+    assert count == len(runs) <= 9
+    for bracket, start, value in zip(brackets, START, (-0.4e-3, 0.1e-3, 0.6e-3)):
+        assert bracket.centre_v == pytest.approx(start + 25e-3)
         assert bracket.below[1] < value < bracket.above[1]
-        assert bracket.above[0] - bracket.below[0] <= threshold.BENCH_RESOLUTION_V
+        assert bracket.above[0] - bracket.below[0] <= threshold.RESOLUTION_V
 
 
 @pytest.mark.parametrize("outside", [30e-3, -30e-3])
@@ -83,27 +82,6 @@ def test_reversals_in_rising_and_falling_order(decisions, count):
 def test_garbled_or_missed_sweep_fails(levels, decisions):
     with pytest.raises(threshold.ThresholdError):
         threshold.reversals(levels, decisions)
-
-
-def test_sweep_threshold_halfway_between_last_low_and_first_high():
-    levels, decisions = sweep([0] * 6 + [1] * 10)
-    tops = levels - 0.2 - 1e-3
-    assert threshold.sweep_threshold(levels, decisions, tops) == pytest.approx(5.5 * STEP - 1e-3)
-    assert threshold.sweep_threshold(levels[::-1], decisions[::-1], tops[::-1]) == pytest.approx(5.5 * STEP - 1e-3)
-
-
-def test_sweep_threshold_counts_every_low_once():
-    levels, decisions = sweep([0, 0, 1, 0, 0, 1, 1, 1])
-    tops = levels - 0.2
-    assert threshold.sweep_threshold(levels, decisions, tops) == pytest.approx(3.5 * STEP)
-
-
-def test_sweep_threshold_needs_a_top_for_every_level():
-    levels, decisions = sweep([0, 0, 1, 1])
-    with pytest.raises(threshold.ThresholdError):
-        threshold.sweep_threshold(levels, decisions, [0.0, 0.0, 0.0])
-    with pytest.raises(threshold.ThresholdError):
-        threshold.sweep_threshold(levels, decisions, [0.0, float("nan"), 0.0, 0.0])
 
 
 # spread
