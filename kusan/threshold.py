@@ -1,10 +1,6 @@
-"""Comparator threshold on the column's own loads at three DAC codes, and its monotonicity.
+"""Comparator threshold on the column's own loads at codes 64, 512 and 960, and its monotonicity.
 
-Run by signoff as the command bench threshold. Each run of benches/threshold.spice strobes three
-cells once, one per code, each at its own signal level. We bisect the three levels together until
-every cell's decision changes inside the resolution, then sweep 0.05 mV steps across each threshold
-and count the decisions that go back from high to low. kusan.model takes its thresholds from the
-same search.
+Run by signoff as the command bench threshold; kusan.model takes its thresholds from the same search.
 """
 
 import dataclasses
@@ -26,7 +22,8 @@ CELLS = tuple(f"code{code}" for code in CODES)
 
 # levels near each code's balance with the pedestal at 24, as the deck is written
 NOMINAL_LEVEL_V = (0.0165, 0.2016, 0.3868)
-LEVEL_LINE = ".param level_code64=0.0165 level_code512=0.2016 level_code960=0.3868 max_step=2n"
+LEVEL_LINE = (".param " + " ".join(f"level_{cell}={level:g}" for cell, level in zip(CELLS, NOMINAL_LEVEL_V))
+              + " max_step=2n")
 
 # A run that loses its timestep at a gate edge is repeated at the next maximum step; only the last
 # failure counts.
@@ -70,7 +67,8 @@ def check_reltol(deck, log_text):
     if len(wanted) != 1:
         raise ThresholdError(f"{BENCH} must set reltol once in a .option line")
     if not shown or float(shown[-1]) != float(wanted[0]):
-        raise ThresholdError(f"the run shows reltol {shown[-1] if shown else 'nowhere'}, not the deck's {wanted[0]}")
+        raise ThresholdError(f"the run shows reltol {shown[-1] if shown else 'nowhere'}, "
+                             f"not the deck's {wanted[0]}")
 
 
 def strobe(folder, deck, levels, name):
@@ -108,7 +106,9 @@ class Bracket:
             self.below = (level, top)
 
     def closed(self):
-        return self.below is not None and self.above is not None and self.above[0] - self.below[0] <= RESOLUTION_V
+        if self.below is None or self.above is None:
+            return False
+        return self.above[0] - self.below[0] <= RESOLUTION_V
 
     def rungs(self):
         """The centre and levels stepping out from it, doubling from the first step to the span."""
@@ -141,9 +141,10 @@ class Bracket:
 def search(folder, deck, start_v, name="threshold_search"):
     """Brackets every cell's threshold to 16 uV; returns the brackets and the runs made.
 
-    A first strobe at the start levels reads how far each cell's top nodes still are from each
-    other. Since the top-node difference follows the level one for one, the search is centred where
-    they meet and steps out from there until the decision changes."""
+    Every run strobes the three cells once, each at its own level. A first strobe at the start
+    levels reads how far each cell's top nodes still are from each other. Since the top-node
+    difference follows the level one for one, the search is centred where they meet and steps out
+    from there until the decision changes."""
     first = strobe(folder, deck, start_v, f"{name}_00")
     brackets = [Bracket(level - top) for level, (_, top) in zip(start_v, first)]
     for bracket, level, (high, top) in zip(brackets, start_v, first):
@@ -153,7 +154,8 @@ def search(folder, deck, start_v, name="threshold_search"):
         if runs >= MAXIMUM_RUNS:
             raise ThresholdError(f"the search did not close within {MAXIMUM_RUNS} runs")
         levels = [bracket.next_level() for bracket in brackets]
-        for bracket, level, (high, top) in zip(brackets, levels, strobe(folder, deck, levels, f"{name}_{runs:02d}")):
+        results = strobe(folder, deck, levels, f"{name}_{runs:02d}")
+        for bracket, level, (high, top) in zip(brackets, levels, results):
             bracket.record(level, high, top)
         runs += 1
     return brackets, runs
@@ -205,11 +207,13 @@ def main():
         deck = bench_deck(root, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
         brackets, runs = search(folder, deck, NOMINAL_LEVEL_V)
 
+        # sweep across each threshold, the three cells in every run
         centres = [sweep_levels(bracket.level()) for bracket in brackets]
         sweeps = [[] for _ in CELLS]
         for step in range(SWEEP_STEPS):
             levels = [centre[step] for centre in centres]
-            for sweep, level, (high, top) in zip(sweeps, levels, strobe(folder, deck, levels, f"threshold_sweep_{step:02d}")):
+            results = strobe(folder, deck, levels, f"threshold_sweep_{step:02d}")
+            for sweep, level, (high, top) in zip(sweeps, levels, results):
                 sweep.append((level, high, top))
         runs += SWEEP_STEPS
 
