@@ -1,13 +1,16 @@
 Codes across the major carry
 
-* Sixteen frames step the difference by half an LSB (0.40 V/1024) across the 511 to 512 boundary,
-* each after the one below it, so every code there is converted at least once.
+* Frames are converted in the order of their levels, lowest first. The carry command runs this
+* deck twice at each corner, first at two levels either side of the carry and then in half-LSB
+* steps centred where the first pass crossed it, by rewriting the frames and levels lines.
 .param tclk = 625n
 .param tframe = {16*tclk}
 .param t_release = 0.5u
 .param t_start = 5.0u
 .param tfirst = {tclk/2 + 8*tclk}
-.param t_stop = {tfirst + 16*tframe - tclk}
+.param frames = 12
+.csparam frames = {frames}
+.param t_stop = {tfirst + frames*tframe - tclk}
 
 .include bench/column_bench.spice
 .include bench/frame_controls.spice
@@ -22,20 +25,18 @@ vdrive drive 0 pwl(0 1.2 1 1.2)
 let tclk = 625n
 let tframe = 16*tclk
 let tfirst = tclk/2 + 8*tclk
-let lsb = 0.4/1024
 let reset_level = 0.65
 
-* carry at the typical corner from the transfer fit: code 512 at a difference of 202.4 mV
-let center = 0.2024
-let differences = center + (vector(16) - 7.5)*lsb/2
+* differences in volts, one a frame; these are half-LSB steps across the typical carry
+compose differences values 0.20132578 0.20152109 0.20171641 0.20191172 0.20210703 0.20230234 0.20249766 0.20269297 0.20288828 0.20308359 0.20327891 0.20347422
 
 * pixel drive for each column level: a slow ramp on the replica while the column is powered down
 alter @vdrive_replica[pwl] = [ 0 0.6 2u 0.6 12u 2.0 ]
 tran 20n 12u 0 20n uic
 meas tran drive_reset find v(drive_replica) when v(col_replica)=$&reset_level
-let drives = vector(16)
+let drives = vector(frames)
 let slot = 0
-while slot < 16
+while slot < frames
   let target = reset_level - differences[slot]
   meas tran drive_level find v(drive_replica) when v(col_replica)=$&target
   let drives[slot] = drive_level
@@ -43,13 +44,13 @@ while slot < 16
 end
 
 * drive waveform: reset in clock 0, transfer at the start of clock 3
-let points = vector(4 + 16*8)
+let points = vector(4 + frames*8)
 let points[0] = 0
 let points[1] = drive_reset
 let points[2] = tfirst
 let points[3] = drive_reset
 let slot = 0
-while slot < 16
+while slot < frames
   let start = tfirst + slot*tframe
   let base = 4 + slot*8
   let points[base] = start + 1n
@@ -64,14 +65,14 @@ while slot < 16
 end
 alter @vdrive[pwl] = points
 
-let tstop = tfirst + 16*tframe
+let tstop = tfirst + frames*tframe
 tran 1n $&tstop 0 5n uic
 
 * codes in each output slot
 let half = vecmax(v(vdd))/2
 echo "* slot level_v code valid" > carry.txt
 let slot = 0
-while slot < 16
+while slot < frames
   let t_read = tfirst + slot*tframe + 15.5*tclk
   let level_v = differences[slot]
   meas tran valid_level find v(valid) at=$&t_read

@@ -1,9 +1,13 @@
-"""Known-answer tests of the carry sweep's missing and wide codes."""
+"""Known-answer tests of the carry sweep's missing and wide codes and of its first pass."""
+
+from pathlib import Path
 
 import numpy as np
 import pytest
 
-from kusan import carry
+from kusan import carry, column_run
+
+ROOT = Path(__file__).resolve().parent.parent
 
 LSB = 0.4 / 1024
 LEVELS = 0.2 + (np.arange(16) - 7.5) * LSB / 2
@@ -75,8 +79,11 @@ def test_uneven_levels_fail(tmp_path):
 
 def test_missing_and_truncated_files_fail(tmp_path):
     assert carry.main(["carry", str(tmp_path / "none.txt")]) == 1
-    path = write_sweep(tmp_path / "short.txt", ideal_codes()[:15], levels=LEVELS[:15])
+    steps = carry.STEP_COUNT
+    path = write_sweep(tmp_path / "short.txt", ideal_codes()[:steps - 1], levels=LEVELS[:steps - 1])
     assert carry.main(["carry", str(path)]) == 1
+    path = write_sweep(tmp_path / "full.txt", ideal_codes()[:steps], levels=LEVELS[:steps])
+    assert carry.main(["carry", str(path)]) == 0
 
 
 def test_widest_is_found_whichever_code_is_wider(tmp_path):
@@ -86,3 +93,67 @@ def test_widest_is_found_whichever_code_is_wider(tmp_path):
     assert figures_of(tmp_path, high_wide)["carry_widest_lsb"] == pytest.approx(3.0, abs=0.01)
     assert figures_of(tmp_path, low_wide[:6] + [511] * 4 + low_wide[10:])["carry_widest_lsb"] \
         == pytest.approx(2.5, abs=0.01)
+
+
+# first pass
+
+def pass_frames(codes, levels=(0.1984, 0.2064), valid=(1, 1)):
+    return [(slot, level, code, flag) for slot, (level, code, flag) in enumerate(zip(levels, codes, valid))]
+
+
+def test_first_pass_interpolates_the_crossing():
+    assert carry.crossing(pass_frames((491, 532))) == pytest.approx(0.2024, abs=1e-7)
+    assert carry.crossing(pass_frames((501, 532))) == pytest.approx(0.1984 + 0.008 * 10.5 / 31, abs=1e-7)
+    assert carry.crossing(pass_frames((511, 512))) == pytest.approx(0.2024, abs=1e-7)
+
+
+def test_first_pass_in_either_order():
+    forward = carry.crossing(pass_frames((495, 530)))
+    backward = carry.crossing(pass_frames((530, 495), levels=(0.2064, 0.1984)))
+    assert forward == pytest.approx(backward, abs=1e-12)
+    assert forward == pytest.approx(0.1984 + 0.008 * 16.5 / 35, abs=1e-7)
+
+
+@pytest.mark.parametrize("codes", [(513, 540), (480, 511), (511, 511), (530, 495)])
+def test_first_pass_that_misses_the_carry_fails(codes):
+    with pytest.raises(carry.CodesError, match="straddle"):
+        carry.crossing(pass_frames(codes))
+
+
+def test_first_pass_needs_two_valid_frames_at_two_levels():
+    with pytest.raises(carry.CodesError):
+        carry.crossing(pass_frames((491, 532), valid=(1, 0)))
+    with pytest.raises(carry.CodesError):
+        carry.crossing(pass_frames((491, 532), levels=(0.2, 0.2)))
+    with pytest.raises(carry.CodesError):
+        carry.crossing(pass_frames((491, 532))[:1])
+
+
+def test_sweep_is_centred_in_half_lsb_steps():
+    levels = carry.sweep_levels(0.2031)
+    assert len(levels) == carry.STEP_COUNT >= 12
+    assert np.diff(levels) == pytest.approx(np.full(len(levels) - 1, 0.4 / 2048), rel=1e-9)
+    assert np.mean(levels) == pytest.approx(0.2031, abs=1e-12)
+    assert carry.first_pass_levels()[0] < carry.EXPECTED_CARRY_V < carry.first_pass_levels()[1]
+
+
+def test_deck_gets_its_frames_and_levels():
+    deck = carry.carry_deck(str(ROOT), "header.spice", "cells.spice", [0.2, 0.21])
+    assert ".param frames = 2\n" in deck
+    assert "compose differences values 0.200000000 0.210000000\n" in deck
+    assert ".include header.spice" in deck and "$ROOT" not in deck
+
+
+def test_deck_without_its_levels_line_fails(tmp_path):
+    (tmp_path / "benches").mkdir()
+    text = (ROOT / carry.CARRY_DECK).read_text(encoding="ascii")
+    (tmp_path / carry.CARRY_DECK).write_text(text.replace(carry.LEVELS_LINE, "let differences = "),
+                                             encoding="ascii")
+    with pytest.raises(column_run.RunError):
+        carry.carry_deck(str(tmp_path), "header.spice", "cells.spice", [0.2, 0.21])
+
+
+def test_bench_outside_signoff_fails(monkeypatch, tmp_path):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    monkeypatch.chdir(tmp_path)
+    assert carry.main(["carry"]) == 1
