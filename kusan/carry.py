@@ -21,9 +21,10 @@ CARRY_CODE = 512
 CROSSING_CODE = CARRY_CODE - 0.5
 STEP_COUNT = 12
 
-# carry of the typical transfer fit
+# The typical transfer fit puts the carry at 202.4 mV, and the corners move it from about 199.4 to
+# 203.7 mV, so the first pass reaches 6 mV either side to keep a few mV of margin everywhere.
 EXPECTED_CARRY_V = 0.2024
-FIRST_PASS_OFFSET_V = 4e-3
+FIRST_PASS_OFFSET_V = 6e-3
 
 CARRY_DECK = "benches/carry.spice"
 FRAMES_LINE = ".param frames = 12"
