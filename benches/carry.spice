@@ -27,7 +27,7 @@ let tframe = 16*tclk
 let tfirst = tclk/2 + 8*tclk
 let reset_level = 0.65
 
-* differences in volts, one a frame; these are half-LSB steps across the typical carry
+* differences in volts, one a frame, by default half-LSB steps across the typical carry
 compose differences values 0.20132578 0.20152109 0.20171641 0.20191172 0.20210703 0.20230234 0.20249766 0.20269297 0.20288828 0.20308359 0.20327891 0.20347422
 
 * pixel drive for each column level: a slow ramp on the replica while the column is powered down
