@@ -16,7 +16,7 @@ Level shift at mid-scale difference
 vdrive drive 0 pwl(0 1.2 1 1.2)
 
 .save v(vdd) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(valid) v(drive) v(col) v(col_replica) v(drive_replica)
++ v(valid) v(drive) v(col) v(col_replica) v(drive_replica) v(xcolumn.xcore.mp) v(xcolumn.xcore.mn)
 
 .control
 let tclk = 625n
@@ -116,10 +116,40 @@ while step < 4
   let step = step + 1
 end
 let shift_mean = change_sum/4
+
+* plate difference 2 ns before the first strobe (falling edge of clock 5), past the first DAC step
+* We read the shift on the plates as well, because near the major carry the code change mixes
+* in the width of the codes around it.
+let plate_diffs = vector(8)
+let unread = 0
+let slot = 0
+while slot < 8
+  let t_plate = tfirst + slot*tframe + 5.5*tclk - 2n
+  let plate_p = -1
+  let plate_n = -1
+  meas tran plate_p find v(xcolumn.xcore.mp) at=$&t_plate
+  meas tran plate_n find v(xcolumn.xcore.mn) at=$&t_plate
+  if plate_p < 0 or plate_n < 0
+    let unread = unread + 1
+  end
+  let plate_diffs[slot] = plate_p - plate_n
+  let slot = slot + 1
+end
+let plate_sum = 0
+let step = 0
+while step < 4
+  let plate_sum = plate_sum + plate_diffs[2*step+1] - plate_diffs[2*step]
+  let step = step + 1
+end
+let plate_shift = plate_sum/4/lsb
+
 echo "missing_valid = $&missing"
 if missing = 0
   echo "shift_lsb = $&shift"
   echo "shift_mean_lsb = $&shift_mean"
+end
+if unread = 0
+  echo "plate_shift_lsb = $&plate_shift"
 end
 .endc
 .end

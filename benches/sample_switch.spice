@@ -47,6 +47,14 @@ vup_mn up_mn 0 {1.1+0}
 vup_ln up_ln 0 {1.1+0}
 xup up_col up_mp up_lp up_mn up_ln hold_sample hold_sample up_gate_p up_gate_n vdd vss sample_switch
 
+* P plates held at the two reset levels, switches open, col at the signal level
+vcm6_col cm6_col 0 {0.4+0}
+vcm6_p cm6_p 0 {0.6+0}
+xcm6 cm6_col cm6_p cm6_p cm6_col cm6_col hold_sample hold_sample cm6_gate_p cm6_gate_n vdd vss sample_switch
+vcm7_col cm7_col 0 {0.5+0}
+vcm7_p cm7_p 0 {0.7+0}
+xcm7 cm7_col cm7_p cm7_p cm7_col cm7_col hold_sample hold_sample cm7_gate_p cm7_gate_n vdd vss sample_switch
+
 * sample clocks, P opens at 300 ns and N at 500 ns
 vsample_p sample_p_source 0 pulse({vdd} 0 300n 1n 1n 1u 2u)
 vsample_n sample_n_source 0 pulse({vdd} 0 500n 1n 1n 1u 2u)
@@ -93,12 +101,21 @@ op
 foreach source vhigh_mp vhigh_lp vhigh_mn vhigh_ln vlow_mp vlow_lp vlow_mn vlow_ln vdown_mp vdown_lp vdown_mn vdown_ln vup_mp vup_lp vup_mn vup_ln
   let leak_$source = abs(i($source))
 end
-compose hold_leak values $&leak_vhigh_mp $&leak_vhigh_lp $&leak_vhigh_mn $&leak_vhigh_ln $&leak_vlow_mp $&leak_vlow_lp $&leak_vlow_mn $&leak_vlow_ln
+compose hold_leak values ($&leak_vhigh_mp) ($&leak_vhigh_lp) ($&leak_vhigh_mn) ($&leak_vhigh_ln) ($&leak_vlow_mp) ($&leak_vlow_lp) ($&leak_vlow_mn) ($&leak_vlow_ln)
 let droop = vecmax(hold_leak) * $hold_time / $plate_cap / $lsb
 echo "droop_lsb = $&droop"
-compose down_leak values $&leak_vdown_mp $&leak_vdown_lp $&leak_vdown_mn $&leak_vdown_ln $&leak_vup_mp $&leak_vup_lp $&leak_vup_mn $&leak_vup_ln
+compose down_leak values ($&leak_vdown_mp) ($&leak_vdown_lp) ($&leak_vdown_mn) ($&leak_vdown_ln) ($&leak_vup_mp) ($&leak_vup_lp) ($&leak_vup_mn) ($&leak_vup_ln)
 let down_leak_na = vecmax(down_leak) * 1e9
 echo "powerdown_leak_na = $&down_leak_na"
+
+* NMOS dummy's gate current, the largest level-dependent charge on a held plate
+* P holds alone for 2.5 clocks, from its opening until N opens. After that both plates sit at about the
+* same level until the last trial, so their dummies' currents cancel. Printed is the change of the
+* charge on mp over those 2.5 clocks when the reset level moves from 0.6 to 0.7 V.
+let dummy_p6 = @n.xcm6.xm9.nsg13_lv_nmos[igs] + @n.xcm6.xm9.nsg13_lv_nmos[igd]
+let dummy_p7 = @n.xcm7.xm9.nsg13_lv_nmos[igs] + @n.xcm7.xm9.nsg13_lv_nmos[igd]
+let dummy_change = (dummy_p7 - dummy_p6) * 2.5*625n * 1e15
+echo "dummy_gate_shift_fc = $&dummy_change"
 
 * on resistance, largest over col 0.2 to 0.7 V and the four gates
 dc vron_col 0.2 0.7 0.01
@@ -106,7 +123,7 @@ let ron_mp = vecmax((v(ron_col) - v(ron_mp)) / 100n)
 let ron_lp = vecmax((v(ron_col) - v(ron_lp)) / 100n)
 let ron_mn = vecmax((v(ron_col) - v(ron_mn)) / 100n)
 let ron_ln = vecmax((v(ron_col) - v(ron_ln)) / 100n)
-compose ron_all values $&ron_mp $&ron_lp $&ron_mn $&ron_ln
+compose ron_all values ($&ron_mp) ($&ron_lp) ($&ron_mn) ($&ron_ln)
 let ron = vecmax(ron_all) / 1k
 echo "ron_kohm = $&ron"
 
@@ -115,6 +132,7 @@ tran 0.1n 620n 0 0.1n
 linearize
 
 * samples on the 0.1 ns grid, P held at 295 ns and open at 400 ns, N 200 ns later
+* compose reads "a -b" as one difference, so every value goes in parentheses.
 let supply = v(vdd)[10]
 foreach k 1 2 3 4 5 6
   let mp_step$k = v(mp$k)[4000] - v(mp$k)[2950]
@@ -123,15 +141,15 @@ foreach k 1 2 3 4 5 6
   let ln_step$k = v(ln$k)[6000] - v(ln$k)[4950]
 end
 
-compose mp_steps values $&mp_step1 $&mp_step2 $&mp_step3 $&mp_step4 $&mp_step5 $&mp_step6
-compose lp_steps values $&lp_step1 $&lp_step2 $&lp_step3 $&lp_step4 $&lp_step5 $&lp_step6
-compose mn_steps values $&mn_step1 $&mn_step2 $&mn_step3 $&mn_step4 $&mn_step5 $&mn_step6
-compose ln_steps values $&ln_step1 $&ln_step2 $&ln_step3 $&ln_step4 $&ln_step5 $&ln_step6
+compose mp_steps values ($&mp_step1) ($&mp_step2) ($&mp_step3) ($&mp_step4) ($&mp_step5) ($&mp_step6)
+compose lp_steps values ($&lp_step1) ($&lp_step2) ($&lp_step3) ($&lp_step4) ($&lp_step5) ($&lp_step6)
+compose mn_steps values ($&mn_step1) ($&mn_step2) ($&mn_step3) ($&mn_step4) ($&mn_step5) ($&mn_step6)
+compose ln_steps values ($&ln_step1) ($&ln_step2) ($&ln_step3) ($&ln_step4) ($&ln_step5) ($&ln_step6)
 let spread_mp = vecmax(mp_steps) - vecmin(mp_steps)
 let spread_lp = vecmax(lp_steps) - vecmin(lp_steps)
 let spread_mn = vecmax(mn_steps) - vecmin(mn_steps)
 let spread_ln = vecmax(ln_steps) - vecmin(ln_steps)
-compose spread_all values $&spread_mp $&spread_lp $&spread_mn $&spread_ln
+compose spread_all values ($&spread_mp) ($&spread_lp) ($&spread_mn) ($&spread_ln)
 let injection_spread = vecmax(spread_all) / $lsb
 echo "injection_spread_lsb = $&injection_spread"
 
@@ -145,7 +163,7 @@ foreach k 1 2 3 4 5 6
   let gate_fall = time[before] + 0.1n * (v(gate_p$k)[before] - 0.2) / (v(gate_p$k)[before] - v(gate_p$k)[count])
   let gate_off$k = gate_fall - input_fall
 end
-compose gate_off_all values $&gate_off1 $&gate_off2 $&gate_off3 $&gate_off4 $&gate_off5 $&gate_off6
+compose gate_off_all values ($&gate_off1) ($&gate_off2) ($&gate_off3) ($&gate_off4) ($&gate_off5) ($&gate_off6)
 let gate_off = vecmax(gate_off_all) * 1e9
 echo "gate_off_ns = $&gate_off"
 

@@ -16,7 +16,11 @@ xarray mp lp mn ln bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
 
 * bottom-plate switches
 * A set bit moves a P plate from vrefp to vrefn and an N plate from vrefn to vrefp.
-xswitchp bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 gate_p
+* The P drivers wait for N's gate, not their own. The first trial's P step pulls both references,
+* which the N plates share, and if it lands while N's switch is still turning off, part of that
+* disturbance leaks through the switch by an amount that follows the level. N's gate is on whenever
+* P's is, so the P plates still never move while connected.
+xswitchp bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 gate_n
 + bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vrefp vrefn vdd vss dac_switches_p
 xswitchn bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 gate_n
 + bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vrefp vrefn vdd vss dac_switches_n
