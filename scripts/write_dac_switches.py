@@ -108,7 +108,9 @@ def common(sheet, x):
     sheet.text(x - 400, -190, "gate detector: plates are released once the gate is below 0.3 V")
     sheet.text(x - 400, -160, "The trip (0.03 V fast_hot to 0.28 V slow_cold) follows the NMOS threshold, so the")
     sheet.text(x - 400, -130, "sampling NMOS, with its top plate at 0.2 V or more, is well below threshold by then.")
-    sheet.mos("nmos", "Mdetect_n", x, 0, "gate_low", "gate", "vss", ("2u", "0.5u"))
+    # Both sides' detectors load gate_n, and a slower N edge makes N's injection follow the level,
+    # so each detector is 1u wide, which keeps gate_n's load at what one 2u detector gave.
+    sheet.mos("nmos", "Mdetect_n", x, 0, "gate_low", "gate", "vss", ("1u", "0.5u"))
     sheet.text(x + 60, -10, "L = 0.5u for its lower threshold, W limited by leakage in power-down")
     sheet.mos("pmos", "Mdetect_switch", x, PITCH_Y, "gate_low", "gate", "detect_load", ("0.15u", "0.13u"))
     sheet.text(x + 60, PITCH_Y - 10, "cuts the load off while sampling")
