@@ -41,7 +41,7 @@ vb3 b3 0 pwl(0 {vdd*bit(pedestal,8)} {t_n} {vdd*bit(pedestal,8)} {t_n+0.3n} {vdd
 vb2 b2 0 pwl(0 {vdd*bit(pedestal,4)} {t_n} {vdd*bit(pedestal,4)} {t_n+0.3n} {vdd*bit(code,4)})
 vb1 b1 0 pwl(0 {vdd*bit(pedestal,2)} {t_n} {vdd*bit(pedestal,2)} {t_n+0.3n} {vdd*bit(code,2)})
 vb0 b0 0 pwl(0 {vdd*bit(pedestal,1)} {t_n} {vdd*bit(pedestal,1)} {t_n+0.3n} {vdd*bit(code,1)})
-xswitchp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 gate_p
+xswitchp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 gate_n
 + bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vrefp vrefn vdd 0 dac_switches_p
 xswitchn b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 gate_n
 + bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vrefp vrefn vdd 0 dac_switches_n
