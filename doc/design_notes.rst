@@ -57,6 +57,17 @@ rose from 23.7 fF to 25.6 to 26.6 fF, above the 25 fF that the design review ask
 highest level still reads 995 at most (sign-off run, schematic). Decision time at slow_cold went
 from 230 to 231 ns. Covered by the transfer bench and the comparator bench.
 
+**The held kick stalls the comparator at slow_cold.** The comparator bench qualified its decision
+time through 3 kOhm sources, which drain the strobe's kick in about 10 ns. In the column the top
+plates float, so the kick stays on them. Speed cells whose inputs are driven through a transmission
+gate that opens 25 ns before the strobe, leaving them on 0.7 pF, show the kick at +16 mV after 5 ns
+and +23 mV by the end of the evaluation at slow_cold. At 0.70 V the weakly inverted PMOS pair then
+carries too little current, and the floating cells do not decide within the 312 ns evaluation (457
+ns in a copy of the deck with a 1.3 us evaluation), against 230 ns through 3 kOhm. Typical, slow_hot
+and fast_hot decide in 7.9, 22.1 and 3.1 ns. A fix changes the pair or its tail and so reruns the
+200-sample offset record, which was not done here. Covered by the comparator bench
+(``decision_floating_ns``, row comparator_decision_floating), which stays pending.
+
 Sampling switches
 -----------------
 
@@ -80,6 +91,16 @@ switched off for the four dummies only, an experiment and not a design. The larg
 error. The dummy is what cancels the slope of the switch's own injection, and an NMOS that holds an
 inverted channel at vdd during the hold is the only device with the matching slope, so we found no
 fix that keeps the injection spread under 1 LSB. The row stays open with these figures.
+
+**compose merged negative values.** ``compose x values $&a $&b`` with a negative b gave the one value
+a - b, so the sample_switch bench would have shown an injection spread of 0 whenever an injection
+step was negative. Every value is now in parentheses.
+
+**PSP terminal currents of a PMOS disagree with a meter.** With the kit's compiled model, the
+operating-point currents of a PMOS dummy read 21.8 pA out of the plate where a 0 V meter in series
+reads 21.8 pA into it, while an NMOS agrees with its meter (70.5 against 70.4 pA). The charge budget
+below meters every device, and the sample_switch bench's ``dummy_gate_shift_fc`` reads only the NMOS
+dummy.
 
 Bottom-plate switches
 ---------------------
@@ -123,6 +144,33 @@ switches differ in on resistance. The common-mode kick then turns differential d
 -0.17 mV at the first trial and +0.07 to +0.10 mV at the last ones, a threshold that follows the code.
 The switch cells are now one for each side, with the switch to vrefp wider; the attempts are listed
 under Rows and their attempts.
+
+**A width ratio balanced the kick at one corner only.** With the switch to vrefp 1.2 times as wide,
+code 511 was 1.5 LSB wide at typical and skipped at fast_hot, because the on-resistance ratio of the
+two switches runs from 1.32 at fast_hot to 2.54 at slow_cold. Both switches are now the same width
+and three times as wide as the old vrefn switch (1.8u for 16 units). With the references behind
+their network, the threshold searched on the column's loads still rises from code 64 to code 960,
+by 1.50 LSB at typical, 1.72 at slow_cold, 1.85 at slow_hot and 1.28 at fast_hot (``signoff sim``
+threshold, extracted array), against about 8.6 LSB between codes 63 and 939 with the 1.2 ratio.
+A one-strobe probe at typical reads the top nodes +0.15 to +0.32 mV apart 1 to 5 ns after the strobe
+at code 64 and -0.24 to -0.41 mV at code 960, while both references bounce by about 15 mV and
+recover within 20 ns. With ideal references the same probe read up to -1.9 mV at code 960, so the
+conversion is the switches' unequal paths, and the reference network only shares it out. The spread
+shrinks about in proportion to the switches' resistance, so width alone would need several times
+more, with its leakage (standby at fast_hot already rose from 399 to 426 nA with these switches).
+The kick has to be made smaller at its source, which changes the comparator's pair or tail. No
+decision reversal was found in 16 steps of 0.05 mV around any threshold at any corner. Covered by
+the threshold bench (rows threshold_spread and threshold_reversals), and threshold_spread stays
+pending.
+
+**A reference step through a closing switch.** The first trial's P step was released as soon as P's
+own gate was off, and it pulled vrefn up by about 24 mV through its 1 kOhm just as N's switch was
+turning off, so part of it leaked back onto mn by an amount that followed the level (0.43 fC at a
+0.4 V signal and 0.19 fC at 0.5 V, fast_hot). The P drivers now wait for N's gate, which is on
+whenever P's is, so no plate still moves while connected. Both sides' detectors now load gate_n, so
+each is 1u wide, which keeps gate_n's edge as it was, since a slower N edge makes N's injection
+follow the level. The plate-read level shift at fast_hot went from -1.79 to -0.85 LSB (``signoff
+sim`` levels, extracted array). Covered by the levels bench (``plate_shift_lsb``, row plate_shift).
 
 DAC array layout
 ----------------
@@ -226,6 +274,80 @@ after the start, on col, as the column rises from its initial conditions with th
 every other run passed. Rerun alone, that deck passed at reltol=5e-5, with a 2 ns step and with the
 trapezoidal method, each reading the same first code (740). The wake deck now runs at reltol=5e-5,
 and reads 0 LSB at the four corners (``signoff sim`` wake, extracted array).
+
+**The held charge at fast_hot.** We budgeted the charge on each held top plate at fast_hot at
+reset levels of 0.6 and 0.7 V (a difference of 0.20 V), from the moment its gate opens to the first
+strobe, with a 0 V meter on every device around the plates of a four-frame probe built from the
+levels deck (P drivers on N's gate, 2u detectors, extracted array, reltol=1e-4; a two-frame rerun at
+1e-5 read -0.420 mV against -0.416 mV). The change is that of Q(mp) - Q(mn) from 0.6 to 0.7 V, and
+1 LSB is 0.258 fC on 0.66 pF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Term
+     - mp at 0.6 / 0.7 V (fC)
+     - mn at 0.6 / 0.7 V (fC)
+     - Change (LSB)
+   * - First P step through the references while N closes (before the fix above)
+     - 0.020 / 0.015
+     - -0.426 / -0.189
+     - -0.94
+   * - Injection when the gate opens, in the column
+     - 0.264 / 0.228
+     - -0.006 / 0.108
+     - -0.58
+   * - NMOS dummy gate current
+     - 0.153 / 0.075
+     - 0.043 / 0.022
+     - -0.22
+   * - Comparator pair gate current
+     - -0.149 / -0.190
+     - -0.019 / -0.025
+     - -0.14
+   * - PMOS dummy (well junction and gate)
+     - 0.043 / 0.027
+     - 0.009 / 0.007
+     - -0.05
+   * - Open switch, PMOS and NMOS
+     - 0.061 / 0.051
+     - 0.012 / 0.010
+     - -0.03
+   * - Settling of the sample
+     - 0.000 / 0.000
+     - 0.000 / 0.000
+     - 0.00
+
+Without the first row the terms add up to -1.07 LSB, which the levels bench read on the same
+design. In the sample_switch cells alone (16 kOhm source, 2 fF of gate load) N's injection changes
+by under 0.01 fC between the levels, but in the column it changes by 0.11 fC: its slope follows the
+speed of N's gate edge, and raising the cell's gate load from 2 fF to 30 fF reverses it. From the
+first strobe to the last trial the two paths of the major carry drift apart: mp - mn gains +0.67 LSB
+(0.6 V) and +0.47 LSB (0.7 V) with bit 9 kept and -0.70 and -0.47 LSB with it dropped, mostly NMOS
+dummy gate current (0.09 fC) and comparator gate current (0.07 fC). That drift moves the two sides
+of a carry in opposite directions, which fits the narrow codes 511 and 512 at fast_hot. A copy with
+no NMOS dummy and a 2u PMOS switch cut the droop from 28.7 to 5.6 LSB, but its injection was about
+-21 mV, so it was not kept. The largest hold term, the NMOS dummy's, is printed by the sample_switch
+bench (``dummy_gate_shift_fc``, -0.058 fC at fast_hot). After the P drivers moved to N's gate and the
+detectors to 1u, the plate-read shift at fast_hot is -0.85 LSB against 0.5 (row plate_shift,
+pending); the budget was not split again for that design.
+
+**Carry window typed in.** The carry sweep was centred on 202.4 mV from one typical fit, but the
+carry sits at 199.4 mV at fast_hot and at 203.6 to 203.9 mV at the slow corners, so a fixed window
+could miss it and the bench would fail rather than measure. A two-frame first pass at 202.4 +- 6 mV
+now interpolates where the code crosses 511.5, and the 12-step sweep is centred there. A first pass
+that does not straddle the carry fails the bench. Covered by tests/test_carry.py and the carry rows
+at every corner.
+
+**Timestep lost at slow_cold names the wrong node.** A held-out sweep of 24 half-LSB frames around
+204.2 mV at slow_cold on the transfer bench's settings aborted 15 ns after a strobe in its tenth
+frame, now "on vrefp" where the same sweep on the earlier design had named col. ngspice names the
+first node in its numbering that has not converged, and the reference network is now numbered
+first. At the failure col is steady (an AC run of follower, line and load shows a smooth 14 to 21
+kOhm with no resonance) and the comparator is regenerating on 0.18 ns steps; the comparator alone on
+floating plates, bisected to within 1e-17 V of its threshold, never lost its timestep. The same
+frames at reltol=1e-5 converge and read the same codes in frames 0 to 9, at 1.45 times the cost. The
+cause is still open; no setting was changed, and the carry sweeps at every corner converge.
 
 **N's guard read negative behind the reference network.** With vrefp and vrefn each behind 1 kOhm
 and 1 pF, the transfer bench read ``guard_n_ns`` = -0.63 at typical: the bench timed the first plate
