@@ -209,3 +209,107 @@ row names another run.
        it was, so the hold droop is not its cause. The levels bench prints the mean signed change of
        its pairs. With the extracted array the largest change is 1 LSB at every corner and the mean change -0.25 to -0.75 LSB. In the fast_hot frames the sampled difference itself moves by about 0.7 LSB between the two common modes, a cause not yet found.
      - level_shift at every corner with the extracted array (``shift_mean_lsb`` printed)
+
+Third review
+------------
+
+The landed column with its model, logic and drawn array was read (netlists, benches, design notes,
+pending list), its clean-clone sign-off run was repeated, and held-out carry sweeps that no bench
+runs were simulated at typical and fast_hot. A reading of the plan's changes against the landed
+design then worked cases through it. Where the last column names a row that is still pending, the
+case is covered but not yet fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - A width ratio between the vrefp and vrefn switches balanced the comparator's kick at one
+       corner: code 511 was 1.5 LSB wide at typical and skipped at fast_hot, and held-out sweeps
+       found a second missing code at fast_hot and codes 2.5 LSB wide at the slow corners.
+     - high
+     - Both switches are the same width, three times the old vrefn switch, so no ratio is tuned to
+       a corner. The threshold still rises by 1.3 to 1.9 LSB from code 64 to 960, so the kick must
+       still be made smaller at its source (design notes).
+     - threshold bench, rows threshold_spread (pending) and threshold_reversals at every corner;
+       carry rows at every corner
+   * - 24
+     - level_shift was met by cancellation at fast_hot: the sampled difference moved by -0.30 mV
+       between reset levels of 0.6 and 0.7 V.
+     - high
+     - The charge on the held plates was budgeted at fast_hot (design notes). Its largest part, the
+       first P step disturbing the references while N's switch closed, is removed: the P drivers
+       wait for N's gate. N's injection and the dummies' gate current remain.
+     - row plate_shift at every corner (pending at fast_hot); ``dummy_gate_shift_fc`` in the
+       sample_switch bench; level_shift
+   * - 25
+     - The model's threshold could not be pinned down: near code 960 the decision was not monotonic
+       over about 1 mV.
+     - high
+     - The threshold is searched at codes 64, 512 and 960 at reltol=1e-5, and the model
+       interpolates through the three. A 16-step sweep of 0.05 mV around each threshold counts the
+       reversals.
+     - row threshold_reversals at every corner; model_agreement
+   * - 26
+     - The references came from ideal sources.
+     - medium
+     - Every whole-column bench feeds vrefp and vrefn through 1 kOhm into 1 pF each
+       (bench/references.spice); the power bench prints the charge each conversion draws.
+     - every whole-column bench; power (``vrefp_charge_fc``, ``vrefn_charge_fc``); datasheet
+   * - 27
+     - The sign-off needed 180 CPU-minutes, and the agreement bench repeated the transfer bench's
+       16 frames at every corner.
+     - medium
+     - The transfer bench runs the model's block benches and the model at its own 16 levels and
+       prints agreement_rms_lsb; the agreement bench is gone.
+     - model_agreement; ``.ci/run`` prints the CPU time of the sign-off and of each bench; run_cost
+       (pending)
+   * - 28
+     - The carry sweep's centre was typed in from one typical fit.
+     - low
+     - A two-frame first pass locates the carry at each corner and fails if it misses it.
+     - carry rows at every corner; tests/test_carry.py
+   * - 29
+     - The cost plan did not reach 120 CPU-minutes.
+     - high
+     - The frame was profiled by phase (design notes). Setting xtrtol=7 saved 22% but read a wrong
+       code at slow_cold and was not kept.
+     - run_cost (pending)
+   * - 30
+     - Threshold rows were finer than the simulation's tolerance.
+     - high
+     - The threshold bench and the model's search run at reltol=1e-5, and the search checks that
+       the setting is in force.
+     - threshold rows; tests/test_threshold.py
+   * - 31
+     - The held kick raises the comparator's common mode to about 0.74 V at slow_cold, and no bench
+       decided there with floating inputs.
+     - high
+     - Speed cells with floating inputs on 0.7 pF, and a zero-difference frame from a 0.70 V reset
+       level in the transfer bench. The floating cells at 0.70 V do not decide within the
+       evaluation at slow_cold; the fix changes the input pair (design notes).
+     - row comparator_decision_floating (pending at slow_cold); range_zero at every corner
+   * - 32
+     - A smaller input pair would break the range sizing.
+     - medium
+     - The pair was not changed. Any change to it reruns ``make comparator-offset`` and re-derives
+       the pedestal and vrefp.
+     - ``make comparator-offset``; range rows
+   * - 33
+     - The mean level shift on codes read the major carry at fast_hot.
+     - medium
+     - The levels bench also reads v(mp) - v(mn) just before the first strobe and prints the mean
+       change between the two reset levels.
+     - row plate_shift at every corner; level_shift as locked
+   * - 34
+     - A held-out slow_cold sweep near code 512 lost its timestep on col at reltol=1e-4.
+     - medium
+     - Not fixed. The failure repeats on the present design, now named on vrefp; col is steady
+       there and the comparator is regenerating. The same frames converge at reltol=1e-5 with the
+       same codes. No setting was changed (design notes).
+     - carry rows at every corner; design notes
