@@ -110,9 +110,10 @@ A frame is sixteen clocks of 625 ns, counted from the rising edge that accepts s
      - output slot: valid is high and code holds the result
 
 With start held high, frames run back to back. While idle, both halves follow the column, so a
-frame never starts from a stale level. The bottom plates of a half hold the pedestal until that
-half's sampling gate has turned off, so no plate moves while its top plate is still connected to
-the column. pd opens every switch and turns the load and the mirror off at once. Its release passes
+frame never starts from a stale level. The bottom plates of both halves hold the pedestal until
+N's sampling gate has turned off (P's gate is off by then too), so no plate moves while its top
+plate is still connected to the column, and P's first step does not disturb the references while
+N's switch is closing. pd opens every switch and turns the load and the mirror off at once. Its release passes
 a two-flop synchroniser, ready rises on the seventh rising edge, and a frame requested on the eighth
 edge converts.
 
@@ -133,7 +134,7 @@ Operating conditions and references
    * - Input range
      - reset minus signal level 0 to 0.40 V, reset level 0.60 to 0.70 V
    * - vrefp, vrefn
-     - 0.232 V and 0 V, from a low-impedance source shared by the columns
+     - 0.232 V and 0 V, each from a buffer shared by the columns (see below)
    * - Pedestal
      - code 24: a zero difference reads about 24, and 0.40 V reads about 990
    * - Pixel supply vpix

@@ -35,6 +35,7 @@ class Figure:
 # Figures judged by a row take signoff's verdict. The others are held to the plan's budgets here.
 FIGURES = [
     Figure("comparator", "decision_ns", "max", 250, "row", "comparator_decision"),
+    Figure("comparator", "decision_floating_ns", "max", 250, "row", "comparator_decision_floating"),
     Figure("comparator", "wrong_decisions", "max", 0, "plan, a decision at 0.2 LSB within the half clock"),
     Figure("comparator", "cin_ff_cm050", "max", 25, "plan, input capacitance per side"),
     Figure("comparator", "cin_ff_cm060", "max", 25, "plan, input capacitance per side"),
@@ -100,6 +101,9 @@ def parse_figures(text):
         match = re.fullmatch(r"([A-Za-z_]\w*)=(\S+)", item)
         if not match:
             return None
+        # a measure that a bench lists in may_fail prints none where it found no crossing
+        if match[2] == "none":
+            continue
         try:
             values = [float(part) for part in match[2].split("..")]
         except ValueError:

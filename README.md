@@ -111,8 +111,10 @@ SAR register starts every frame from the same code, so the comparator sees
 (VR - VS) - 2 a VREF (k - p) / 1024, where a is the DAC's share of its top-node capacitance. A zero
 difference therefore reads about 24, clear of the bottom code by 4.5 sigma of the comparator's offset,
 and vrefp = 0.232 V puts 0.40 V about 30 codes below the top. Each side's bottom plates keep the
-pedestal until that side's sampling gate has crossed off, so no plate moves while its top plate is
-still connected to the column.
+pedestal until N's sampling gate has crossed off, so no plate moves while its top plate is still
+connected to the column, and P's first step cannot disturb the references while N's switch is still
+closing. Both switches of a bit are the same width, so the comparator's kick at each strobe meets
+the same path to either reference.
 
 pd opens every sampling switch, turns the load off, opens the ibias input and grounds the mirror
 gates. Its release passes a two-flop synchroniser, and ready rises on the seventh rising edge, so a
@@ -124,9 +126,12 @@ kusan/model.py converts frames as the circuit's equations: each half's kT/C, bit
 attenuation, the comparator's threshold and noise, injection and hold leakage of the sampling
 switches, and the settling of the signal sample and the bottom plates, all from block benches that
 the model bench simulates at the corner and mismatch sample it runs at. Its 4096-point coherent sine
-gives ENOB through kusan/spectrum.py, and a slow ramp gives DNL and INL over every code. The
-agreement bench runs the transfer deck on the transistors and the model at the same 16 levels and
-prints the RMS difference of their codes.
+gives ENOB through kusan/spectrum.py, and a slow ramp gives DNL and INL over every code. At each
+corner the transfer bench runs the model's block benches after its own frames, converts the same 16
+levels on the model, and prints the RMS difference of the two sets of codes. The comparator's
+threshold in the model comes from a search on the column's own loads at codes 64, 512 and 960
+(kusan/threshold.py, reltol=1e-5), which the threshold bench also runs, with a 16-step sweep of
+0.05 mV around each threshold that counts decision reversals.
 
 The logic bench runs two Icarus testbenches on rtl/sar_control.sv and on the mapped netlist with the
 kit's cell models. The self-checking bench converts 295 frames against a behavioural comparator that
@@ -143,7 +148,7 @@ start.
 | vdd, vss | supply | 1.08 to 1.32 V, analog and logic |
 | col | analog | column line from the pixel source follower |
 | ibias | analog in | 250 nA from the chip's bias generator, open in power-down |
-| vrefp, vrefn | analog in | DAC references, vrefp = 0.232 V and vrefn a quiet 0 V; 0.40 V then spans about 965 codes above the pedestal of 24 |
+| vrefp, vrefn | analog in | DAC references, vrefp = 0.232 V and vrefn a quiet 0 V, each from a bank network that gives one column about 1 kOhm into 1 pF; 0.40 V then spans about 960 codes above the pedestal of 24 |
 | clk | in | 1.6 MHz |
 | start | in | frame request, sampled on the rising edge |
 | pd | in | power-down, asynchronous, active high |
@@ -184,7 +189,7 @@ bench, and prints `signoff/pending`.
 | bench/ | bench models (pixel follower, column line, bias generator, level replica), shared bench parts and the logic's Icarus testbenches |
 | benches/ | ngspice decks of the sign-off and leaf benches |
 | layout/ | the Magic Tcl script that draws the DAC array |
-| kusan/ | the column model and its agreement bench, the spectral and linearity code, measurement code (transfer fit, carry sweep, power, standby, logic and flow commands, the kit-rule script, the offset record) |
+| kusan/ | the column model and its threshold search, the spectral and linearity code, measurement code (transfer fit and agreement, carry sweep, power, standby, logic and flow commands, the kit-rule script, the offset record) |
 | doc/ | datasheet with its curves, design review, design notes, crossings, comparator offset and the picture of the array |
 | signoff/ | configurations, the locked limits and the pending list |
 | crossings/ | configuration of the crossing corners, kept out of signoff/ so that CI does not run it |
