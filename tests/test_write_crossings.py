@@ -147,9 +147,9 @@ def test_unexplained_exit_fails(results, capsys):
 
 def test_run_log_that_disagrees_fails(results, capsys):
     path = results / "runs" / "comparator" / "slow_cold" / "run.log"
-    path.write_text(path.read_text().replace("decision_ns = 2.3043360000e+02", "decision_ns = 1.3043360000e+02"))
+    path.write_text(path.read_text().replace("inp_040p            =  4.379679e-01", "inp_040p            =  5.379679e-01"))
     assert write(results)[0] == 1
-    assert "decision_ns of comparator" in capsys.readouterr().err
+    assert "inp_040p of comparator" in capsys.readouterr().err
 
 
 def test_missing_run_log_fails(results, capsys):
