@@ -13,7 +13,7 @@ import sys
 
 import numpy as np
 
-from kusan import column_run, model
+from kusan import column_run
 from kusan.transfer import FULL_SCALE_V, CODES, CodesError, read_frames
 
 LSB_V = FULL_SCALE_V / CODES
@@ -78,10 +78,7 @@ def measure(frames):
 
 def carry_deck(root, header, netlist, levels):
     """The carry deck with its frame count and levels rewritten."""
-    try:
-        deck = model.bench_deck(root, CARRY_DECK, header, netlist)
-    except model.ModelError as error:
-        raise column_run.RunError(str(error)) from None
+    deck = column_run.bench_deck(root, CARRY_DECK, header, netlist)
     lines = deck.split("\n")
     frames_at = [index for index, line in enumerate(lines) if line.strip() == FRAMES_LINE]
     levels_at = [index for index, line in enumerate(lines) if line.startswith(LEVELS_LINE)]

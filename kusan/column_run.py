@@ -47,6 +47,17 @@ def column_deck(title, body_file, root, header, netlist):
     ])
 
 
+def bench_deck(root, bench_file, header, netlist):
+    """A bench deck with signoff's header and cells after its title line."""
+    path = os.path.join(root, bench_file)
+    try:
+        with open(path, encoding="ascii") as handle:
+            title, body = handle.read().split("\n", 1)
+    except (OSError, ValueError) as error:
+        raise RunError(f"cannot read {path}: {error}") from None
+    return "\n".join([title, f".include {header}", f".include {netlist}", body])
+
+
 def run_tool(command, folder, log_name):
     """Runs a tool in the run folder with its output in a log; returns the log's text."""
     log_path = os.path.join(folder, log_name)

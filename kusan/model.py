@@ -226,17 +226,6 @@ def read_pedestal(root):
     return int(match.group(1))
 
 
-def bench_deck(root, bench_file, header, netlist):
-    """A block bench with signoff's header and cells in place of its title line."""
-    path = os.path.join(root, bench_file)
-    try:
-        with open(path, encoding="ascii") as handle:
-            title, body = handle.read().split("\n", 1)
-    except (OSError, ValueError) as error:
-        raise ModelError(f"cannot read {path}: {error}") from None
-    return "\n".join([title, f".include {header}", f".include {netlist}", body])
-
-
 def read_injection(path):
     try:
         rows = np.loadtxt(path, comments="*", ndmin=2)
@@ -278,8 +267,8 @@ def measure(root, env):
     column_run.write_spiceinit(folder, root)
     figures = {}
     for name, bench_file in PARAMETER_BENCHES:
-        deck = bench_deck(root, bench_file, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
         try:
+            deck = column_run.bench_deck(root, bench_file, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
             figures[name] = column_run.run_ngspice(folder, f"model_{name}.sp", deck)
         except column_run.RunError as error:
             raise ModelError(f"{bench_file}: {error}") from None

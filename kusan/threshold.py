@@ -49,15 +49,13 @@ class ThresholdError(RuntimeError):
 
 def bench_deck(root, header, netlist):
     """The bench with signoff's header and cells after its title line."""
-    path = os.path.join(root, BENCH)
     try:
-        with open(path, encoding="ascii") as handle:
-            title, body = handle.read().split("\n", 1)
-    except (OSError, ValueError) as error:
-        raise ThresholdError(f"cannot read {path}: {error}") from None
-    if body.count(LEVEL_LINE) != 1:
+        deck = column_run.bench_deck(root, BENCH, header, netlist)
+    except column_run.RunError as error:
+        raise ThresholdError(str(error)) from None
+    if deck.count(LEVEL_LINE) != 1:
         raise ThresholdError(f"{BENCH} has no single line '{LEVEL_LINE}'")
-    return "\n".join([title, f".include {header}", f".include {netlist}", body])
+    return deck
 
 
 def check_reltol(deck, log_text):

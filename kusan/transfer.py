@@ -157,7 +157,7 @@ def run_bench():
         env = column_run.environment()
         folder = env["SIGNOFF_DIR"]
         column_run.write_spiceinit(folder, root)
-        deck = model.bench_deck(root, DECK, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+        deck = column_run.bench_deck(root, DECK, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
         printed = column_run.run_ngspice(folder, "transfer.sp", deck.replace("$ROOT", root))
         frames, figures = figures_from_files(os.path.join(folder, "codes.txt"), os.path.join(folder, "range.txt"))
         for name, value in printed.items():
