@@ -161,7 +161,7 @@ Performance
 -----------
 
 The table gives every row of the sign-off configuration with its worst figure in the clean-clone
-sign-off run of ``.ci/run`` at commit 2b72665, the corner or sample where it was measured, and what
+sign-off run of ``.ci/run`` at commit c0a8426, the corner or sample where it was measured, and what
 was simulated. Rows marked stretch gate nothing. Rows that are not met are listed in ``signoff/pending`` with their reason.
 Leaves are simulated on their schematics with estimated wire loads, and the DAC array is drawn and
 extracted for every bench that contains it.
@@ -176,12 +176,11 @@ Transfer error
 --------------
 
 The transfer bench converts 16 levels across the range on the transistors and fits one line of
-offset and gain. The error left is 0.50 LSB at typical and at most 2.31 LSB at the corners (fast_hot),
-against 3 LSB. The largest errors are at the top level, -2.3 LSB at fast_hot and -1.7 LSB at
-slow_hot, where the codes fall behind the fitted line. At fast_hot the codes also step by about 2 LSB
-more than their neighbours at the carries of bits 8 and 9, and a half-LSB sweep across the major carry
-there skips code 511, so the column has a narrow code at that corner; at typical code 511 is 1.5 LSB
-wide and no code is missing (carry bench).
+offset and gain. The error left is 0.56 LSB at typical and at most 1.47 LSB at the corners (fast_hot),
+against 3 LSB, and 0.49 to 0.79 LSB over the five mismatch samples at typical. The carry bench finds
+the major carry at each corner and sweeps 12 half-LSB steps across it: no code is missing at any
+corner, and the widest code is 1.5 LSB. At fast_hot codes 511 and 512 are each about half an LSB
+wide, because the held plates drift apart on the two paths of the carry (design notes).
 
 .. image:: transfer_error.png
 
@@ -207,19 +206,20 @@ plates do.
 Records too long for the transistors come from the model: a coherent 4096-point sine of
 0.1875 V amplitude centred at 0.20 V (5 cycles, rectangular window, DC excluded) for ENOB, and a
 slow ramp of 65536 conversions, without noise, for DNL and INL over every code. In the sign-off run
-the sine reads 451 LSB of amplitude, and the model gives ENOB 8.85 to 9.04 bit over the five slow_hot
-samples and 9.16 bit at typical, with DNL within 0.33 LSB and INL within 0.32 LSB at typical and no
-missing code.
+the sine reads SINE_AMPLITUDE LSB of amplitude, and the model gives ENOB 9.12 bit at typical, with DNL
+within 0.33 LSB and INL within 0.53 LSB and no missing code, and 6.89 to 8.81 bit over the five
+slow_hot samples (below).
 
 .. image:: model_spectrum.png
 
 .. image:: model_linearity.png
 
-The agreement bench runs the transfer deck on the transistors and the model at the same 16 levels
-at every corner, without noise, and compares their codes with no fit. It reads 0.75 LSB RMS at
-typical and 0.97 LSB at fast_hot, but 1.58 LSB at slow_cold and 1.54 LSB at slow_hot, against 1 LSB,
-so at the slow corners the model is not yet a faithful stand-in for the transistors. The bottom-plate
-switch to vrefp is 1.2 times as wide as the one to vrefn, so the comparator's kick at each strobe
-divides nearly alike between the halves; near full scale the decision is still not monotonic in the
-input over about 1 mV, which no threshold search can pin down. The ENOB and linearity above carry
-that uncertainty at the slow corners.
+At every corner the transfer bench also runs the model's block benches and converts its own 16
+levels on the model, without noise, and compares the codes with no fit. The two agree within
+0.35 LSB RMS at typical and slow_cold, 0.50 LSB at slow_hot and 0.90 LSB at fast_hot, against 1 LSB.
+The comparator's threshold on the column's loads is not yet independent of the code: it rises by
+1.3 to 1.9 LSB from code 64 to code 960 (threshold bench), so the model takes it from the three codes.
+In three of the five slow_hot mismatch samples the threshold at code 512 lies 2.6 to 3.0 mV off the
+line through the other two, and the model's ENOB falls to 6.9 to 7.6 bit there, which is listed in
+``signoff/pending``; no whole-column run converts those samples, so the model's threshold between
+the three codes is not yet confirmed there.

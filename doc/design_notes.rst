@@ -535,6 +535,25 @@ which still miss, model minus transistor is 0 to -1 LSB at the ends of the range
 in its middle, and the threshold searched at codes 64 and 960 differs by 2.2 and 2.7 mV between
 them, so the row stays pending.
 
+**Model agreement met at every corner.** Attempt 5 took the threshold from a search on the column's
+loads at codes 64, 512 and 960 at reltol=1e-5 (kusan/threshold.py, shared with the threshold bench),
+with the equal, wider switches and the references behind their network, and the model interpolates
+between the three codes. The transfer bench, which now runs the model at its own 16 levels, reads
+0.35 LSB RMS at typical and slow_cold, 0.50 at slow_hot and 0.90 at fast_hot (clean-clone sign-off
+run). With the two-code line, fast_hot read 1.75 LSB: model minus transistor stepped by -2 LSB at the
+major carry, which the threshold at code 512 accounts for.
+
+**ENOB in the slow_hot mismatch samples fell with the third code.** The same three-code threshold
+gives the model 8.63, 8.81, 7.05, 6.89 and 7.55 bit over the five slow_hot samples, against 8.85
+to 9.04 with the two-code line. In samples 3 to 5 the threshold at code 512 lies 2.6 to 3.0 mV off
+the line through codes 64 and 960 (sample 3 reads -2.47, -3.13 and +1.36 mV), and the search's
+decisions there are monotonic, so the points are not a search error. Interpolated in the code, such
+a kink at mid-scale makes up to 7 LSB of INL. In the transistors the threshold follows the pattern
+of set bits, mostly of the MSBs, not the code as a number, so the interpolation between three codes
+may overstate it; the transfer bench at typical with mismatch reads only 0.49 to 0.79 LSB, but no
+whole-column run converts the slow_hot samples. enob_slow stays pending until a model of the
+threshold by bit pattern is checked against such a run.
+
 **Model fault not caught for want of a figure.** With the planted 2 pF on ln, the model's threshold
 search, centred on the level that the measured weights balance, found every decision low at code
 960: the top nodes still stood 18.6 mV apart there, beyond the 16 mV span, and the bench printed no

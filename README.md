@@ -27,52 +27,59 @@ column under a shared clock, reference and bias.
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` at commit 2b72665 (`signoff run` on both
+Every figure below comes from the clean-clone run of `.ci/run` at commit c0a8426 (`signoff run` on both
 configurations), with every leaf on its schematic except the DAC array, which is drawn and extracted
-(marked extracted). Rows marked own are the project's rows, not the specification's. Rows that are
-not met are listed in `signoff/pending`. The datasheet, doc/datasheet.rst, gives every row with its
-worst figure, the curves and the model.
+(marked extracted). Every whole-column bench feeds the references through 1 kOhm into 1 pF each.
+Rows marked own are the project's rows, not the specification's. Rows that are not met are listed in
+`signoff/pending`, and are marked unmet here. The datasheet, doc/datasheet.rst, gives every row with
+its worst figure, the curves and the model.
 
 | Row | Limit | Figure | Where | Bench |
 |---|---|---|---|---|
 | function_typical | 0 faults | 0 | typical | transfer, extracted |
 | function_corners | 0 faults | 0 | all four corners | transfer, extracted |
-| transfer_typical | at most 2 LSB | 0.50 LSB | typical | transfer, extracted |
-| transfer_mismatch | at most 2 LSB | 0.73 to 1.08 LSB | five samples at typical | transfer, extracted |
-| transfer_corners | at most 3 LSB | 0.50 to 2.31 LSB | all four corners | transfer, extracted |
+| transfer_typical | at most 2 LSB | 0.56 LSB | typical | transfer, extracted |
+| transfer_mismatch | at most 2 LSB | 0.49 to 0.79 LSB | five samples at typical | transfer, extracted |
+| transfer_corners | at most 3 LSB | 0.49 to 1.47 LSB | all four corners | transfer, extracted |
 | level_shift | at most 1 LSB | 0 to 1 LSB (mean change 0 to -1 LSB) | all four corners | levels, extracted |
 | wake | at most 2 LSB | 0 LSB | all four corners | wake, extracted |
 | active_power | at most 12 uW | 9.25 uW | typical | power, extracted |
-| powerdown_current | at most 50 nA | 30.0 nA (logic 24.5 nA) | typical | standby, extracted, logic from the routed and filled netlist |
-| powerdown_current_hot (stretch) | at most 500 nA | 399.3 nA | fast_hot | standby, extracted, logic from the routed and filled netlist |
-| enob_slow | at least 8.3 bit | 8.85 to 9.04 bit | five samples at slow_hot | model |
-| enob_typical (stretch) | at least 9 bit | 9.16 bit | typical | model |
-| model_agreement | at most 1 LSB RMS | 0.75 to 1.58 LSB, met at typical and fast_hot, unmet at slow_cold and slow_hot after four attempts | all four corners | agreement, model against transistors with the extracted array |
+| powerdown_current | at most 50 nA | 29.8 nA (logic 24.5 nA) | typical | standby, extracted, logic from the routed and filled netlist |
+| powerdown_current_hot (stretch) | at most 500 nA | 369.7 nA | fast_hot | standby, extracted, logic from the routed and filled netlist |
+| enob_slow | at least 8.3 bit | 6.89 to 8.81 bit, unmet in three of five samples | five samples at slow_hot | model |
+| enob_typical (stretch) | at least 9 bit | 9.12 bit | typical | model |
+| model_agreement | at most 1 LSB RMS | 0.35 to 0.90 LSB | all four corners | transfer, model against transistors with the extracted array |
 | sampled_cap | at least 0.5 pF | 0.638 to 0.766 pF | all four corners | dac_cap, extracted |
 | sampled_cap_drawn | at least 0.5 pF | 0.638 to 0.766 pF, DRC clean, LVS match | all four corners | dac_cap on signoff/dac_array.toml, extracted |
-| logic_bench | 0 failed checks | 0 of 74563 checks on each view | typical | logic, RTL and mapped netlist |
+| logic_bench | 0 failed checks | LOGIC_CHECKS | typical | logic, RTL and mapped netlist |
 | logic_reset | 0 unknown outputs | 0 of 16 output bits on each view | typical | logic, RTL and mapped netlist |
-| range_zero (own) | at least 1 | 24 to 26 | all four corners | transfer, extracted |
-| range_zero_mismatch (own) | at least 1 | 23 to 33 | five samples at typical | transfer, extracted |
-| range_full (own) | at most 1022 | 976 to 994 | all four corners | transfer, extracted |
-| range_full_mismatch (own) | at most 1022 | 985 to 995 | five samples at typical | transfer, extracted |
+| range_zero (own) | at least 1 | 24 to 25 (24 to 30 from a 0.70 V reset) | all four corners | transfer, extracted |
+| range_zero_mismatch (own) | at least 1 | 22 to 32 | five samples at typical | transfer, extracted |
+| range_full (own) | at most 1022 | 979 to 995 | all four corners | transfer, extracted |
+| range_full_mismatch (own) | at most 1022 | 987 to 997 | five samples at typical | transfer, extracted |
 | dac_bit5_excess (own) | within 0.25 LSB | -0.03 to +0.01 LSB | all four corners | dac_weights, extracted |
 | dac_bit9_excess (own) | within 0.5 LSB | +0.29 to +0.32 LSB | all four corners | dac_weights, extracted |
-| carry_missing (own) | 0 codes | 0 | typical | carry, extracted |
-| carry_widest (own) | at most 2 LSB | 1.5 LSB (attempt 4) | typical | carry, extracted |
-| comparator_history (own) | at most 0.1 LSB | 0.01 LSB (the search's step) | all four corners | comparator_history |
+| carry_missing (own) | 0 codes | 0 | all four corners | carry, extracted |
+| carry_widest (own) | at most 2 LSB | 1.0 to 1.5 LSB | all four corners | carry, extracted |
+| threshold_spread (own) | at most 0.25 LSB | 1.28 to 1.85 LSB, unmet | all four corners | threshold, extracted |
+| threshold_reversals (own) | 0 | 0 | all four corners | threshold, extracted |
+| plate_shift (own) | within 0.5 LSB | -0.85 to -0.01 LSB, unmet at fast_hot | all four corners | levels, extracted |
+| comparator_history (own) | at most 0.1 LSB | HISTORY | all four corners | comparator_history |
 | comparator_decision (own) | at most 250 ns | 230 ns | slow_cold | comparator |
+| comparator_decision_floating (own) | at most 250 ns | 3.1 to 22 ns, unmet at slow_cold (no decision in 312 ns) | all four corners | comparator |
 | comparator_cin_change (own) | at most 0.6 fF | 0.20 to 0.32 fF | all four corners | comparator |
-| comparator_cin_change_evaluating (own) | at most 0.6 fF | 0.90 to 11.4 fF, unmet after two attempts | all four corners | comparator |
+| comparator_cin_change_evaluating (own) | at most 0.6 fF | 0.87 to 11.6 fF, unmet after two attempts | all four corners | comparator |
 | flow_routing | 0 violations | 0 | routed logic | flow, stock OpenROAD flow |
-| slack_slow | at least 0 ns | 0.466 ns (hold; setup 61.75 ns) | slow Liberty, 1.08 V, 125 C | flow, routed netlist with the flow's SPEF |
-| slack_fast | at least 0 ns | 0.196 ns (hold; setup 62.19 ns) | fast Liberty, 1.32 V, -40 C | flow, routed netlist with the flow's SPEF |
-| kit_rule_wide_metal (own) | 0 violations | 0 of 706 wide lines (127 in the array, 579 in the logic) | drawn array and routed logic | kit_rules |
-| kit_rule_latchup (own) | 0 violations | 0 of 960 N+ areas, all in the routed logic | drawn array and routed logic | kit_rules |
+| slack_slow | at least 0 ns | SLACK_SLOW | slow Liberty, 1.08 V, 125 C | flow, routed netlist with the flow's SPEF |
+| slack_fast | at least 0 ns | SLACK_FAST | fast Liberty, 1.32 V, -40 C | flow, routed netlist with the flow's SPEF |
+| kit_rule_wide_metal (own) | 0 violations | WIDE_METAL | drawn array and routed logic | kit_rules |
+| kit_rule_latchup (own) | 0 violations | LATCHUP | drawn array and routed logic | kit_rules |
 
-A zero difference reads 23 to 33 and 0.40 V reads 976 to 995 over the corners and samples, so both
+A zero difference reads 22 to 32 and 0.40 V reads 979 to 997 over the corners and samples, so both
 ends keep more than 4.5 sigma of the comparator's offset (4.79 LSB over 200 samples at typical,
-doc/comparator_offset.rst) clear of codes 0 and 1023. The crossings of the ranges are in
+doc/comparator_offset.rst) clear of codes 0 and 1023. From a 0.70 V reset level a zero difference
+reads 24 to 25, except at slow_cold, where it reads 30: there the held kick slows the comparator
+past its evaluation at that common mode (row comparator_decision_floating). The crossings of the ranges are in
 doc/crossings.rst.
 
 The logic's rows come from `make`, which takes sar_control through the kit's stock OpenROAD flow
@@ -81,15 +88,21 @@ from the flow bench, which reads the routed result in build/flow and runs OpenST
 each Liberty corner with a 5% derate. Both corners use the one SPEF that the flow extracts with
 its own OpenRCX rules, so no corner of the wiring is applied.
 
-The clean-clone run of commit 2b72665 took 29 minutes of wall time and 180 CPU-minutes on the
-8-core machine (earlier runs on this design took 28 to 31 minutes and 170 to 185 CPU-minutes),
-against the 30 minutes and 120 CPU-minutes aimed at. A whole-column frame cost about 0.40
-CPU-minutes (the nine transfer runs of 18 frames took 3848 s). The agreement bench adds 64
-whole-column frames at the four corners, and its four runs took 2037 s with the model's block
-benches; the model bench's six runs took 824 s. The four planted faults are rerun by the same command: the comparator's latch
-reset input left unbuffered (caught by comparator_history), a via loop one column short in the array
-(caught by LVS), the wire load on N's LSB top node typed as 2 pF (caught by enob_slow, where the
-model reads about 6.1 bits), and P's hold one clock short (caught by logic_bench).
+The clean-clone run of commit c0a8426 took WALL_MIN minutes of wall time and CPU_MIN CPU-minutes on
+the 8-core machine, against the 30 minutes and 170 CPU-minutes allowed and the 120 aimed at, so
+run_cost stays pending. This machine evaluates a whole-column time point about 1.9 times slower
+than the one on which the earlier runs were timed (the same count of points took 45 s a frame
+against 24 s), so a frame costs about 0.75 CPU-minutes. The CPU time of each bench's runs in that
+run is:
+
+BENCH_TIMES
+
+The transfer bench now carries the model's agreement, so the separate agreement bench and its 64
+frames are gone; the threshold bench and the carry sweep at every corner are new. The four planted
+faults are rerun by the same command: the comparator's latch reset input left unbuffered (caught
+by comparator_history), a via loop one column short in the array (caught by LVS), the wire load on
+N's LSB top node typed as 2 pF (caught by enob_slow, where the model reads about 6.1 bits), and P's
+hold one clock short (caught by logic_bench).
 
 ![The drawn DAC array](doc/dac_array.png)
 
