@@ -503,10 +503,12 @@ further. The switch to vrefp is now 1.2 times as wide: code 511 reads 1.5 LSB wi
 code missing, level_shift reads 0 to 1 LSB over the corners, and transfer_corners reads 0.50 LSB at typical, 0.98 at slow_cold and 1.74 at slow_hot,
 but 2.31 at fast_hot, where the top level falls 2.3 LSB behind the fitted line and the codes step by
 about 2 LSB more than their neighbours at the carries of bits 8 and 9 (clean-clone sign-off run,
-extracted array, the same figures as ``signoff sim`` transfer before it). That corner stays in the
-pending list (carry_fast_hot).
+extracted array, the same figures as ``signoff sim`` transfer before it). That corner stayed in the
+pending list until attempt 5, the equal switches three times as wide (under Bottom-plate switches),
+after which the carry rows, now judged at every corner, read no missing code and at most 1.5 LSB,
+and transfer_corners at most 1.47 LSB (clean-clone sign-off run).
 
-**Model agreement, four attempts, open.** Attempt 1 took the comparator's offset from
+**Model agreement, four attempts before it was met.** Attempt 1 took the comparator's offset from
 its own bench (inputs through 3 kOhm from ideal sources) and read 2.70 LSB RMS against the
 transistors (``signoff sim`` agreement, typical): model minus transistor went from -3 at the lowest
 level to +5 at the highest. The transfer deck, rerun for four frames with the top plates saved,
@@ -533,7 +535,7 @@ the comparator's latch-stage nodes as well (under Whole column), the clean-clone
 0.75 at typical, 0.97 at fast_hot, 1.58 at slow_cold and 1.54 at slow_hot. At the two slow corners,
 which still miss, model minus transistor is 0 to -1 LSB at the ends of the range and down to -3 LSB
 in its middle, and the threshold searched at codes 64 and 960 differs by 2.2 and 2.7 mV between
-them, so the row stays pending.
+them, so the row stayed pending. Attempt 5 met it at every corner (under Column model).
 
 **Model agreement met at every corner.** Attempt 5 took the threshold from a search on the column's
 loads at codes 64, 512 and 960 at reltol=1e-5 (kusan/threshold.py, shared with the threshold bench),
