@@ -154,8 +154,9 @@ of decoupling, so when all 1024 columns of a bank switch alike, one column sees 
 1 pF on each reference, and the two networks must be equal: a difference between them converts the
 comparator's common-mode kick into a differential error, as unequal switches do. Every whole-column
 bench feeds the column through that network (``bench/references.spice``). One conversion at typical
-draws REFP_CHARGE fC from vrefp and returns REFN_CHARGE fC into vrefn (power bench, RUN_NAME), which is
-the charge per conversion that the buffer must supply, about 82 nA per column at 100 kS/s.
+draws 838 fC from vrefp and returns 758 fC into vrefn (power bench, clean-clone sign-off run at
+commit c0a8426, schematic leaves with the extracted array), about 84 nA per column at 100 kS/s that
+each buffer must supply or sink.
 
 Performance
 -----------
@@ -206,7 +207,7 @@ plates do.
 Records too long for the transistors come from the model: a coherent 4096-point sine of
 0.1875 V amplitude centred at 0.20 V (5 cycles, rectangular window, DC excluded) for ENOB, and a
 slow ramp of 65536 conversions, without noise, for DNL and INL over every code. In the sign-off run
-the sine reads SINE_AMPLITUDE LSB of amplitude, and the model gives ENOB 9.12 bit at typical, with DNL
+the sine reads 452 LSB of amplitude, and the model gives ENOB 9.12 bit at typical, with DNL
 within 0.33 LSB and INL within 0.53 LSB and no missing code, and 6.89 to 8.81 bit over the five
 slow_hot samples (below).
 

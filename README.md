@@ -51,7 +51,7 @@ its worst figure, the curves and the model.
 | model_agreement | at most 1 LSB RMS | 0.35 to 0.90 LSB | all four corners | transfer, model against transistors with the extracted array |
 | sampled_cap | at least 0.5 pF | 0.638 to 0.766 pF | all four corners | dac_cap, extracted |
 | sampled_cap_drawn | at least 0.5 pF | 0.638 to 0.766 pF, DRC clean, LVS match | all four corners | dac_cap on signoff/dac_array.toml, extracted |
-| logic_bench | 0 failed checks | LOGIC_CHECKS | typical | logic, RTL and mapped netlist |
+| logic_bench | 0 failed checks | 0 of 74563 checks on each view | typical | logic, RTL and mapped netlist |
 | logic_reset | 0 unknown outputs | 0 of 16 output bits on each view | typical | logic, RTL and mapped netlist |
 | range_zero (own) | at least 1 | 24 to 25 (24 to 30 from a 0.70 V reset) | all four corners | transfer, extracted |
 | range_zero_mismatch (own) | at least 1 | 22 to 32 | five samples at typical | transfer, extracted |
@@ -64,16 +64,16 @@ its worst figure, the curves and the model.
 | threshold_spread (own) | at most 0.25 LSB | 1.28 to 1.85 LSB, unmet | all four corners | threshold, extracted |
 | threshold_reversals (own) | 0 | 0 | all four corners | threshold, extracted |
 | plate_shift (own) | within 0.5 LSB | -0.85 to -0.01 LSB, unmet at fast_hot | all four corners | levels, extracted |
-| comparator_history (own) | at most 0.1 LSB | HISTORY | all four corners | comparator_history |
+| comparator_history (own) | at most 0.1 LSB | 0.01 LSB (the search's step) | all four corners | comparator_history |
 | comparator_decision (own) | at most 250 ns | 230 ns | slow_cold | comparator |
 | comparator_decision_floating (own) | at most 250 ns | 3.1 to 22 ns, unmet at slow_cold (no decision in 312 ns) | all four corners | comparator |
 | comparator_cin_change (own) | at most 0.6 fF | 0.20 to 0.32 fF | all four corners | comparator |
 | comparator_cin_change_evaluating (own) | at most 0.6 fF | 0.87 to 11.6 fF, unmet after two attempts | all four corners | comparator |
 | flow_routing | 0 violations | 0 | routed logic | flow, stock OpenROAD flow |
-| slack_slow | at least 0 ns | SLACK_SLOW | slow Liberty, 1.08 V, 125 C | flow, routed netlist with the flow's SPEF |
-| slack_fast | at least 0 ns | SLACK_FAST | fast Liberty, 1.32 V, -40 C | flow, routed netlist with the flow's SPEF |
-| kit_rule_wide_metal (own) | 0 violations | WIDE_METAL | drawn array and routed logic | kit_rules |
-| kit_rule_latchup (own) | 0 violations | LATCHUP | drawn array and routed logic | kit_rules |
+| slack_slow | at least 0 ns | 0.466 ns (hold; setup 61.75 ns) | slow Liberty, 1.08 V, 125 C | flow, routed netlist with the flow's SPEF |
+| slack_fast | at least 0 ns | 0.196 ns (hold; setup 62.19 ns) | fast Liberty, 1.32 V, -40 C | flow, routed netlist with the flow's SPEF |
+| kit_rule_wide_metal (own) | 0 violations | 0 of 706 wide lines (127 in the array, 579 in the logic) | drawn array and routed logic | kit_rules |
+| kit_rule_latchup (own) | 0 violations | 0 of 960 N+ areas, all in the routed logic | drawn array and routed logic | kit_rules |
 
 A zero difference reads 22 to 32 and 0.40 V reads 979 to 997 over the corners and samples, so both
 ends keep more than 4.5 sigma of the comparator's offset (4.79 LSB over 200 samples at typical,
@@ -88,20 +88,37 @@ from the flow bench, which reads the routed result in build/flow and runs OpenST
 each Liberty corner with a 5% derate. Both corners use the one SPEF that the flow extracts with
 its own OpenRCX rules, so no corner of the wiring is applied.
 
-The clean-clone run of commit c0a8426 took WALL_MIN minutes of wall time and CPU_MIN CPU-minutes on
-the 8-core machine, against the 30 minutes and 170 CPU-minutes allowed and the 120 aimed at, so
-run_cost stays pending. This machine evaluates a whole-column time point about 1.9 times slower
+The clean-clone run of commit c0a8426 took 75 minutes of wall time and 457 CPU-minutes on the 8-core
+machine, against the 30 minutes and 170 CPU-minutes allowed and the 120 aimed at, so run_cost stays
+pending. That run ended in SIGNOFF FAIL for one reason: with enob_slow missed in three samples
+without the fault, signoff counts no catch for the planted fault on ln, and the fault was not yet
+in the pending list. The commit after it adds that row and changes only documents and pending
+reasons, so its verdict is expected to be SIGNOFF OPEN; it was not run again before the stop. This machine evaluates a whole-column time point about 1.9 times slower
 than the one on which the earlier runs were timed (the same count of points took 45 s a frame
 against 24 s), so a frame costs about 0.75 CPU-minutes. The CPU time of each bench's runs in that
 run is:
 
-BENCH_TIMES
+| Bench | Runs | Run seconds | Longest run (s) |
+|---|---|---|---|
+| transfer (19 frames, and the model at the four corners) | 9 | 9692 | 1322 |
+| threshold | 4 | 4061 | 1044 |
+| carry (2 + 12 frames) | 4 | 2890 | 747 |
+| model | 6 | 2671 | 497 |
+| levels (8 frames) | 4 | 1735 | 459 |
+| comparator_history | 4 | 1440 | 397 |
+| wake | 4 | 654 | 176 |
+| comparator | 4 | 314 | 89 |
+| power | 1 | 262 | 262 |
+| dac_weights, standby, dac_cap, flow, kit_rules, logic | 13 | 72 | 17 |
+| all benches of signoff/kusan_column.toml | 53 | 23790 | |
+
+The planted faults' reruns come on top of these.
 
 The transfer bench now carries the model's agreement, so the separate agreement bench and its 64
 frames are gone; the threshold bench and the carry sweep at every corner are new. The four planted
 faults are rerun by the same command: the comparator's latch reset input left unbuffered (caught
 by comparator_history), a via loop one column short in the array (caught by LVS), the wire load on
-N's LSB top node typed as 2 pF (caught by enob_slow, where the model reads about 6.1 bits), and P's
+N's LSB top node typed as 2 pF (the model reads 5.9 to 6.1 bits, but enob_slow misses without it too, so the catch is pending), and P's
 hold one clock short (caught by logic_bench).
 
 ![The drawn DAC array](doc/dac_array.png)
