@@ -87,7 +87,7 @@ def carry_deck(root, header, netlist, levels):
                                   f"'{LEVELS_LINE}' to set its frames")
     lines[frames_at[0]] = f".param frames = {len(levels)}"
     lines[levels_at[0]] = LEVELS_LINE + " ".join(f"{level:.9f}" for level in levels)
-    return "\n".join(lines).replace("$ROOT", root)
+    return "\n".join(lines)
 
 
 def child_cpu_seconds():
@@ -110,8 +110,7 @@ def convert(root, env, name, levels):
 def run_bench():
     root = os.getcwd()
     try:
-        env = column_run.environment()
-        column_run.write_spiceinit(env["SIGNOFF_DIR"], root)
+        env = column_run.start(root)
 
         first_frames, first_seconds = convert(root, env, "carry_first_pass", first_pass_levels())
         print(f"first pass took {first_seconds:.1f} CPU s")

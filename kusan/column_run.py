@@ -21,6 +21,13 @@ def environment():
     return {name: os.environ[name] for name in names}
 
 
+def start(root):
+    """signoff's environment for a command bench, with the run folder's .spiceinit written."""
+    env = environment()
+    write_spiceinit(env["SIGNOFF_DIR"], root)
+    return env
+
+
 def write_spiceinit(folder, root):
     pdk_root = os.environ.get("PDK_ROOT", "/opt/pdk")
     osdi = os.path.join(pdk_root, "ihp-sg13g2", "libs.tech", "ngspice", "osdi")
@@ -48,14 +55,14 @@ def column_deck(title, body_file, root, header, netlist):
 
 
 def bench_deck(root, bench_file, header, netlist):
-    """A bench deck with signoff's header and cells after its title line."""
+    """A bench deck with signoff's header and cells after its title line, and $ROOT filled in."""
     path = os.path.join(root, bench_file)
     try:
         with open(path, encoding="ascii") as handle:
             title, body = handle.read().split("\n", 1)
     except (OSError, ValueError) as error:
         raise RunError(f"cannot read {path}: {error}") from None
-    return "\n".join([title, f".include {header}", f".include {netlist}", body])
+    return "\n".join([title, f".include {header}", f".include {netlist}", body]).replace("$ROOT", root)
 
 
 def run_tool(command, folder, log_name):

@@ -15,9 +15,8 @@ REFERENCE_CHARGES = ("vrefp_charge_fc", "vrefn_charge_fc")
 def main():
     root = os.getcwd()
     try:
-        env = column_run.environment()
+        env = column_run.start(root)
         folder = env["SIGNOFF_DIR"]
-        column_run.write_spiceinit(folder, root)
         deck = column_run.column_deck("Power over four frames", "benches/power_frames.spice", root,
                                       env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
         figures = column_run.run_ngspice(folder, "power.sp", deck)

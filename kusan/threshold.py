@@ -199,9 +199,8 @@ def spread_lsb(values_v):
 def main():
     root = os.getcwd()
     try:
-        env = column_run.environment()
+        env = column_run.start(root)
         folder = env["SIGNOFF_DIR"]
-        column_run.write_spiceinit(folder, root)
         deck = bench_deck(root, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
         brackets, runs = search(folder, deck, NOMINAL_LEVEL_V)
 

@@ -154,11 +154,10 @@ def run_bench():
     """The whole-column deck in signoff's run folder, then the model where the run has no mismatch."""
     root = os.getcwd()
     try:
-        env = column_run.environment()
+        env = column_run.start(root)
         folder = env["SIGNOFF_DIR"]
-        column_run.write_spiceinit(folder, root)
         deck = column_run.bench_deck(root, DECK, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
-        printed = column_run.run_ngspice(folder, "transfer.sp", deck.replace("$ROOT", root))
+        printed = column_run.run_ngspice(folder, "transfer.sp", deck)
         frames, figures = figures_from_files(os.path.join(folder, "codes.txt"), os.path.join(folder, "range.txt"))
         for name, value in printed.items():
             if name.startswith(DECK_FIGURES):
