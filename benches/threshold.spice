@@ -1,9 +1,15 @@
 Comparator threshold on the column's own loads, at three DAC codes
 
 * Each cell samples the reset level on P and the signal level on N with the array, both switch
-* cells, the sampling switches, the references and the column line in place, moves its plates from
-* the pedestal to its code on the edge that opens N, and is strobed once, half a clock later.
-* kusan.threshold sets the three signal levels and the maximum step of each run.
+* cells, the sampling switches, the references and the column line in place, and moves its plates
+* from the pedestal to its code on the edge that opens N. The comparator is then strobed once a
+* clock, as in the column, for as many strobes as kusan.threshold asks for.
+*
+* An ideal source in series with each comparator input sets the input difference. It adds no
+* impedance, so the kick still reaches the references through the column's own paths. The first
+* strobe sees no difference. During each reset the difference then steps against the last decision
+* by first_step, halving at every strobe (a binary search), and after the search through a sweep
+* about the search's end, in an order that mixes the histories.
 
 * A threshold search at reltol=1e-4 carries about 1 mV of numerical error, so this deck sets its
 * own tolerance over the sign-off's.
@@ -15,14 +21,30 @@ vdd vdd 0 {vdd}
 
 .param reset_level=0.65 pedestal=24
 .func bit(value, place) {floor(value/place) - 2*floor(value/(2*place))}
-.param t_p=0.6u t_transfer=0.7u t_n=1u t_strobe={1u+312n} t_end={1u+625n}
+.param t_p=0.6u t_transfer=0.7u t_n=1u t_first={1u+312n} period=625n evaluation=312.5n
+
+* search and sweep
+* Parameters reach these expressions a few ulp off their integers, so every integer test is made
+* half a step away from the integer.
+.param sweep_step=0.05m t_step=330n t_ramp=50n t_hold=20n
+.func since_first(t) {(t) - t_first}
+.func strobe_index(t) {floor((since_first(t))/period)}
+.func phase(t) {since_first(t) - period*strobe_index(t)}
+.func sweep_place(j) {((j) > -0.5) * (5*(j) - 16*floor((5*(j) + 0.5)/16) - 7.5) * sweep_step}
 
 * sampling gates and compare straight from a logic bridge's 0.3 ns edges, as in the column
 vsample_p sample_p_source 0 pwl(0 {vdd} {t_p} {vdd} {t_p+0.3n} 0)
 vsample_n sample_n_source 0 pwl(0 {vdd} {t_n} {vdd} {t_n+0.3n} 0)
-vcompare compare_source 0 pwl(0 0 {t_strobe} 0 {t_strobe+0.3n} {vdd} {t_end} {vdd})
+vcompare compare_source 0 pulse(0 {vdd} {t_first} 0.3n 0.3n {evaluation-0.3n} {period})
 
-.subckt threshold_cell sample_p_source sample_n_source compare_source vrefp vrefn vdd
+* Windows as pulses, whose corners are breakpoints, so that the target integrates exactly at any
+* step. The target moves in step_window (its area is t_ramp), and the inputs track the target in
+* track_window, which closes t_hold before each strobe.
+vstep_window step_window 0 pulse(0 1 {t_first+t_step} 1n 1n {t_ramp-1n} {period})
+vtrack_window track_window 0 pulse(1 0 {t_first-t_hold} 1n 1n {t_hold+t_step-1n} {period})
+
+.subckt threshold_cell sample_p_source sample_n_source compare_source step_window track_window
++ vrefp vrefn vdd
 + params: code=512 level=0.2
 vcol col_source 0 pwl(0 {reset_level} {t_transfer} {reset_level} {t_transfer+10n} {reset_level-level})
 rfollower col_source col_near 16k
@@ -45,39 +67,75 @@ xswitchp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 gate_n
 + bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vrefp vrefn vdd 0 dac_switches_p
 xswitchn b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 gate_n
 + bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vrefp vrefn vdd 0 dac_switches_n
-xcomparator mp mn compare_source decision vdd 0 comparator
+
+* The target input difference is kept in millivolts on a 1 F node, so that vntol does not round
+* it. The series sources track it against the top nodes and then hold, so the plates' own drift
+* does not enter the search.
+ctarget target 0 1
+rtarget target 0 1e12
+btarget 0 target i = v(step_window)/t_ramp * (strobe_index(time) < search_strobes - 0.5) * 1e3*first_step * pow(0.5, strobe_index(time))
++   * (v(decision) > 0.5*v(vdd) ? -1 : 1)
++ + v(step_window)/t_ramp * (strobe_index(time) > search_strobes - 1.5)
++   * (strobe_index(time) < search_strobes + sweep_strobes - 1.5)
++   * 1e3*(sweep_place(strobe_index(time) - search_strobes + 1) - sweep_place(strobe_index(time) - search_strobes))
+cshift shift 0 1
+rshift shift 0 1e12
+bshift 0 shift i = v(track_window) * (v(target) - 1e3*(v(mp) - v(mn)) - v(shift)) / 5n
+bshift_p input_p mp v = 0.5e-3*v(shift)
+bshift_n input_n mn v = -0.5e-3*v(shift)
+xcomparator input_p input_n compare_source decision vdd 0 comparator
 .ends
 
-* set by the search for every run
+* set by kusan.threshold for every run
 .param level_code64=0.0165 level_code512=0.2016 level_code960=0.3868 max_step=2n
++ first_step=1m search_strobes=9 sweep_strobes=16
 .csparam max_step = {max_step}
-xcode64 sample_p_source sample_n_source compare_source vrefp vrefn vdd threshold_cell code=64 level={level_code64}
-xcode512 sample_p_source sample_n_source compare_source vrefp vrefn vdd threshold_cell code=512 level={level_code512}
-xcode960 sample_p_source sample_n_source compare_source vrefp vrefn vdd threshold_cell code=960 level={level_code960}
+.csparam strobes = {search_strobes + sweep_strobes}
+.csparam t_first = {t_first}
+.csparam period = {period}
+xcode64 sample_p_source sample_n_source compare_source step_window track_window vrefp vrefn vdd
++ threshold_cell code=64 level={level_code64}
+xcode512 sample_p_source sample_n_source compare_source step_window track_window vrefp vrefn vdd
++ threshold_cell code=512 level={level_code512}
+xcode960 sample_p_source sample_n_source compare_source step_window track_window vrefp vrefn vdd
++ threshold_cell code=960 level={level_code960}
 
 * The runs start from uic, so each interlock starts released, as in the column's own decks.
 .ic v(xcode64.xswitchp.gate_low)={vdd} v(xcode64.xswitchp.gate_on)=0 v(xcode64.xswitchn.gate_low)={vdd} v(xcode64.xswitchn.gate_on)=0
 .ic v(xcode512.xswitchp.gate_low)={vdd} v(xcode512.xswitchp.gate_on)=0 v(xcode512.xswitchn.gate_low)={vdd} v(xcode512.xswitchn.gate_on)=0
 .ic v(xcode960.xswitchp.gate_low)={vdd} v(xcode960.xswitchp.gate_on)=0 v(xcode960.xswitchn.gate_low)={vdd} v(xcode960.xswitchn.gate_on)=0
+.ic v(xcode64.shift)=0 v(xcode512.shift)=0 v(xcode960.shift)=0
+.ic v(xcode64.target)=0 v(xcode512.target)=0 v(xcode960.target)=0
 
 .save v(vdd) v(xcode64.decision) v(xcode512.decision) v(xcode960.decision)
-+ v(xcode64.mp) v(xcode64.mn) v(xcode512.mp) v(xcode512.mn) v(xcode960.mp) v(xcode960.mn)
++ v(xcode64.input_p) v(xcode64.input_n) v(xcode512.input_p) v(xcode512.input_n)
++ v(xcode960.input_p) v(xcode960.input_n)
 
 .control
-* one strobe: each cell's decision and its top-node difference 2 ns before the strobe
-let t_read = 1u + 312n + 300n
-let t_before = 1u + 310n
-tran 0.1n 1.625u 0 $&max_step uic
+let t_stop = t_first + (strobes - 1)*period + 300n
+tran 0.1n $&t_stop 0 $&max_step uic
 * the tolerances in force, for the search to check
 option
-foreach cell code64 code512 code960
-  meas tran decision_$cell find v(x{$cell}.decision) at=$&t_read
-  meas tran top_p_$cell find v(x{$cell}.mp) at=$&t_before
-  meas tran top_n_$cell find v(x{$cell}.mn) at=$&t_before
-  let top = top_p_$cell - top_n_$cell
-  let high = decision_$cell gt v(vdd)[0]/2
-  echo "high_$cell = $&high"
-  echo "top_v_$cell = $&top"
+* every strobe: the decision near the end of its evaluation, the input difference 2 ns before it
+echo "strobes = $&strobes"
+echo "stop_time = $&t_stop"
+let reached = time[length(time) - 1]
+echo "reached_time = $&reached"
+let strobe = 0
+while strobe < strobes - 0.5
+  let t_before = t_first + strobe*period - 2n
+  let t_read = t_first + strobe*period + 300n
+  foreach cell code64 code512 code960
+    meas tran decision_$cell find v(x{$cell}.decision) at=$&t_read
+    meas tran input_p_$cell find v(x{$cell}.input_p) at=$&t_before
+    meas tran input_n_$cell find v(x{$cell}.input_n) at=$&t_before
+    let input = input_p_$cell - input_n_$cell
+    let high = decision_$cell gt v(vdd)[0]/2
+    echo "high_{$cell}_s$&strobe = $&high"
+    echo "input_v_{$cell}_s$&strobe = $&input"
+    unlet decision_$cell input_p_$cell input_n_$cell
+  end
+  let strobe = strobe + 1
 end
 .endc
 .end

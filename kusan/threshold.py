@@ -3,7 +3,6 @@
 Run by signoff as the command bench threshold; kusan.model takes its thresholds from the same search.
 """
 
-import dataclasses
 import os
 import re
 import resource
@@ -22,25 +21,25 @@ CELLS = tuple(f"code{code}" for code in CODES)
 
 # levels near each code's balance with the pedestal at 24, as the deck is written
 NOMINAL_LEVEL_V = (0.0165, 0.2016, 0.3868)
-LEVEL_LINE = (".param " + " ".join(f"level_{cell}={level:g}" for cell, level in zip(CELLS, NOMINAL_LEVEL_V))
-              + " max_step=2n")
+
+# The deck's binary search starts where the top nodes meet and steps against each decision, by
+# first_step and then by half the last step, so it reaches 2 * first_step either side and closes
+# on 4 * first_step / 2**strobes. The narrow search does for the column's own kick; a comparator
+# offset of a mismatch sample needs the wide one, which is run when the narrow one does not close.
+NARROW = (1e-3, 9)
+WIDE = (8e-3, 12)
+SWEEP_STROBES = 16
+RESOLUTION_V = 16e-6
+
+PARAMETER_LINE = (".param " + " ".join(f"level_{cell}={level:g}" for cell, level in zip(CELLS, NOMINAL_LEVEL_V))
+                  + " max_step=2n\n+ first_step=1m search_strobes=9 sweep_strobes=16")
 
 # A run that loses its timestep at a gate edge is repeated at the next maximum step; only the last
 # failure counts.
 RETRY_STEPS = ("2n", "1.5n", "3n", "1n")
 
-# search ladder about the level at which the top nodes meet, then bisection
-FIRST_STEP_V = 1e-3
-SEARCH_SPAN_V = 16e-3
-RESOLUTION_V = 16e-6
-MAXIMUM_RUNS = 30
-
 DECK_RELTOL = re.compile(r"^\.options?\s+reltol=(\S+)\s*$", re.MULTILINE)
 RELTOL_IN_FORCE = re.compile(r"^reltol\s+\(current\)\s*=\s*(\S+)", re.MULTILINE)
-
-# sweep
-SWEEP_STEP_V = 0.05e-3
-SWEEP_STEPS = 16
 
 
 class ThresholdError(RuntimeError):
@@ -53,8 +52,8 @@ def bench_deck(root, header, netlist):
         deck = column_run.bench_deck(root, BENCH, header, netlist)
     except column_run.RunError as error:
         raise ThresholdError(str(error)) from None
-    if deck.count(LEVEL_LINE) != 1:
-        raise ThresholdError(f"{BENCH} has no single line '{LEVEL_LINE}'")
+    if deck.count(PARAMETER_LINE) != 1:
+        raise ThresholdError(f"{BENCH} has no single line '{PARAMETER_LINE}'")
     return deck
 
 
@@ -69,104 +68,96 @@ def check_reltol(deck, log_text):
                              f"not the deck's {wanted[0]}")
 
 
-def strobe(folder, deck, levels, name):
-    """One run of the three cells; returns each cell's decision and top-node difference."""
-    if deck.count(LEVEL_LINE) != 1:
-        raise ThresholdError(f"{BENCH} has no single line '{LEVEL_LINE}'")
-    line = ".param " + " ".join(f"level_{cell}={level:.9g}" for cell, level in zip(CELLS, levels))
+def read_strobes(figures, strobes):
+    """Each cell's strobes from a run's figures, as (input difference, decided high) in strobe order."""
+    names = ["strobes", "stop_time", "reached_time"]
+    names += [f"{kind}_{cell}_s{strobe}" for cell in CELLS for strobe in range(strobes)
+              for kind in ("input_v", "high")]
+    try:
+        values = dict(zip(names, column_run.require(figures, names, BENCH)))
+    except column_run.RunError as error:
+        raise ThresholdError(str(error)) from None
+    if abs(values["strobes"] - strobes) > 0.01:
+        raise ThresholdError(f"{BENCH} strobed {values['strobes']:g} times, not {strobes}")
+    if not values["reached_time"] >= values["stop_time"] * (1 - 1e-9):
+        raise ThresholdError(f"{BENCH} stopped at {values['reached_time']:g} s, "
+                             f"before its last strobe was read at {values['stop_time']:g} s")
+    records = []
+    for cell in CELLS:
+        rows = []
+        for strobe in range(strobes):
+            difference = values[f"input_v_{cell}_s{strobe}"]
+            high = values[f"high_{cell}_s{strobe}"]
+            if high not in (0, 1) or not np.isfinite(difference):
+                raise ThresholdError(f"{cell} strobe {strobe} reads {difference} V and decision {high}")
+            rows.append((difference, bool(high)))
+        records.append(rows)
+    return records
+
+
+def run(folder, deck, levels, search, sweep_strobes, name):
+    """One run of the three cells: the search's strobes, then the sweep's."""
+    if deck.count(PARAMETER_LINE) != 1:
+        raise ThresholdError(f"{BENCH} has no single line '{PARAMETER_LINE}'")
+    first_step, search_strobes = search
+    strobes = search_strobes + sweep_strobes
+    line = (".param " + " ".join(f"level_{cell}={level:.9g}" for cell, level in zip(CELLS, levels))
+            + f" first_step={first_step:g} search_strobes={search_strobes} sweep_strobes={sweep_strobes}")
     failure = None
     for max_step in RETRY_STEPS:
-        text = deck.replace(LEVEL_LINE, f"{line} max_step={max_step}")
+        text = deck.replace(PARAMETER_LINE, f"{line} max_step={max_step}")
         try:
             figures = column_run.run_ngspice(folder, f"{name}.sp", text)
-            values = column_run.require(figures, [f"{kind}_{cell}" for cell in CELLS
-                                                  for kind in ("high", "top_v")], BENCH)
         except column_run.RunError as error:
             failure = error
             continue
         with open(os.path.join(folder, f"{name}.log"), encoding="ascii", errors="replace") as handle:
             check_reltol(text, handle.read())
-        return [(bool(values[2 * index]), values[2 * index + 1]) for index in range(len(CELLS))]
+        return read_strobes(figures, strobes)
     raise ThresholdError(f"{BENCH}: every maximum step failed, the last with: {failure}")
 
 
-@dataclasses.dataclass
-class Bracket:
-    """One cell's search: the highest level decided low and the lowest decided high, each with its top."""
-    centre_v: float
-    below: tuple = None
-    above: tuple = None
-
-    def record(self, level, high, top):
-        if high and (self.above is None or level < self.above[0]):
-            self.above = (level, top)
-        if not high and (self.below is None or level > self.below[0]):
-            self.below = (level, top)
-
-    def closed(self):
-        if self.below is None or self.above is None:
-            return False
-        return self.above[0] - self.below[0] <= RESOLUTION_V
-
-    def rungs(self):
-        """The centre and levels stepping out from it, doubling from the first step to the span."""
-        offsets = [0.0]
-        while offsets[-1] < SEARCH_SPAN_V:
-            offsets.append(max(FIRST_STEP_V, 2 * offsets[-1]))
-        return sorted(self.centre_v + sign * offset for offset in offsets for sign in (-1, 1))
-
-    def next_level(self):
-        """The rung inside the bracket nearest the centre, or the bracket's midpoint once none is left.
-
-        A side not decided yet is open, so the first rungs step out from the centre until the
-        decision changes."""
-        low = self.below[0] if self.below is not None else -np.inf
-        high = self.above[0] if self.above is not None else np.inf
-        inside = [level for level in self.rungs() if low < level < high]
-        if inside:
-            return min(inside, key=lambda level: abs(level - self.centre_v))
-        if self.below is None or self.above is None:
-            raise ThresholdError("a comparator threshold lies outside the search's span")
-        return (low + high) / 2
-
-    def threshold(self):
-        return (self.below[1] + self.above[1]) / 2
-
-    def level(self):
-        return (self.below[0] + self.above[0]) / 2
+def bracket(rows):
+    """The highest input difference decided low and the lowest decided high."""
+    lows = [difference for difference, high in rows if not high]
+    highs = [difference for difference, high in rows if high]
+    if not lows or not highs:
+        raise ThresholdError("every search decision is the same, so the threshold lies outside the "
+                             "search's span")
+    below, above = max(lows), min(highs)
+    if above - below > RESOLUTION_V:
+        raise ThresholdError(f"the search closed only to {(above - below) * 1e6:.1f} uV, "
+                             f"not {RESOLUTION_V * 1e6:.0f} uV")
+    return below, above
 
 
-def search(folder, deck, start_v, name="threshold_search"):
-    """Brackets every cell's threshold to 16 uV; returns the brackets and the runs made.
+def threshold_of(rows):
+    below, above = bracket(rows)
+    return (below + above) / 2
 
-    Every run strobes the three cells once, each at its own level. A first strobe at the start
-    levels reads how far each cell's top nodes still are from each other. Since the top-node
-    difference follows the level one for one, the search is centred where they meet and steps out
-    from there until the decision changes."""
-    first = strobe(folder, deck, start_v, f"{name}_00")
-    brackets = [Bracket(level - top) for level, (_, top) in zip(start_v, first)]
-    for bracket, level, (high, top) in zip(brackets, start_v, first):
-        bracket.record(level, high, top)
-    runs = 1
-    while not all(bracket.closed() for bracket in brackets):
-        if runs >= MAXIMUM_RUNS:
-            raise ThresholdError(f"the search did not close within {MAXIMUM_RUNS} runs")
-        levels = [bracket.next_level() for bracket in brackets]
-        results = strobe(folder, deck, levels, f"{name}_{runs:02d}")
-        for bracket, level, (high, top) in zip(brackets, levels, results):
-            bracket.record(level, high, top)
-        runs += 1
-    return brackets, runs
+
+def search(folder, deck, start_v, sweep_strobes, name):
+    """Each cell's threshold and sweep from one run, or from a wide run where the narrow one did not close.
+
+    Returns the thresholds in volts of comparator-input difference, each cell's sweep rows and the
+    runs made."""
+    attempts = []
+    for search_range, suffix in ((NARROW, ""), (WIDE, "_wide")):
+        records = run(folder, deck, start_v, search_range, sweep_strobes, name + suffix)
+        attempts.append(search_range)
+        try:
+            found = tuple(threshold_of(rows[:search_range[1]]) for rows in records)
+        except ThresholdError as error:
+            failure = error
+            continue
+        return found, [rows[search_range[1]:] for rows in records], attempts
+    raise ThresholdError(f"the wide search failed too: {failure}")
 
 
 def thresholds(folder, deck, start_v, name="threshold_search"):
-    """Each cell's threshold as a top-node difference, in volts."""
-    brackets, _ = search(folder, deck, start_v, name)
-    return tuple(bracket.threshold() for bracket in brackets)
-
-
-def sweep_levels(centre_v):
-    return centre_v + (np.arange(SWEEP_STEPS) - (SWEEP_STEPS - 1) / 2) * SWEEP_STEP_V
+    """Each cell's threshold as a comparator-input difference, in volts."""
+    found, _, _ = search(folder, deck, start_v, 0, name)
+    return found
 
 
 def reversals(levels, decisions):
@@ -202,19 +193,7 @@ def main():
         env = column_run.start(root)
         folder = env["SIGNOFF_DIR"]
         deck = bench_deck(root, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
-        brackets, runs = search(folder, deck, NOMINAL_LEVEL_V)
-
-        # sweep across each threshold, the three cells in every run
-        centres = [sweep_levels(bracket.level()) for bracket in brackets]
-        sweeps = [[] for _ in CELLS]
-        for step in range(SWEEP_STEPS):
-            levels = [centre[step] for centre in centres]
-            results = strobe(folder, deck, levels, f"threshold_sweep_{step:02d}")
-            for sweep, level, (high, top) in zip(sweeps, levels, results):
-                sweep.append((level, high, top))
-        runs += SWEEP_STEPS
-
-        found = [bracket.threshold() for bracket in brackets]
+        found, sweeps, attempts = search(folder, deck, NOMINAL_LEVEL_V, SWEEP_STROBES, "threshold")
         counts = [reversals([row[0] for row in sweep], [int(row[1]) for row in sweep]) for sweep in sweeps]
         spread = spread_lsb(found)
     except (ThresholdError, column_run.RunError) as error:
@@ -222,12 +201,12 @@ def main():
         return 1
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    seconds = cpu.ru_utime + cpu.ru_stime
-    print(f"strobe runs: {runs}, {seconds:.0f} CPU seconds, {seconds / runs:.1f} a run")
-    for cell, sweep in zip(CELLS, sweeps):
-        print(f"sweep {cell}: level_mv decision top_mv")
-        for level, high, top in sweep:
-            print(f"  {level * 1e3:9.4f} {'high' if high else 'low '} {top * 1e3:+9.4f}")
+    strobes = sum(search_strobes + SWEEP_STROBES for _, search_strobes in attempts)
+    print(f"{len(attempts)} run(s), {strobes} strobes, {cpu.ru_utime + cpu.ru_stime:.0f} CPU seconds")
+    for cell, sweep, value in zip(CELLS, sweeps, found):
+        print(f"sweep {cell}: input_mv from_threshold_uv decision")
+        for difference, high in sorted(sweep):
+            print(f"  {difference * 1e3:+9.4f} {(difference - value) * 1e6:+8.1f} {'high' if high else 'low'}")
     for code, value in zip(CODES, found):
         print(f"threshold_uv_code{code} = {value * 1e6:.6g}")
     print(f"threshold_spread_lsb = {spread:.6g}")

@@ -5,49 +5,107 @@ import os
 import numpy as np
 import pytest
 
-from kusan import threshold
+from kusan import column_run, threshold
 
 LSB = 0.4 / 1024
 CASES = os.path.join(os.path.dirname(__file__), "cases", "threshold")
 START = threshold.NOMINAL_LEVEL_V
-STEP = threshold.SWEEP_STEP_V
+STEP = 0.05e-3
 
 
-def fake_strobe(thresholds, runs=None):
-    """Three cells whose top-node difference follows the level, 25 mV from the start, deciding high above."""
-    def strobe(folder, deck, levels, name):
+def sar_rows(value, search, drift=0.0):
+    """The deck's search as the deck runs it: from zero, the first step halving, against each decision."""
+    first_step, strobes = search
+    rows, difference = [], 0.0
+    for strobe in range(strobes):
+        high = difference > value
+        rows.append((difference, high))
+        difference += (-1 if high else 1) * first_step / 2**strobe + drift
+    return rows
+
+
+def fake_run(values, runs=None, drift=0.0):
+    def run(folder, deck, levels, search, sweep_strobes, name):
         if runs is not None:
-            runs.append(name)
-        tops = [level - start - 25e-3 for level, start in zip(levels, START)]
-        return [(top > value, top) for top, value in zip(tops, thresholds)]
-    return strobe
+            runs.append((name, search, sweep_strobes))
+        return [sar_rows(value, search, drift) for value in values]
+    return run
 
 
 # search
 
-@pytest.mark.parametrize("thresholds", [(-1.2e-3, 0.3e-3, 2.5e-3), (2.5e-3, 0.3e-3, -1.2e-3)])
-def test_search_finds_each_cell_to_the_model_resolution(monkeypatch, thresholds):
-    monkeypatch.setattr(threshold, "strobe", fake_strobe(thresholds))
-    found = threshold.thresholds("unused", "unused", START)
-    assert found == pytest.approx(thresholds, abs=threshold.RESOLUTION_V)
-
-
-def test_search_steps_out_from_where_the_tops_meet(monkeypatch):
+@pytest.mark.parametrize("values", [(-1.2e-3, 0.3e-3, 1.9e-3), (1.9e-3, 0.3e-3, -1.2e-3)])
+def test_narrow_search_finds_each_cell_in_one_run(monkeypatch, values):
     runs = []
-    monkeypatch.setattr(threshold, "strobe", fake_strobe((-0.4e-3, 0.1e-3, 0.6e-3), runs))
-    brackets, count = threshold.search("unused", "unused", START)
-    assert count == len(runs) <= 9
-    for bracket, start, value in zip(brackets, START, (-0.4e-3, 0.1e-3, 0.6e-3)):
-        assert bracket.centre_v == pytest.approx(start + 25e-3)
-        assert bracket.below[1] < value < bracket.above[1]
-        assert bracket.above[0] - bracket.below[0] <= threshold.RESOLUTION_V
+    monkeypatch.setattr(threshold, "run", fake_run(values, runs))
+    found = threshold.thresholds("unused", "unused", START)
+    assert found == pytest.approx(values, abs=threshold.RESOLUTION_V / 2)
+    assert runs == [("threshold_search", threshold.NARROW, 0)]
 
 
-@pytest.mark.parametrize("outside", [30e-3, -30e-3])
+@pytest.mark.parametrize("values", [(-2.5e-3, 0.3e-3, 1.9e-3), (-15e-3, 0.0, 15e-3)])
+def test_offset_beyond_the_narrow_search_takes_the_wide_one(monkeypatch, values):
+    runs = []
+    monkeypatch.setattr(threshold, "run", fake_run(values, runs))
+    found = threshold.thresholds("unused", "unused", START)
+    assert found == pytest.approx(values, abs=threshold.RESOLUTION_V / 2)
+    assert [search for _, search, _ in runs] == [threshold.NARROW, threshold.WIDE]
+
+
+@pytest.mark.parametrize("search, width", [(threshold.NARROW, 7.8125e-6), (threshold.WIDE, 7.8125e-6)])
+def test_search_brackets_to_eight_microvolts(search, width):
+    below, above = threshold.bracket(sar_rows(0.4e-3, search))
+    assert below < 0.4e-3 < above
+    assert above - below == pytest.approx(width)
+
+
+@pytest.mark.parametrize("outside", [17e-3, -17e-3])
 def test_threshold_outside_the_span_fails(monkeypatch, outside):
-    monkeypatch.setattr(threshold, "strobe", fake_strobe((0.0, outside, 0.0)))
+    monkeypatch.setattr(threshold, "run", fake_run((0.0, outside, 0.0)))
     with pytest.raises(threshold.ThresholdError):
         threshold.thresholds("unused", "unused", START)
+
+
+def test_search_that_drifts_open_fails(monkeypatch):
+    monkeypatch.setattr(threshold, "run", fake_run((0.3e-3, 0.3e-3, 0.3e-3), drift=20e-6))
+    with pytest.raises(threshold.ThresholdError):
+        threshold.thresholds("unused", "unused", START)
+
+
+def test_sweep_follows_the_search_in_the_same_run(monkeypatch):
+    def run(folder, deck, levels, search, sweep_strobes, name):
+        sweep = [(0.3e-3 + (step - 7.5) * STEP, step > 7) for step in range(sweep_strobes)]
+        return [sar_rows(0.3e-3, search) + sweep for _ in levels]
+    monkeypatch.setattr(threshold, "run", run)
+    found, sweeps, attempts = threshold.search("unused", "unused", START, 16, "threshold")
+    assert attempts == [threshold.NARROW]
+    assert found == pytest.approx((0.3e-3,) * 3, abs=threshold.RESOLUTION_V / 2)
+    assert [len(sweep) for sweep in sweeps] == [16, 16, 16]
+    assert threshold.reversals(*zip(*[(level, int(high)) for level, high in sweeps[0]])) == 0
+
+
+# strobes read from a run
+
+def figures(name):
+    return column_run.parse_figures(read_case(name))
+
+
+def test_strobes_read_in_order():
+    records = threshold.read_strobes(figures("strobes.log"), 3)
+    assert [len(rows) for rows in records] == [3, 3, 3]
+    assert records[0] == [(0.0, False), (pytest.approx(8e-3), True), (pytest.approx(4e-3), False)]
+    assert records[2][1] == (pytest.approx(-8e-3), False)
+
+
+@pytest.mark.parametrize("name, strobes", [
+    ("strobes.log", 4),
+    ("strobes_missing.log", 3),
+    ("strobes_stopped.log", 3),
+    ("strobes_garbled.log", 3),
+])
+def test_missing_stopped_or_garbled_strobes_fail(name, strobes):
+    with pytest.raises(threshold.ThresholdError):
+        threshold.read_strobes(figures(name), strobes)
 
 
 # reversals
@@ -126,5 +184,5 @@ def test_deck_without_its_own_reltol_fails():
 def test_bench_deck_carries_the_level_line_and_its_reltol():
     root = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
     deck = threshold.bench_deck(root, "header.spice", "cells.spice")
-    assert deck.count(threshold.LEVEL_LINE) == 1
+    assert deck.count(threshold.PARAMETER_LINE) == 1
     assert threshold.DECK_RELTOL.findall(deck) == ["1e-5"]
