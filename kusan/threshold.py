@@ -106,12 +106,14 @@ def run(folder, deck, levels, search, sweep_strobes, name):
     failure = None
     for max_step in RETRY_STEPS:
         text = deck.replace(PARAMETER_LINE, f"{line} max_step={max_step}")
+        attempt = f"{name}_{max_step}"
         try:
-            figures = column_run.run_ngspice(folder, f"{name}.sp", text)
+            figures = column_run.run_ngspice(folder, f"{attempt}.sp", text)
         except column_run.RunError as error:
+            print(f"threshold: {attempt} failed, {error}", file=sys.stderr)
             failure = error
             continue
-        with open(os.path.join(folder, f"{name}.log"), encoding="ascii", errors="replace") as handle:
+        with open(os.path.join(folder, f"{attempt}.log"), encoding="ascii", errors="replace") as handle:
             check_reltol(text, handle.read())
         return read_strobes(figures, strobes)
     raise ThresholdError(f"{BENCH}: every maximum step failed, the last with: {failure}")
