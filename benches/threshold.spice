@@ -112,13 +112,15 @@ xcode960 sample_p_source sample_n_source compare_source step_window track_window
 + v(xcode960.input_p) v(xcode960.input_n)
 
 .control
-let t_stop = t_first + (strobes - 1)*period + 300n
+* Run 10 ns past the last reading, since the last time point can fall a few ulp short of the stop.
+let t_last_read = t_first + (strobes - 1)*period + 300n
+let t_stop = t_last_read + 10n
 tran 0.1n $&t_stop 0 $&max_step uic
 * the tolerances in force, for the search to check
 option
 * every strobe: the decision near the end of its evaluation, the input difference 2 ns before it
 echo "strobes = $&strobes"
-echo "stop_time = $&t_stop"
+echo "stop_time = $&t_last_read"
 let reached = time[length(time) - 1]
 echo "reached_time = $&reached"
 let strobe = 0
