@@ -10,7 +10,6 @@ Comparator threshold on the column's own loads, at three DAC codes
 .option reltol=1e-5
 
 vdd vdd 0 {vdd}
-.include bench/references.spice
 .include bench/column_line.spice
 
 .param reset_level=0.65 pedestal=24
@@ -22,8 +21,10 @@ vsample_p sample_p_source 0 pwl(0 {vdd} {t_p} {vdd} {t_p+0.3n} 0)
 vsample_n sample_n_source 0 pwl(0 {vdd} {t_n} {vdd} {t_n+0.3n} 0)
 vcompare compare_source 0 pwl(0 0 {t_strobe} 0 {t_strobe+0.3n} {vdd} {t_end} {vdd})
 
-.subckt threshold_cell sample_p_source sample_n_source compare_source vrefp vrefn vdd
+.subckt threshold_cell sample_p_source sample_n_source compare_source vdd
 + params: code=512 level=0.2
+* every cell has its own share of the bank's reference network, as one column has
+.include bench/references.spice
 vcol col_source 0 pwl(0 {reset_level} {t_transfer} {reset_level} {t_transfer+10n} {reset_level-level})
 rfollower col_source col_near 16k
 xline col_near col 0 column_line
@@ -51,9 +52,9 @@ xcomparator mp mn compare_source decision vdd 0 comparator
 * set by the search for every run
 .param level_code64=0.0165 level_code512=0.2016 level_code960=0.3868 max_step=2n
 .csparam max_step = {max_step}
-xcode64 sample_p_source sample_n_source compare_source vrefp vrefn vdd threshold_cell code=64 level={level_code64}
-xcode512 sample_p_source sample_n_source compare_source vrefp vrefn vdd threshold_cell code=512 level={level_code512}
-xcode960 sample_p_source sample_n_source compare_source vrefp vrefn vdd threshold_cell code=960 level={level_code960}
+xcode64 sample_p_source sample_n_source compare_source vdd threshold_cell code=64 level={level_code64}
+xcode512 sample_p_source sample_n_source compare_source vdd threshold_cell code=512 level={level_code512}
+xcode960 sample_p_source sample_n_source compare_source vdd threshold_cell code=960 level={level_code960}
 
 * The runs start from uic, so each interlock starts released, as in the column's own decks.
 .ic v(xcode64.xswitchp.gate_low)={vdd} v(xcode64.xswitchp.gate_on)=0 v(xcode64.xswitchn.gate_low)={vdd} v(xcode64.xswitchn.gate_on)=0

@@ -8,12 +8,14 @@ ten bit slices and the gate detector.
 import sys
 
 BITS = range(9, -1, -1)
-# Switch width by units on the plate, the same to both references. The comparator's kick at each
-# strobe reaches a P plate and the N plate of the same bit through opposite references, so any
-# difference in those paths turns it differential. The switches are wide enough to settle the kick
-# well inside the latch's integration time at slow_cold, where the vrefp switch is weakest, so no
-# width ratio has to balance the two references at one corner.
-SWITCH_WIDTH = {16: "1.8u", 8: "0.9u", 4: "0.45u", 2: "0.45u", 1: "0.45u"}
+# Switch width by bit, the same to both references. The comparator's kick at each strobe reaches a
+# P plate and the N plate of the same bit through opposite references, and the vrefp switch has the
+# smaller overdrive, so the kick current through the two turns differential in proportion to their
+# RC. The upper half's plates take the kick straight from the top node, so their switches are wide
+# enough that this RC is short against the latch's integration time at every corner; the lower
+# half's plates see the kick only through the bridge, and stay narrow for leakage in power-down.
+SWITCH_WIDTH = {9: "7.2u", 8: "3.6u", 7: "1.8u", 6: "1.8u", 5: "1.8u",
+                4: "1.8u", 3: "0.9u", 2: "0.45u", 1: "0.45u", 0: "0.45u"}
 # A set bit moves a P plate from vrefp to vrefn and an N plate from vrefn to vrefp.
 SET_REFERENCE = {"p": "vrefn", "n": "vrefp"}
 UNITS = {9: 16, 8: 8, 7: 4, 6: 2, 5: 1, 4: 16, 3: 8, 2: 4, 1: 2, 0: 1}
@@ -67,7 +69,7 @@ class Sheet:
 
 
 def switch_size(bit):
-    return SWITCH_WIDTH[UNITS[bit]], "0.13u"
+    return SWITCH_WIDTH[bit], "0.13u"
 
 
 def bit_slice(sheet, bit, x, side):
@@ -100,7 +102,7 @@ def bit_slice(sheet, bit, x, side):
     for row, (kind, role, drain, gate, source, size) in enumerate(rows):
         sheet.mos(kind, f"M{role}{bit}", x, row * PITCH_Y, drain, gate, source, size)
     sheet.text(x + 60, (len(rows) - 2) * PITCH_Y - 60,
-               f"{UNITS[bit]} Cu: tau under 3 ns at slow_cold")
+               f"{UNITS[bit]} Cu")
     sheet.parasitic(f"Cplate{bit}", x, len(rows) * PITCH_Y, plate, PLATE_WIRE)
 
 
