@@ -1,8 +1,10 @@
-Comparator threshold on the column's own loads, at three DAC codes
+Comparator threshold on the column's own loads, at one DAC code
 
-* Each cell samples the reset level on P and the signal level on N with the array, both switch
+* The cell samples the reset level on P and the signal level on N with the array, both switch
 * cells, the sampling switches, the references and the column line in place, and moves its plates
-* from the pedestal to its code on the edge that opens N. The comparator is then strobed once a
+* from the pedestal to its code on the edge that opens N. A run holds one cell, so that in a
+* mismatch sample every code is searched on the same draw of the column, behind its own share of
+* the reference network. The comparator is then strobed once a
 * clock, as in the column, for as many strobes as kusan.threshold asks for.
 *
 * An ideal source in series with each comparator input sets the input difference. It adds no
@@ -87,29 +89,20 @@ xcomparator input_p input_n compare_source decision vdd 0 comparator
 .ends
 
 * set by kusan.threshold for every run
-.param level_code64=0.0165 level_code512=0.2016 level_code960=0.3868 max_step=2n
+.param cell_code=512 cell_level=0.2016 max_step=2n
 + first_step=1m search_strobes=9 sweep_strobes=16
 .csparam max_step = {max_step}
 .csparam strobes = {search_strobes + sweep_strobes}
 .csparam t_first = {t_first}
 .csparam period = {period}
-xcode64 sample_p_source sample_n_source compare_source step_window track_window vrefp vrefn vdd
-+ threshold_cell code=64 level={level_code64}
-xcode512 sample_p_source sample_n_source compare_source step_window track_window vrefp vrefn vdd
-+ threshold_cell code=512 level={level_code512}
-xcode960 sample_p_source sample_n_source compare_source step_window track_window vrefp vrefn vdd
-+ threshold_cell code=960 level={level_code960}
+xcell sample_p_source sample_n_source compare_source step_window track_window vrefp vrefn vdd
++ threshold_cell code={cell_code} level={cell_level}
 
 * The runs start from uic, so each interlock starts released, as in the column's own decks.
-.ic v(xcode64.xswitchp.gate_low)={vdd} v(xcode64.xswitchp.gate_on)=0 v(xcode64.xswitchn.gate_low)={vdd} v(xcode64.xswitchn.gate_on)=0
-.ic v(xcode512.xswitchp.gate_low)={vdd} v(xcode512.xswitchp.gate_on)=0 v(xcode512.xswitchn.gate_low)={vdd} v(xcode512.xswitchn.gate_on)=0
-.ic v(xcode960.xswitchp.gate_low)={vdd} v(xcode960.xswitchp.gate_on)=0 v(xcode960.xswitchn.gate_low)={vdd} v(xcode960.xswitchn.gate_on)=0
-.ic v(xcode64.shift)=0 v(xcode512.shift)=0 v(xcode960.shift)=0
-.ic v(xcode64.target)=0 v(xcode512.target)=0 v(xcode960.target)=0
+.ic v(xcell.xswitchp.gate_low)={vdd} v(xcell.xswitchp.gate_on)=0 v(xcell.xswitchn.gate_low)={vdd} v(xcell.xswitchn.gate_on)=0
+.ic v(xcell.shift)=0 v(xcell.target)=0
 
-.save v(vdd) v(xcode64.decision) v(xcode512.decision) v(xcode960.decision)
-+ v(xcode64.input_p) v(xcode64.input_n) v(xcode512.input_p) v(xcode512.input_n)
-+ v(xcode960.input_p) v(xcode960.input_n)
+.save v(vdd) v(xcell.decision) v(xcell.input_p) v(xcell.input_n)
 
 .control
 * Run 10 ns past the last reading, since the last time point can fall a few ulp short of the stop.
@@ -127,16 +120,14 @@ let strobe = 0
 while strobe < strobes - 0.5
   let t_before = t_first + strobe*period - 2n
   let t_read = t_first + strobe*period + 300n
-  foreach cell code64 code512 code960
-    meas tran decision_$cell find v(x{$cell}.decision) at=$&t_read
-    meas tran input_p_$cell find v(x{$cell}.input_p) at=$&t_before
-    meas tran input_n_$cell find v(x{$cell}.input_n) at=$&t_before
-    let input = input_p_$cell - input_n_$cell
-    let high = decision_$cell gt v(vdd)[0]/2
-    echo "high_{$cell}_s$&strobe = $&high"
-    echo "input_v_{$cell}_s$&strobe = $&input"
-    unlet decision_$cell input_p_$cell input_n_$cell
-  end
+  meas tran decision find v(xcell.decision) at=$&t_read
+  meas tran input_p find v(xcell.input_p) at=$&t_before
+  meas tran input_n find v(xcell.input_n) at=$&t_before
+  let input = input_p - input_n
+  let high = decision gt v(vdd)[0]/2
+  echo "high_s$&strobe = $&high"
+  echo "input_v_s$&strobe = $&input"
+  unlet decision input_p input_n
   let strobe = strobe + 1
 end
 .endc

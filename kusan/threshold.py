@@ -31,8 +31,7 @@ WIDE = (8e-3, 12)
 SWEEP_STROBES = 16
 RESOLUTION_V = 16e-6
 
-PARAMETER_LINE = (".param " + " ".join(f"level_{cell}={level:g}" for cell, level in zip(CELLS, NOMINAL_LEVEL_V))
-                  + " max_step=2n\n+ first_step=1m search_strobes=9 sweep_strobes=16")
+PARAMETER_LINE = ".param cell_code=512 cell_level=0.2016 max_step=2n\n+ first_step=1m search_strobes=9 sweep_strobes=16"
 
 # A run that loses its timestep at a gate edge is repeated at the next maximum step; only the last
 # failure counts.
@@ -69,10 +68,9 @@ def check_reltol(deck, log_text):
 
 
 def read_strobes(figures, strobes):
-    """Each cell's strobes from a run's figures, as (input difference, decided high) in strobe order."""
+    """A run's strobes, as (input difference, decided high) in strobe order."""
     names = ["strobes", "stop_time", "reached_time"]
-    names += [f"{kind}_{cell}_s{strobe}" for cell in CELLS for strobe in range(strobes)
-              for kind in ("input_v", "high")]
+    names += [f"{kind}_s{strobe}" for strobe in range(strobes) for kind in ("input_v", "high")]
     try:
         values = dict(zip(names, column_run.require(figures, names, BENCH)))
     except column_run.RunError as error:
@@ -82,27 +80,24 @@ def read_strobes(figures, strobes):
     if not values["reached_time"] >= values["stop_time"] * (1 - 1e-9):
         raise ThresholdError(f"{BENCH} stopped at {values['reached_time']:g} s, "
                              f"before its last strobe was read at {values['stop_time']:g} s")
-    records = []
-    for cell in CELLS:
-        rows = []
-        for strobe in range(strobes):
-            difference = values[f"input_v_{cell}_s{strobe}"]
-            high = values[f"high_{cell}_s{strobe}"]
-            if high not in (0, 1) or not np.isfinite(difference):
-                raise ThresholdError(f"{cell} strobe {strobe} reads {difference} V and decision {high}")
-            rows.append((difference, bool(high)))
-        records.append(rows)
-    return records
+    rows = []
+    for strobe in range(strobes):
+        difference = values[f"input_v_s{strobe}"]
+        high = values[f"high_s{strobe}"]
+        if high not in (0, 1) or not np.isfinite(difference):
+            raise ThresholdError(f"strobe {strobe} reads {difference} V and decision {high}")
+        rows.append((difference, bool(high)))
+    return rows
 
 
-def run(folder, deck, levels, search, sweep_strobes, name):
-    """One run of the three cells: the search's strobes, then the sweep's."""
+def run(folder, deck, code, level, search, sweep_strobes, name):
+    """One run of the cell at one code: the search's strobes, then the sweep's."""
     if deck.count(PARAMETER_LINE) != 1:
         raise ThresholdError(f"{BENCH} has no single line '{PARAMETER_LINE}'")
     first_step, search_strobes = search
     strobes = search_strobes + sweep_strobes
-    line = (".param " + " ".join(f"level_{cell}={level:.9g}" for cell, level in zip(CELLS, levels))
-            + f" first_step={first_step:g} search_strobes={search_strobes} sweep_strobes={sweep_strobes}")
+    line = (f".param cell_code={code} cell_level={level:.9g}"
+            f" first_step={first_step:g} search_strobes={search_strobes} sweep_strobes={sweep_strobes}")
     failure = None
     for max_step in RETRY_STEPS:
         text = deck.replace(PARAMETER_LINE, f"{line} max_step={max_step}")
@@ -139,21 +134,26 @@ def threshold_of(rows):
 
 
 def search(folder, deck, start_v, sweep_strobes, name):
-    """Each cell's threshold and sweep from one run, or from a wide run where the narrow one did not close.
+    """Each code's threshold and sweep from one run, or from a wide run where the narrow one did not close.
 
-    Returns the thresholds in volts of comparator-input difference, each cell's sweep rows and the
-    runs made."""
-    attempts = []
-    for search_range, suffix in ((NARROW, ""), (WIDE, "_wide")):
-        records = run(folder, deck, start_v, search_range, sweep_strobes, name + suffix)
-        attempts.append(search_range)
-        try:
-            found = tuple(threshold_of(rows[:search_range[1]]) for rows in records)
-        except ThresholdError as error:
-            failure = error
-            continue
-        return found, [rows[search_range[1]:] for rows in records], attempts
-    raise ThresholdError(f"the wide search failed too: {failure}")
+    Every code has runs of its own, on the one cell of the deck. Returns the thresholds in volts of
+    comparator-input difference, each code's sweep rows and the searches run."""
+    found, sweeps, attempts = [], [], []
+    for code, level in zip(CODES, start_v):
+        for search_range, suffix in ((NARROW, ""), (WIDE, "_wide")):
+            rows = run(folder, deck, code, level, search_range, sweep_strobes, f"{name}_code{code}{suffix}")
+            attempts.append(search_range)
+            try:
+                value = threshold_of(rows[:search_range[1]])
+            except ThresholdError as error:
+                failure = error
+                continue
+            found.append(value)
+            sweeps.append(rows[search_range[1]:])
+            break
+        else:
+            raise ThresholdError(f"code {code}: the wide search failed too: {failure}")
+    return tuple(found), sweeps, attempts
 
 
 def thresholds(folder, deck, start_v, name="threshold_search"):

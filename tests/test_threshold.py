@@ -25,22 +25,22 @@ def sar_rows(value, search, drift=0.0):
 
 
 def fake_run(values, runs=None, drift=0.0):
-    def run(folder, deck, levels, search, sweep_strobes, name):
+    def run(folder, deck, code, level, search, sweep_strobes, name):
         if runs is not None:
             runs.append((name, search, sweep_strobes))
-        return [sar_rows(value, search, drift) for value in values]
+        return sar_rows(values[threshold.CODES.index(code)], search, drift)
     return run
 
 
 # search
 
 @pytest.mark.parametrize("values", [(-1.2e-3, 0.3e-3, 1.9e-3), (1.9e-3, 0.3e-3, -1.2e-3)])
-def test_narrow_search_finds_each_cell_in_one_run(monkeypatch, values):
+def test_narrow_search_finds_each_code_in_one_run(monkeypatch, values):
     runs = []
     monkeypatch.setattr(threshold, "run", fake_run(values, runs))
     found = threshold.thresholds("unused", "unused", START)
     assert found == pytest.approx(values, abs=threshold.RESOLUTION_V / 2)
-    assert runs == [("threshold_search", threshold.NARROW, 0)]
+    assert runs == [(f"threshold_search_code{code}", threshold.NARROW, 0) for code in threshold.CODES]
 
 
 @pytest.mark.parametrize("values", [(-2.5e-3, 0.3e-3, 1.9e-3), (-15e-3, 0.0, 15e-3)])
@@ -49,7 +49,10 @@ def test_offset_beyond_the_narrow_search_takes_the_wide_one(monkeypatch, values)
     monkeypatch.setattr(threshold, "run", fake_run(values, runs))
     found = threshold.thresholds("unused", "unused", START)
     assert found == pytest.approx(values, abs=threshold.RESOLUTION_V / 2)
-    assert [search for _, search, _ in runs] == [threshold.NARROW, threshold.WIDE]
+    wanted = []
+    for value in values:
+        wanted += [threshold.NARROW, threshold.WIDE] if abs(value) > 2e-3 else [threshold.NARROW]
+    assert [search for _, search, _ in runs] == wanted
 
 
 @pytest.mark.parametrize("search, width", [(threshold.NARROW, 7.8125e-6), (threshold.WIDE, 7.8125e-6)])
@@ -73,12 +76,12 @@ def test_search_that_drifts_open_fails(monkeypatch):
 
 
 def test_sweep_follows_the_search_in_the_same_run(monkeypatch):
-    def run(folder, deck, levels, search, sweep_strobes, name):
+    def run(folder, deck, code, level, search, sweep_strobes, name):
         sweep = [(0.3e-3 + (step - 7.5) * STEP, step > 7) for step in range(sweep_strobes)]
-        return [sar_rows(0.3e-3, search) + sweep for _ in levels]
+        return sar_rows(0.3e-3, search) + sweep
     monkeypatch.setattr(threshold, "run", run)
     found, sweeps, attempts = threshold.search("unused", "unused", START, 16, "threshold")
-    assert attempts == [threshold.NARROW]
+    assert attempts == [threshold.NARROW] * 3
     assert found == pytest.approx((0.3e-3,) * 3, abs=threshold.RESOLUTION_V / 2)
     assert [len(sweep) for sweep in sweeps] == [16, 16, 16]
     assert threshold.reversals(*zip(*[(level, int(high)) for level, high in sweeps[0]])) == 0
@@ -91,10 +94,8 @@ def figures(name):
 
 
 def test_strobes_read_in_order():
-    records = threshold.read_strobes(figures("strobes.log"), 3)
-    assert [len(rows) for rows in records] == [3, 3, 3]
-    assert records[0] == [(0.0, False), (pytest.approx(8e-3), True), (pytest.approx(4e-3), False)]
-    assert records[2][1] == (pytest.approx(-8e-3), False)
+    rows = threshold.read_strobes(figures("strobes.log"), 3)
+    assert rows == [(0.0, False), (pytest.approx(8e-3), True), (pytest.approx(4e-3), False)]
 
 
 @pytest.mark.parametrize("name, strobes", [
