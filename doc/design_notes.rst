@@ -163,6 +163,24 @@ decision reversal was found in 16 steps of 0.05 mV around any threshold at any c
 the threshold bench (rows threshold_spread and threshold_reversals), and threshold_spread stays
 pending.
 
+**The kick turns differential in the upper half's switches.** Probes on a scratch copy of the
+threshold bench at typical (a network for each cell, extracted array) held the comparator's
+integration nodes in reset for a further 5, 10 or 30 ns after its tail switch closed, with an ideal
+delay line standing in for a delay cell. Every delay read the same thresholds to 0.1 uV, and the
+spread fell from 1.95 to 0.90 LSB, so about half of it is converted while the tail rises and the rest
+while the pair integrates. With ideal references and the delay it read 1.07 LSB, so the switches,
+not the network, convert it. Switches four times as wide in every bit read 0.35 LSB without the
+delay and 0.21 LSB with it. The plates of the lower half see the kick only through the bridge, so
+only the upper half's switches are now four times as wide (7.2u for 16 units, 3.6u for 8 and 1.8u
+for 4, 2 and 1, the same to both references). That reads 0.34 LSB at typical, 0.28 at slow_cold,
+0.36 at slow_hot and 0.40 at fast_hot (``signoff sim`` threshold, one cell a run, extracted array),
+and still no reversal. Wider switches leak more from vrefp to
+vrefn in power-down, where every plate sits on one reference and the off switch beside it holds
+0.232 V: standby at fast_hot rose from 369.7 to 477.4 nA (``signoff sim`` standby, fast_hot, against
+500 nA), which rules out widening further. The delay would take the spread under its 0.25 LSB at
+typical, but it adds to every decision, and the 0.70 V decision at slow_cold already takes 230 of
+its 250 ns.
+
 **A reference step through a closing switch.** The first trial's P step was released as soon as P's
 own gate was off, and it pulled vrefn up by about 24 mV through its 1 kOhm just as N's switch was
 turning off, so part of it leaked back onto mn by an amount that followed the level (0.43 fC at a
@@ -229,9 +247,46 @@ the pedestal until the edge that opens N, as the logic does.
 single strobe that stopped with 'timestep too small' a few ns after a sampling gate turned off
 voided the whole bench: 1 of 5 slow_hot samples and the fast_hot run failed (``signoff sim`` model).
 A 1 ns maximum step or a 1 ns print step did not cure every case, and the column line's own ladder
-in place of a lumped 1 pF cured one of them. The model now drives the bisection itself, one ngspice
-run a strobe, and repeats a run that fails at 1.5, 3 and 1 ns before it gives up, so a numerical
-failure at one step costs a rerun, and a failure at every step still fails the bench.
+in place of a lumped 1 pF cured one of them. The search then ran one ngspice run a strobe, and now
+runs one strobe a clock in one run for each code (below). A run that fails is repeated at 1.5, 3
+and 1 ns before the search gives up, so a numerical failure at one step costs a rerun, and a
+failure at every step still fails the bench.
+
+**One run a strobe cost too much.** The threshold bench took 859 to 920 CPU-seconds a corner in
+25 one-strobe runs, and the model's search about 340 s each time it ran. The deck now samples once
+and strobes once a clock, and an ideal source in series with each comparator input sets the input
+difference. It adds no impedance, so the kick still reaches the references through the column's
+own paths. The sources step the difference as a binary search against each decision, then through
+the 16-step sweep. Thresholds agreed with the one-strobe bench within its 8 uV resolution at
+typical and within 15 uV at slow_cold (three-cell version of the deck, ``signoff sim`` threshold).
+
+**Held plates drifted the search open.** The held plates drift by about 3 uV a clock at typical,
+as much as the search's last steps. Stepping the sources open loop left code 960's bracket 16.8 uV
+wide. The sources now track their target against the top nodes during each reset and hold from
+20 ns before the strobe, so the drift does not enter the search.
+
+**Deck parameters arrive off their integers.** In a B-source expression ``search_strobes - 1``
+arrived 4e-16 below its integer, so floor and comparison tests on strobe counts picked the wrong
+strobe. Every integer test in the deck is made half a step away from the integer.
+
+**The last measure fell past the last time point.** The final decision was read at the stop time,
+which lay a few ulp past the last time point, so the measure failed and every maximum step was
+retried. The transient now runs 10 ns past the last reading. A sin-squared target ramp integrated
+at a 10 ns step was up to 15 uV off, so the windows are pulse sources, whose corners are
+breakpoints.
+
+**The threshold cells shared one reference network.** The threshold deck put its three cells
+(codes 64, 512 and 960) behind one 1 kOhm and 1 pF network, which is one column's share of the
+bank's, so each strobe pushed three columns' kick into it. With a network for each cell the spread
+at typical rose from 1.50 to 1.95 LSB (``signoff sim`` threshold, typical, extracted array, the
+1.8u switches), so the shared network had hidden part of it.
+
+**Three cells drew three comparators in a mismatch sample.** In a mismatch sample every instance
+gets its own draw, so the three cells were three columns with three comparator offsets, and the
+model interpolated between them as if they were one column's threshold at three codes. That is
+the kink at code 512 in the slow_hot samples: sample 4 read -1.44, -2.71 and +1.50 mV at codes 64,
+512 and 960, 10.8 LSB apart (``signoff sim`` model, slow_hot, five samples), against 0.35 LSB
+without mismatch. The deck now holds one cell, and each code has runs of its own on the same draw.
 
 Whole column
 ------------
@@ -348,6 +403,16 @@ kOhm with no resonance) and the comparator is regenerating on 0.18 ns steps; the
 floating plates, bisected to within 1e-17 V of its threshold, never lost its timestep. The same
 frames at reltol=1e-5 converge and read the same codes in frames 0 to 9, at 1.45 times the cost. The
 cause is still open; no setting was changed, and the carry sweeps at every corner converge.
+On the present column the same sweep (24 frames from 201.95 mV in steps of 0.195 mV, slow_cold,
+5 ns step, reltol=1e-4) passes frame 10 and stops in frame 19 at 202.514 us, 14 ns after a strobe,
+with "cause unrecorded". There the comparator regenerates slowly and outn crosses its buffer
+inverter's threshold; a Newton failure on a 1.1 ns step is followed by failures at every smaller
+step, and itl4=100 stops at the same time. The analog circuit alone, restarted from the saved
+state with the logic replaced by fixed sources, crossed the same point cleanly in 12 runs, and the
+logic recorded no event after the strobe. A 10 ns step, ``.options klu`` and reltol=1e-5 each
+converge through all 24 frames with the same codes (507 to 518), so the failure is numerical, and
+we suspect the state that a failed Newton attempt leaves in the XSPICE bridges or the OSDI models.
+It stays open, covered only by the held-out sweep.
 
 **N's guard read negative behind the reference network.** With vrefp and vrefn each behind 1 kOhm
 and 1 pF, the transfer bench read ``guard_n_ns`` = -0.63 at typical: the bench timed the first plate
@@ -420,6 +485,16 @@ deck on the old switches and ideal references gave the same points within 4% (th
 against 17,541), so neither change made a frame dearer. The deck took 852 s for its 19 frames, 45 s
 a frame, against about 24 s in the earlier runs recorded above, with the same count of points: this
 machine evaluates a time point about 1.9 times slower.
+
+**Where a frame's time goes.** A profile of the typical wake bench (``perf``, extracted array)
+puts 80% of the CPU time in the PSP model's evaluation of the column's 263 transistors and 11% in
+its power functions; the matrix takes under 6%. The same wake run on the column of commit 4981727
+took 114 s against 117 s on the present one, on the same machine, so the design has not made a
+frame dearer. ``.options klu`` saved 7% on that run and nothing on the held-out sweep at slow_cold,
+and a 10 ns maximum step cut the sweep's points by 17% but its CPU time by only 8%, since each point
+then takes more iterations; neither was adopted. The threshold bench with one cell a run and one
+strobe a clock takes 280 CPU-seconds at typical against 859 s for 25 one-strobe runs of three
+cells.
 
 **trtol has no say while the logic is in the circuit.** ngspice lowers trtol from 7 to 1 whenever
 XSPICE devices are present ("Reducing trtol to 1 for xspice 'A' devices"), which is why trtol=15
@@ -545,16 +620,14 @@ between the three codes. The transfer bench, which now runs the model at its own
 run). With the two-code line, fast_hot read 1.75 LSB: model minus transistor stepped by -2 LSB at the
 major carry, which the threshold at code 512 accounts for.
 
-**ENOB in the slow_hot mismatch samples fell with the third code.** The same three-code threshold
-gives the model 8.63, 8.81, 7.05, 6.89 and 7.55 bit over the five slow_hot samples, against 8.85
-to 9.04 with the two-code line. In samples 3 to 5 the threshold at code 512 lies 2.6 to 3.0 mV off
-the line through codes 64 and 960 (sample 3 reads -2.47, -3.13 and +1.36 mV), and the search's
-decisions there are monotonic, so the points are not a search error. Interpolated in the code, such
-a kink at mid-scale makes up to 7 LSB of INL. In the transistors the threshold follows the pattern
-of set bits, mostly of the MSBs, not the code as a number, so the interpolation between three codes
-may overstate it; the transfer bench at typical with mismatch reads only 0.49 to 0.79 LSB, but no
-whole-column run converts the slow_hot samples. enob_slow stays pending until a model of the
-threshold by bit pattern is checked against such a run.
+**ENOB in the slow_hot mismatch samples fell with the third code, met again.** The three-code
+threshold gave the model 8.63, 8.81, 7.05, 6.89 and 7.55 bit over the five slow_hot samples, against
+8.85 to 9.04 with the two-code line (clean-clone sign-off run at c0a8426). In samples 3 to 5 the
+threshold at code 512 lay 2.6 to 3.0 mV off the line through codes 64 and 960, and interpolated in
+the code such a kink makes up to 7 LSB of INL. The cause was the deck, not the column: its three
+cells were three draws of the column in a mismatch sample (see Column model). With one cell a run,
+the three codes of each sample agree within 0.05 to 0.31 mV, and the model reads 8.88 to 9.05 bit
+(``signoff sim`` model, slow_hot, five samples, extracted array) and 9.14 bit at typical.
 
 **Model fault not caught for want of a figure.** With the planted 2 pF on ln, the model's threshold
 search, centred on the level that the measured weights balance, found every decision low at code
