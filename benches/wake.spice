@@ -11,9 +11,6 @@ Wake from power-down
 
 .include bench/column_bench.spice
 
-* At reltol=1e-4 the run at slow_cold lost its timestep 51 ns after the start, on col, as the column
-* rises from the initial conditions with its load powered down.
-.option reltol=5e-5
 .model kusan_logic d_cosim simulation="$ROOT/build/logic/kusan_logic.so"
 
 * stopped clock and two single requests, through 1 kOhm with 1 ns edges
