@@ -40,11 +40,3 @@ xreplica drive_replica col_replica vdd_replica vpix_replica 0 level_replica
 .nodeset v(xcolumn.xcore.xcomparator.q)=0 v(xcolumn.xcore.xcomparator.qb)={vdd}
 .nodeset v(xcolumn.xcore.xswitchp.gate_low)={vdd} v(xcolumn.xcore.xswitchp.gate_on)=0
 .nodeset v(xcolumn.xcore.xswitchn.gate_low)={vdd} v(xcolumn.xcore.xswitchn.gate_on)=0
-
-* The detectors' weak pull-up stacks sit at vdd in every state, since no current flows through them
-* once gate_low has settled. Benches that start from uic would otherwise start them at 0 V, and at
-* slow_cold the wake bench lost its timestep 51 ns in while their nodes swung to -2.3 V.
-.ic v(xcolumn.xcore.xswitchp.detect_load)={vdd} v(xcolumn.xcore.xswitchp.detect_stack1)={vdd}
-+ v(xcolumn.xcore.xswitchp.detect_stack2)={vdd} v(xcolumn.xcore.xswitchp.detect_stack3)={vdd}
-.ic v(xcolumn.xcore.xswitchn.detect_load)={vdd} v(xcolumn.xcore.xswitchn.detect_stack1)={vdd}
-+ v(xcolumn.xcore.xswitchn.detect_stack2)={vdd} v(xcolumn.xcore.xswitchn.detect_stack3)={vdd}

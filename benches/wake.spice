@@ -25,6 +25,16 @@ vdrive drive 0 pwl(0 1.2 1 1.2)
 * plates leaked high during a long power-down
 .ic v(xcolumn.xcore.mp)=1.1 v(xcolumn.xcore.lp)=1.1 v(xcolumn.xcore.mn)=1.1 v(xcolumn.xcore.ln)=1.1
 
+* The detectors' weak pull-up stacks sit at vdd in every state, since no current flows through them
+* once gate_low has settled. Started at 0 V under uic, their inner nodes swung to -2.3 V and the run
+* lost its timestep 51 ns in at slow_cold. The other whole-column decks still start them at 0 V: with
+* this initial condition the carry deck at slow_cold moved its time points onto the lost timestep of
+* a late frame that the design notes describe, so it stays with this deck until that is found.
+.ic v(xcolumn.xcore.xswitchp.detect_load)={vdd} v(xcolumn.xcore.xswitchp.detect_stack1)={vdd}
++ v(xcolumn.xcore.xswitchp.detect_stack2)={vdd} v(xcolumn.xcore.xswitchp.detect_stack3)={vdd}
+.ic v(xcolumn.xcore.xswitchn.detect_load)={vdd} v(xcolumn.xcore.xswitchn.detect_stack1)={vdd}
++ v(xcolumn.xcore.xswitchn.detect_stack2)={vdd} v(xcolumn.xcore.xswitchn.detect_stack3)={vdd}
+
 .save v(vdd) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(valid) v(col) v(col_replica) v(drive_replica)
 
