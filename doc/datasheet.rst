@@ -154,15 +154,15 @@ of decoupling, so when all 1024 columns of a bank switch alike, one column sees 
 1 pF on each reference, and the two networks must be equal: a difference between them converts the
 comparator's common-mode kick into a differential error, as unequal switches do. Every whole-column
 bench feeds the column through that network (``bench/references.spice``). One conversion at typical
-draws 838 fC from vrefp and returns 758 fC into vrefn (power bench, clean-clone sign-off run at
-commit c0a8426, schematic leaves with the extracted array), about 84 nA per column at 100 kS/s that
+draws 917 fC from vrefp and returns 841 fC into vrefn (power bench, clean-clone sign-off run at
+commit 5aaae6e, schematic leaves with the extracted array), about 92 nA per column at 100 kS/s that
 each buffer must supply or sink.
 
 Performance
 -----------
 
 The table gives every row of the sign-off configuration with its worst figure in the clean-clone
-sign-off run of ``.ci/run`` at commit c0a8426, the corner or sample where it was measured, and what
+sign-off run of ``.ci/run`` at commit 5aaae6e, the corner or sample where it was measured, and what
 was simulated. Rows marked stretch gate nothing. Rows that are not met are listed in ``signoff/pending`` with their reason.
 Leaves are simulated on their schematics with estimated wire loads, and the DAC array is drawn and
 extracted for every bench that contains it.
@@ -197,7 +197,7 @@ Column model
 a block bench simulated at the same corner and mismatch sample in the same run. The DAC's bit
 weights, attenuation and inverse capacitance come from an AC bench on the extracted array with its
 switch and comparator loads. The comparator's threshold is searched on the column's own loads at
-codes 64, 512 and 960 and interpolated in the code between them, because the comparator's kick at
+codes 64, 512 and 960, each on the same copy of the column, and interpolated in the code between them, because the comparator's kick at
 each strobe divides between the halves through the bottom-plate switches and can move the threshold
 with the code. Its noise comes from ``.noise``,
 injection and hold leakage from the sampling switch, and the settling of the signal sample and of
@@ -207,8 +207,8 @@ plates do.
 Records too long for the transistors come from the model: a coherent 4096-point sine of
 0.1875 V amplitude centred at 0.20 V (5 cycles, rectangular window, DC excluded) for ENOB, and a
 slow ramp of 65536 conversions, without noise, for DNL and INL over every code. In the sign-off run
-the sine reads 452 LSB of amplitude, and the model gives ENOB 9.12 bit at typical, with DNL
-within 0.33 LSB and INL within 0.53 LSB and no missing code, and 6.89 to 8.81 bit over the five
+the sine reads 453 LSB of amplitude, and the model gives ENOB 9.14 bit at typical, with DNL
+within 0.33 LSB and INL within 0.39 LSB and no missing code, and 8.88 to 9.05 bit over the five
 slow_hot samples (below).
 
 .. image:: model_spectrum.png
@@ -217,10 +217,9 @@ slow_hot samples (below).
 
 At every corner the transfer bench also runs the model's block benches and converts its own 16
 levels on the model, without noise, and compares the codes with no fit. The two agree within
-0.35 LSB RMS at typical and slow_cold, 0.50 LSB at slow_hot and 0.90 LSB at fast_hot, against 1 LSB.
+0.00 LSB RMS at typical, 0.43 LSB at slow_cold, 0.35 LSB at slow_hot and 0.75 LSB at fast_hot, against
+1 LSB.
 The comparator's threshold on the column's loads is not yet independent of the code: it rises by
-1.3 to 1.9 LSB from code 64 to code 960 (threshold bench), so the model takes it from the three codes.
-In three of the five slow_hot mismatch samples the threshold at code 512 lies 2.6 to 3.0 mV off the
-line through the other two, and the model's ENOB falls to 6.9 to 7.6 bit there, which is listed in
-``signoff/pending``; no whole-column run converts those samples, so the model's threshold between
-the three codes is not yet confirmed there.
+0.28 to 0.40 LSB from code 64 to code 960 (threshold bench, against 0.25 LSB, listed in
+``signoff/pending``), so the model takes it from the three codes. In the five slow_hot mismatch
+samples the three codes of each sample lie within 0.05 to 0.31 mV of each other.

@@ -327,8 +327,19 @@ history shift stayed at 0.01 LSB (``signoff sim`` comparator and comparator_hist
 The clean-clone run with those 2 fF then lost the timestep in the wake bench at slow_cold, 51 ns
 after the start, on col, as the column rises from its initial conditions with the load powered down;
 every other run passed. Rerun alone, that deck passed at reltol=5e-5, with a 2 ns step and with the
-trapezoidal method, each reading the same first code (740). The wake deck now runs at reltol=5e-5,
-and reads 0 LSB at the four corners (``signoff sim`` wake, extracted array).
+trapezoidal method, each reading the same first code (740). The wake deck then ran at reltol=5e-5,
+which was a setting, not a cause: with the wider upper-half switches the clean-clone run lost the
+same timestep at 50.6 ns at that tolerance too (run of commit 7333e9a). Stopping the same deck at
+60 ns instead of its full length moved its time points and it passed, so the failure was marginal.
+The nodes that jumped at the failing point were the detectors' pull-up stacks, four 0.15u/20u PMOS
+in series from vdd, whose inner nodes start at 0 V under uic and swung to -2.3 V. No current flows
+in those stacks once gate_low has settled, so they sit at vdd in every state. The wake deck now
+gives them that as an initial condition, is back at reltol=1e-4, and reads 0 LSB at the four
+corners with the same codes as before (742 at slow_cold, 748 at typical, ``signoff sim`` wake,
+extracted array). Given to every whole-column deck, the same initial condition moved the carry
+deck's time points at slow_cold, and its sweep lost the timestep at 18.8 us with "cause
+unrecorded", the failure of the held-out sweep below (clean-clone run of commit da3b85b). So only
+the wake deck carries it until that failure is understood.
 
 **The held charge at fast_hot.** We budgeted the charge on each held top plate at fast_hot at
 reset levels of 0.6 and 0.7 V (a difference of 0.20 V), from the moment its gate opens to the first

@@ -233,9 +233,10 @@ case is covered but not yet fixed.
        corner: code 511 was 1.5 LSB wide at typical and skipped at fast_hot, and held-out sweeps
        found a second missing code at fast_hot and codes 2.5 LSB wide at the slow corners.
      - high
-     - Both switches are the same width, three times the old vrefn switch, so no ratio is tuned to
-       a corner. The threshold still rises by 1.3 to 1.9 LSB from code 64 to 960, so the kick must
-       still be made smaller at its source (design notes).
+     - Both switches are the same width, so no ratio is tuned to a corner, and the upper half's
+       switches are twelve times the old vrefn switch (7.2u for 16 units). The threshold still
+       rises by 0.28 to 0.40 LSB from code 64 to 960; a delay before the comparator integrates
+       would take the rest (design notes).
      - threshold bench, rows threshold_spread (pending) and threshold_reversals at every corner;
        carry rows at every corner
    * - 24
@@ -251,9 +252,9 @@ case is covered but not yet fixed.
      - The model's threshold could not be pinned down: near code 960 the decision was not monotonic
        over about 1 mV.
      - high
-     - The threshold is searched at codes 64, 512 and 960 at reltol=1e-5, and the model
-       interpolates through the three. A 16-step sweep of 0.05 mV around each threshold counts the
-       reversals.
+     - The threshold is searched at codes 64, 512 and 960 at reltol=1e-5, each code on the same
+       copy of the column, and the model interpolates through the three. A 16-step sweep of
+       0.05 mV around each threshold counts the reversals.
      - row threshold_reversals at every corner; model_agreement
    * - 26
      - The references came from ideal sources.
@@ -277,8 +278,9 @@ case is covered but not yet fixed.
    * - 29
      - The cost plan did not reach 120 CPU-minutes.
      - high
-     - The frame was profiled by phase (design notes). Setting xtrtol=7 saved 22% but read a wrong
-       code at slow_cold and was not kept.
+     - The frame was profiled by phase and by function (design notes). Setting xtrtol=7 saved 22%
+       but read a wrong code at slow_cold and was not kept. The threshold bench and the model's
+       search strobe once a clock in one run a code, at about a third of the cost.
      - run_cost (pending)
    * - 30
      - Threshold rows were finer than the simulation's tolerance.
@@ -309,7 +311,9 @@ case is covered but not yet fixed.
    * - 34
      - A held-out slow_cold sweep near code 512 lost its timestep on col at reltol=1e-4.
      - medium
-     - Not fixed. The failure repeats on the present design, now named on vrefp; col is steady
-       there and the comparator is regenerating. The same frames converge at reltol=1e-5 with the
-       same codes. No setting was changed (design notes).
+     - Not fixed. On the present design the sweep stops in its frame 19 while the comparator
+       regenerates; the analog circuit alone converges there, and a 10 ns step, KLU or
+       reltol=1e-5 converge with the same codes, so the failure is numerical. The carry bench at
+       slow_cold met it too when an initial condition moved its time points. No setting was
+       changed (design notes).
      - carry rows at every corner; design notes

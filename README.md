@@ -27,7 +27,7 @@ column under a shared clock, reference and bias.
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` at commit c0a8426 (`signoff run` on both
+Every figure below comes from the clean-clone run of `.ci/run` at commit 5aaae6e (`signoff run` on both
 configurations), with every leaf on its schematic except the DAC array, which is drawn and extracted
 (marked extracted). Every whole-column bench feeds the references through 1 kOhm into 1 pF each.
 Rows marked own are the project's rows, not the specification's. Rows that are not met are listed in
@@ -38,32 +38,32 @@ its worst figure, the curves and the model.
 |---|---|---|---|---|
 | function_typical | 0 faults | 0 | typical | transfer, extracted |
 | function_corners | 0 faults | 0 | all four corners | transfer, extracted |
-| transfer_typical | at most 2 LSB | 0.56 LSB | typical | transfer, extracted |
-| transfer_mismatch | at most 2 LSB | 0.49 to 0.79 LSB | five samples at typical | transfer, extracted |
-| transfer_corners | at most 3 LSB | 0.49 to 1.47 LSB | all four corners | transfer, extracted |
+| transfer_typical | at most 2 LSB | 0.45 LSB | typical | transfer, extracted |
+| transfer_mismatch | at most 2 LSB | 0.51 to 0.68 LSB | five samples at typical | transfer, extracted |
+| transfer_corners | at most 3 LSB | 0.45 to 1.51 LSB | all four corners | transfer, extracted |
 | level_shift | at most 1 LSB | 0 to 1 LSB (mean change 0 to -1 LSB) | all four corners | levels, extracted |
 | wake | at most 2 LSB | 0 LSB | all four corners | wake, extracted |
-| active_power | at most 12 uW | 9.25 uW | typical | power, extracted |
-| powerdown_current | at most 50 nA | 29.8 nA (logic 24.5 nA) | typical | standby, extracted, logic from the routed and filled netlist |
-| powerdown_current_hot (stretch) | at most 500 nA | 369.7 nA | fast_hot | standby, extracted, logic from the routed and filled netlist |
-| enob_slow | at least 8.3 bit | 6.89 to 8.81 bit, unmet in three of five samples | five samples at slow_hot | model |
-| enob_typical (stretch) | at least 9 bit | 9.12 bit | typical | model |
-| model_agreement | at most 1 LSB RMS | 0.35 to 0.90 LSB | all four corners | transfer, model against transistors with the extracted array |
+| active_power | at most 12 uW | 9.27 uW | typical | power, extracted |
+| powerdown_current | at most 50 nA | 31.5 nA (logic 24.5 nA) | typical | standby, extracted, logic from the routed and filled netlist |
+| powerdown_current_hot (stretch) | at most 500 nA | 477.4 nA (vrefp and vrefn 149 nA) | fast_hot | standby, extracted, logic from the routed and filled netlist |
+| enob_slow | at least 8.3 bit | 8.88 to 9.05 bit | five samples at slow_hot | model |
+| enob_typical (stretch) | at least 9 bit | 9.14 bit | typical | model |
+| model_agreement | at most 1 LSB RMS | 0.00 to 0.75 LSB | all four corners | transfer, model against transistors with the extracted array |
 | sampled_cap | at least 0.5 pF | 0.638 to 0.766 pF | all four corners | dac_cap, extracted |
 | sampled_cap_drawn | at least 0.5 pF | 0.638 to 0.766 pF, DRC clean, LVS match | all four corners | dac_cap on signoff/dac_array.toml, extracted |
 | logic_bench | 0 failed checks | 0 of 74563 checks on each view | typical | logic, RTL and mapped netlist |
 | logic_reset | 0 unknown outputs | 0 of 16 output bits on each view | typical | logic, RTL and mapped netlist |
-| range_zero (own) | at least 1 | 24 to 25 (24 to 30 from a 0.70 V reset) | all four corners | transfer, extracted |
+| range_zero (own) | at least 1 | 24 (24 to 30 from a 0.70 V reset) | all four corners | transfer, extracted |
 | range_zero_mismatch (own) | at least 1 | 22 to 32 | five samples at typical | transfer, extracted |
-| range_full (own) | at most 1022 | 979 to 995 | all four corners | transfer, extracted |
-| range_full_mismatch (own) | at most 1022 | 987 to 997 | five samples at typical | transfer, extracted |
+| range_full (own) | at most 1022 | 980 to 996 | all four corners | transfer, extracted |
+| range_full_mismatch (own) | at most 1022 | 988 to 998 | five samples at typical | transfer, extracted |
 | dac_bit5_excess (own) | within 0.25 LSB | -0.03 to +0.01 LSB | all four corners | dac_weights, extracted |
 | dac_bit9_excess (own) | within 0.5 LSB | +0.29 to +0.32 LSB | all four corners | dac_weights, extracted |
 | carry_missing (own) | 0 codes | 0 | all four corners | carry, extracted |
-| carry_widest (own) | at most 2 LSB | 1.0 to 1.5 LSB | all four corners | carry, extracted |
-| threshold_spread (own) | at most 0.25 LSB | 1.28 to 1.85 LSB, unmet | all four corners | threshold, extracted |
+| carry_widest (own) | at most 2 LSB | 1.5 LSB | all four corners | carry, extracted |
+| threshold_spread (own) | at most 0.25 LSB | 0.28 to 0.40 LSB, unmet after two attempts | all four corners | threshold, extracted |
 | threshold_reversals (own) | 0 | 0 | all four corners | threshold, extracted |
-| plate_shift (own) | within 0.5 LSB | -0.85 to -0.01 LSB, unmet at fast_hot | all four corners | levels, extracted |
+| plate_shift (own) | within 0.5 LSB | -0.84 to -0.02 LSB, unmet at fast_hot | all four corners | levels, extracted |
 | comparator_history (own) | at most 0.1 LSB | 0.01 LSB (the search's step) | all four corners | comparator_history |
 | comparator_decision (own) | at most 250 ns | 230 ns | slow_cold | comparator |
 | comparator_decision_floating (own) | at most 250 ns | 3.1 to 22 ns, unmet at slow_cold (no decision in 312 ns) | all four corners | comparator |
@@ -75,10 +75,10 @@ its worst figure, the curves and the model.
 | kit_rule_wide_metal (own) | 0 violations | 0 of 706 wide lines (127 in the array, 579 in the logic) | drawn array and routed logic | kit_rules |
 | kit_rule_latchup (own) | 0 violations | 0 of 960 N+ areas, all in the routed logic | drawn array and routed logic | kit_rules |
 
-A zero difference reads 22 to 32 and 0.40 V reads 979 to 997 over the corners and samples, so both
+A zero difference reads 22 to 32 and 0.40 V reads 980 to 998 over the corners and samples, so both
 ends keep more than 4.5 sigma of the comparator's offset (4.79 LSB over 200 samples at typical,
 doc/comparator_offset.rst) clear of codes 0 and 1023. From a 0.70 V reset level a zero difference
-reads 24 to 25, except at slow_cold, where it reads 30: there the held kick slows the comparator
+reads 24, except at slow_cold, where it reads 30: there the held kick slows the comparator
 past its evaluation at that common mode (row comparator_decision_floating). The crossings of the ranges are in
 doc/crossings.rst.
 
@@ -88,37 +88,33 @@ from the flow bench, which reads the routed result in build/flow and runs OpenST
 each Liberty corner with a 5% derate. Both corners use the one SPEF that the flow extracts with
 its own OpenRCX rules, so no corner of the wiring is applied.
 
-The clean-clone run of commit c0a8426 took 75 minutes of wall time and 457 CPU-minutes on the 8-core
+The clean-clone run of commit 5aaae6e took 58 minutes of wall time and 374 CPU-minutes on the 8-core
 machine, against the 30 minutes and 170 CPU-minutes allowed and the 120 aimed at, so run_cost stays
-pending. That run ended in SIGNOFF FAIL for one reason: with enob_slow missed in three samples
-without the fault, signoff counts no catch for the planted fault on ln, and the fault was not yet
-in the pending list. The commit after it adds that row and changes only documents and pending
-reasons, so its verdict is expected to be SIGNOFF OPEN; it was not run again before the stop. This machine evaluates a whole-column time point about 1.9 times slower
-than the one on which the earlier runs were timed (the same count of points took 45 s a frame
-against 24 s), so a frame costs about 0.75 CPU-minutes. The CPU time of each bench's runs in that
-run is:
+pending (457 CPU-minutes in the run of commit c0a8426). About 80% of a whole-column frame is the PSP
+model's evaluation of the column's 263 transistors, and a frame costs about 45 CPU-seconds on this
+machine. The CPU time of each bench's runs in that run is:
 
 | Bench | Runs | Run seconds | Longest run (s) |
 |---|---|---|---|
-| transfer (19 frames, and the model at the four corners) | 9 | 9692 | 1322 |
-| threshold | 4 | 4061 | 1044 |
-| carry (2 + 12 frames) | 4 | 2890 | 747 |
-| model | 6 | 2671 | 497 |
-| levels (8 frames) | 4 | 1735 | 459 |
-| comparator_history | 4 | 1440 | 397 |
-| wake | 4 | 654 | 176 |
-| comparator | 4 | 314 | 89 |
-| power | 1 | 262 | 262 |
-| dac_weights, standby, dac_cap, flow, kit_rules, logic | 13 | 72 | 17 |
-| all benches of signoff/kusan_column.toml | 53 | 23790 | |
+| transfer (19 frames, and the model at the four corners) | 9 | 10143 | 1326 |
+| carry (2 + 12 frames) | 4 | 2696 | 692 |
+| levels (8 frames) | 4 | 1837 | 496 |
+| comparator_history | 4 | 1565 | 419 |
+| threshold | 4 | 1354 | 351 |
+| model | 6 | 1297 | 357 |
+| wake | 4 | 626 | 170 |
+| comparator | 4 | 273 | 77 |
+| power | 1 | 244 | 244 |
+| dac_cap, dac_weights, flow, kit_rules, logic, standby | 13 | 67 | 13 |
+| all benches of signoff/kusan_column.toml | 53 | 20101 | |
 
 The planted faults' reruns come on top of these.
 
 The transfer bench now carries the model's agreement, so the separate agreement bench and its 64
-frames are gone; the threshold bench and the carry sweep at every corner are new. The four planted
+frames are gone. The threshold bench strobes once a clock in one run for each code. The four planted
 faults are rerun by the same command: the comparator's latch reset input left unbuffered (caught
 by comparator_history), a via loop one column short in the array (caught by LVS), the wire load on
-N's LSB top node typed as 2 pF (the model reads 5.9 to 6.1 bits, but enob_slow misses without it too, so the catch is pending), and P's
+N's LSB top node typed as 2 pF (caught by enob_slow), and P's
 hold one clock short (caught by logic_bench).
 
 ![The drawn DAC array](doc/dac_array.png)
@@ -161,7 +157,9 @@ corner the transfer bench runs the model's block benches after its own frames, c
 levels on the model, and prints the RMS difference of the two sets of codes. The comparator's
 threshold in the model comes from a search on the column's own loads at codes 64, 512 and 960
 (kusan/threshold.py, reltol=1e-5), which the threshold bench also runs, with a 16-step sweep of
-0.05 mV around each threshold that counts decision reversals.
+0.05 mV around each threshold that counts decision reversals. Each code has one run on one copy
+of the column: it samples once and strobes once a clock, while ideal sources in series with the
+comparator's inputs step the difference through a binary search and then the sweep.
 
 The logic bench runs two Icarus testbenches on rtl/sar_control.sv and on the mapped netlist with the
 kit's cell models. The self-checking bench converts 295 frames against a behavioural comparator that
