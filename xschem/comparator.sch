@@ -214,7 +214,7 @@ C {lab_pin.sym} 4100 250 0 1 {name=l312 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 4300 220 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 4300 190 0 1 {name=l313 lab=clkb}
 C {lab_pin.sym} 4300 250 0 1 {name=l314 lab=vss}
-T {integration hold-off. The tail's rise kicks both top plates, and the bottom-plate switches return that kick with a different time constant on each side that changes with the code, so a pair that integrates while the tail rises converts part of the kick into a threshold that follows the code. The integration nodes are therefore held in reset until some ns after the tail switch closes: 5.6 ns at fast_hot, 6.8 at typical and 9.8 at slow_cold, longer than the switches' settling at every corner. Release is late, reset is prompt: reset_int = NAND(compare, release)} -20 300 0 0 0.2 0.2 {}
+T {integration hold-off. The tail's rise kicks both top plates, and the bottom-plate switches return that kick with a different time constant on each side that changes with the code, so a pair that integrates while the tail rises converts part of the kick into a threshold that follows the code. The integration nodes are therefore held in reset until some ns after the tail switch closes: 5.6 ns at fast_hot, 6.8 at typical and 9.8 at slow_cold, longer than the switches' settling at every corner. Release is late, reset is prompt: reset_int is release inverted} -20 300 0 0 0.2 0.2 {}
 T {release rises late through a long PMOS (L=10u sets the hold-off) and falls at once through the NMOS} -20 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=MH1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l315 lab=vdd}
@@ -226,27 +226,17 @@ C {lab_pin.sym} 20 570 0 1 {name=l319 lab=release}
 C {lab_pin.sym} -20 600 0 0 {name=l320 lab=clkb}
 C {lab_pin.sym} 20 630 0 1 {name=l321 lab=vss}
 C {lab_pin.sym} 20 600 0 1 {name=l322 lab=vss}
-T {NAND, minimum size} 280 380 0 0 0.2 0.2 {}
+T {inverter, minimum size: reset_int falls when release has risen and rises as soon as release falls. A two-input gate here left a stack node with no capacitance of its own, on which a mismatch sample of the offset record lost its timestep} 280 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 300 480 0 0 {name=MH3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 450 0 1 {name=l323 lab=vdd}
-C {lab_pin.sym} 280 480 0 0 {name=l324 lab=compare}
+C {lab_pin.sym} 280 480 0 0 {name=l324 lab=release}
 C {lab_pin.sym} 320 510 0 1 {name=l325 lab=reset_int}
 C {lab_pin.sym} 320 480 0 1 {name=l326 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 550 480 0 0 {name=MH4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 570 450 0 1 {name=l327 lab=vdd}
-C {lab_pin.sym} 530 480 0 0 {name=l328 lab=release}
-C {lab_pin.sym} 570 510 0 1 {name=l329 lab=reset_int}
-C {lab_pin.sym} 570 480 0 1 {name=l330 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 600 0 0 {name=MH5 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 570 0 1 {name=l331 lab=reset_int}
-C {lab_pin.sym} 280 600 0 0 {name=l332 lab=compare}
-C {lab_pin.sym} 320 630 0 1 {name=l333 lab=reset_stack}
-C {lab_pin.sym} 320 600 0 1 {name=l334 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 300 720 0 0 {name=MH6 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 320 690 0 1 {name=l335 lab=reset_stack}
-C {lab_pin.sym} 280 720 0 0 {name=l336 lab=release}
-C {lab_pin.sym} 320 750 0 1 {name=l337 lab=vss}
-C {lab_pin.sym} 320 720 0 1 {name=l338 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 550 600 0 0 {name=MH4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 570 570 0 1 {name=l327 lab=reset_int}
+C {lab_pin.sym} 530 600 0 0 {name=l328 lab=release}
+C {lab_pin.sym} 570 630 0 1 {name=l329 lab=vss}
+C {lab_pin.sym} 570 600 0 1 {name=l330 lab=vss}
 T {est. wire, 2 fF on each node of the hold-off} 800 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 800 500 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 800 470 0 1 {name=l339 lab=release}
