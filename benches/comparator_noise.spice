@@ -33,13 +33,12 @@ vxb pin_xb 0 0
 voutp pin_outp 0 0
 voutn pin_outn 0 0
 
-.save v(vdd) v(compare_source) v(x1.xa) v(x1.outn) v(x1.outp) v(x1.reset_int)
+.save v(vdd) v(compare_source) v(x1.xa) v(x1.outn) v(x1.outp)
 
 .control
 
-* Integration runs from the release of the integration nodes (reset_int falling, some ns after the
-* compare edge, while the tail has already risen) until the first output reaches vdd/4, about the latch
-* NMOS threshold, where regeneration takes over. Either output may get there first: at fast_hot with wcs
+* Integration runs from the compare edge until the first output reaches vdd/4, about the latch NMOS
+* threshold, where regeneration takes over. Either output may get there first: at fast_hot with wcs
 * passives outn turns back at 0.32 V and outp wins. Noise is integrated from 24 Hz (the first bin of a
 * 4096-point record at 100 kS/s) to 1/(4 x integration time), with the nodes pinned at mid-integration.
 
@@ -51,9 +50,8 @@ tran 0.1n 330n 0 0.1n
 let vhalf = v(vdd)[0]/2
 let vquarter = v(vdd)[0]/4
 let leading = (v(x1.outn) + v(x1.outp) + abs(v(x1.outn) - v(x1.outp)))/2
-meas tran t_release when v(x1.reset_int)=$&vhalf fall=1
-meas tran t_integration trig v(x1.reset_int) val=$&vhalf fall=1 targ leading val=$&vquarter rise=1
-let t_middle = t_release + t_integration/2
+meas tran t_integration trig v(compare_source) val=$&vhalf rise=1 targ leading val=$&vquarter rise=1
+let t_middle = 20.5n + t_integration/2
 meas tran v_middle find v(x1.xa) at=$&t_middle
 let band = 0.25/t_integration
 set t_integration_040 = $&t_integration
@@ -69,7 +67,7 @@ noise v(x1.xb,x1.xa) vinp dec 20 24 $band_040
 set noise_040 = $&inoise_total
 
 * 0.70 V common mode
-save v(vdd) v(compare_source) v(x1.xa) v(x1.outn) v(x1.outp) v(x1.reset_int)
+save v(vdd) v(compare_source) v(x1.xa) v(x1.outn) v(x1.outp)
 alterparam common=0.70
 alterparam hold=0
 reset
@@ -77,9 +75,8 @@ tran 0.1n 330n 0 0.1n
 let vhalf = v(vdd)[0]/2
 let vquarter = v(vdd)[0]/4
 let leading = (v(x1.outn) + v(x1.outp) + abs(v(x1.outn) - v(x1.outp)))/2
-meas tran t_release when v(x1.reset_int)=$&vhalf fall=1
-meas tran t_integration trig v(x1.reset_int) val=$&vhalf fall=1 targ leading val=$&vquarter rise=1
-let t_middle = t_release + t_integration/2
+meas tran t_integration trig v(compare_source) val=$&vhalf rise=1 targ leading val=$&vquarter rise=1
+let t_middle = 20.5n + t_integration/2
 meas tran v_middle find v(x1.xa) at=$&t_middle
 let band = 0.25/t_integration
 set t_integration_070 = $&t_integration

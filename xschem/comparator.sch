@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {compare inverter, minimum size, drives the tail, three reset gates and the hold-off} -20 -240 0 0 0.2 0.2 {}
+T {compare inverter, minimum size, drives the tail and the five reset gates} -20 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -150 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -120 0 0 {name=l2 lab=compare}
@@ -15,19 +15,19 @@ C {lab_pin.sym} 20 -30 0 1 {name=l5 lab=clkb}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=compare}
 C {lab_pin.sym} 20 30 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l8 lab=vss}
-T {tail switch. 0.7u/0.5u limits the current at 0.40 V common mode, so that the pair, which starts at full current when the hold-off ends, still integrates for 3.7 ns at typical and 6.5 ns at slow_hot for noise; at slow_cold and 0.70 V the weakly inverted pair draws so little that the switch drops only a few mV, and the decision takes 223 ns} 280 -300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=MT l=0.5u w=0.7u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {tail switch. L=0.5u limits the current at slow_hot and 0.40 V common mode, which keeps the pair near weak inversion for noise, and still drops only a few mV at slow_cold} 280 -300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -200 0 0 {name=MT l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -230 0 1 {name=l9 lab=vdd}
 C {lab_pin.sym} 280 -200 0 0 {name=l10 lab=clkb}
 C {lab_pin.sym} 320 -170 0 1 {name=l11 lab=tail}
 C {lab_pin.sym} 320 -200 0 1 {name=l12 lab=vdd}
-T {input pair. L=0.3u: |Vth| falls with L up to about 0.5u, so 0.3u carries more current per um of width than 0.2u at slow_cold and 0.70 V common mode (decision 223 against 254 ns with the limited tail), for 1.5 times the gate area and 4 fF more input capacitance. 2 um fingers, because wide single fingers carry far less current per um. Body on vdd keeps the reset input capacitance flat with common mode at slow_hot} 280 -100 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M1 l=0.3u w=28u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {input pair. L=0.2u gives the most current per um2 of gate at slow_cold, 0.70 V common mode (|Vth| falls with L only up to about 0.5u). 2 um fingers, because wide single fingers carry far less current per um. Body on vdd keeps the reset input capacitance flat with common mode at slow_hot} 280 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 0 0 0 {name=M1 l=0.2u w=28u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 -30 0 1 {name=l13 lab=tail}
 C {lab_pin.sym} 280 0 0 0 {name=l14 lab=inp}
 C {lab_pin.sym} 320 30 0 1 {name=l15 lab=xa}
 C {lab_pin.sym} 320 0 0 1 {name=l16 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 550 0 0 0 {name=M2 l=0.3u w=28u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 550 0 0 0 {name=M2 l=0.2u w=28u ng=14 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 570 -30 0 1 {name=l17 lab=tail}
 C {lab_pin.sym} 530 0 0 0 {name=l18 lab=inn}
 C {lab_pin.sym} 570 30 0 1 {name=l19 lab=xb}
@@ -61,15 +61,15 @@ C {lab_pin.sym} 1120 170 0 1 {name=l37 lab=outp}
 C {lab_pin.sym} 1080 200 0 0 {name=l38 lab=outn}
 C {lab_pin.sym} 1120 230 0 1 {name=l39 lab=vss}
 C {lab_pin.sym} 1120 200 0 1 {name=l40 lab=vss}
-T {reset switches, minimum width to keep the integration nodes light. The integration nodes' pair (MR1, MR2) lets go on reset_int, some ns after the tail switch closes; the latch outputs' pair (MR3, MR4) on clkb} 1380 -100 0 0 0.2 0.2 {}
+T {reset switches, minimum width to keep the integration nodes light} 1380 -100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=MR1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l41 lab=xa}
-C {lab_pin.sym} 1380 0 0 0 {name=l42 lab=reset_int}
+C {lab_pin.sym} 1380 0 0 0 {name=l42 lab=clkb}
 C {lab_pin.sym} 1420 30 0 1 {name=l43 lab=vss}
 C {lab_pin.sym} 1420 0 0 1 {name=l44 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MR2 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l45 lab=xb}
-C {lab_pin.sym} 1580 0 0 0 {name=l46 lab=reset_int}
+C {lab_pin.sym} 1580 0 0 0 {name=l46 lab=clkb}
 C {lab_pin.sym} 1620 30 0 1 {name=l47 lab=vss}
 C {lab_pin.sym} 1620 0 0 1 {name=l48 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1400 200 0 0 {name=MR3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -214,36 +214,6 @@ C {lab_pin.sym} 4100 250 0 1 {name=l312 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 4300 220 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 4300 190 0 1 {name=l313 lab=clkb}
 C {lab_pin.sym} 4300 250 0 1 {name=l314 lab=vss}
-T {integration hold-off. The tail's rise kicks both top plates, and the bottom-plate switches return that kick with a different time constant on each side that changes with the code, so a pair that integrates while the tail rises converts part of the kick into a threshold that follows the code. The integration nodes are therefore held in reset until some ns after the tail switch closes: 5.6 ns at fast_hot, 6.8 at typical and 9.8 at slow_cold, longer than the switches' settling at every corner. Release is late, reset is prompt: reset_int is release inverted} -20 300 0 0 0.2 0.2 {}
-T {release rises late through a long PMOS (L=10u sets the hold-off) and falls at once through the NMOS} -20 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=MH1 l=10u w=0.15u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 450 0 1 {name=l315 lab=vdd}
-C {lab_pin.sym} -20 480 0 0 {name=l316 lab=clkb}
-C {lab_pin.sym} 20 510 0 1 {name=l317 lab=release}
-C {lab_pin.sym} 20 480 0 1 {name=l318 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 600 0 0 {name=MH2 l=0.13u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 570 0 1 {name=l319 lab=release}
-C {lab_pin.sym} -20 600 0 0 {name=l320 lab=clkb}
-C {lab_pin.sym} 20 630 0 1 {name=l321 lab=vss}
-C {lab_pin.sym} 20 600 0 1 {name=l322 lab=vss}
-T {inverter, minimum size: reset_int falls when release has risen and rises as soon as release falls. A two-input gate here left a stack node with no capacitance of its own, on which a mismatch sample of the offset record lost its timestep} 280 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 480 0 0 {name=MH3 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 320 450 0 1 {name=l323 lab=vdd}
-C {lab_pin.sym} 280 480 0 0 {name=l324 lab=release}
-C {lab_pin.sym} 320 510 0 1 {name=l325 lab=reset_int}
-C {lab_pin.sym} 320 480 0 1 {name=l326 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 550 600 0 0 {name=MH4 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 570 570 0 1 {name=l327 lab=reset_int}
-C {lab_pin.sym} 530 600 0 0 {name=l328 lab=release}
-C {lab_pin.sym} 570 630 0 1 {name=l329 lab=vss}
-C {lab_pin.sym} 570 600 0 1 {name=l330 lab=vss}
-T {est. wire, 2 fF on each node of the hold-off} 800 380 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 800 500 0 0 {name=C13 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 800 470 0 1 {name=l339 lab=release}
-C {lab_pin.sym} 800 530 0 1 {name=l340 lab=vss}
-C {sg13g2_pr/cap_cpara.sym} 1000 500 0 0 {name=C14 model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1000 470 0 1 {name=l341 lab=reset_int}
-C {lab_pin.sym} 1000 530 0 1 {name=l342 lab=vss}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=inp}
 C {ipin.sym} -300 -260 0 0 {name=p2 lab=inn}
 C {ipin.sym} -300 -220 0 0 {name=p3 lab=compare}
