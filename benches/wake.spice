@@ -74,6 +74,8 @@ let points[0] = 0
 alter @vdrive[pwl] = points
 
 let tstop = t_second + 16*tclk
+* tstop lives in the replica's plot, so the check after the transient reads a copy of its value
+set stop_s = "$&tstop"
 tran 1n $&tstop 0 5n uic
 
 * codes in both output slots
@@ -110,8 +112,15 @@ let error = abs(first_code - settled_code)
 echo "first_code = $&first_code"
 echo "settled_code = $&settled_code"
 echo "missing_valid = $&missing"
-if missing = 0
-  echo "error_lsb = $&error"
+* a transient that stopped early leaves no codes to read, so it prints no error_lsb
+let t_reached = vecmax(time)
+let t_needed = $stop_s - 1n
+if t_reached < t_needed
+  echo "error: the transient stopped at $&t_reached s of $stop_s s, so no error_lsb is printed"
+else
+  if missing = 0
+    echo "error_lsb = $&error"
+  end
 end
 .endc
 .end

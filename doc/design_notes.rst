@@ -68,6 +68,36 @@ and fast_hot decide in 7.9, 22.1 and 3.1 ns. A fix changes the pair or its tail 
 200-sample offset record, which was not done here. Covered by the comparator bench
 (``decision_floating_ns``, row comparator_decision_floating), which stays pending.
 
+**An integration hold-off met the threshold spread but was not kept.** The integration nodes' reset
+switches (MR1, MR2) were driven from a release node that rises through a 0.15u/10u PMOS, so that the
+pair integrated only 5.6 ns (fast_hot), 6.8 ns (typical) and 9.8 ns (slow_cold) after the tail switch
+closed and the kick's return through the bottom-plate switches had settled, and reset at once when
+compare fell (probe deck on the comparator, ``ngspice``, schematic). While the nodes are held, the
+pair's current runs to vss through them, so it starts integrating at full current: with the 2u/0.5u
+tail it integrated for 1.3 ns at typical and 0.40 V, and noise rose to 133 uV at typical, 149 at
+slow_hot and 184 at fast_hot (comparator_noise bench counting integration from the release). A
+0.7u/0.5u tail limits that current, and a 0.3 um pair, whose threshold is lower than at 0.2 um at
+slow_cold, paid back the 0.70 V decision there (223 ns, against 254 ns with a 1u tail and the 0.2 um
+pair). That cell read a threshold spread of 0.08 LSB at typical and slow_cold and 0.10 at slow_hot
+and fast_hot with no reversal (``signoff sim`` threshold, every corner, extracted array), noise of
+105, 126 and 147 uV, transfer 0.47 LSB at typical, and carries with no missing code at typical and
+both slow corners (``signoff sim`` transfer and carry). It was not kept for two reasons:
+
+- The 200-sample offset record lost its timestep in 1 sample with reset_int a NAND of compare and
+  release, and in 4 samples with reset_int the inverse of release (5.5 to 9.4 ns of hold-off), each time on compare 11 to 16 ns after a strobe while the
+  latch regenerated. The hold-off-free cell lost none. The cause was not found, and a whole-column
+  run makes far more decisions than the record.
+- At fast_hot the carry sweep skipped code 511. On the kept cell code 511 is about half an LSB wide
+  there (one step of the half-LSB sweep, ``signoff sim`` carry, fast_hot), and every variant tried
+  skipped it: the hold-off with the old tail and pair, the hold-off with the new tail and a 0.2 um
+  pair, a 1 ns hold-off, and the new tail and pair without a hold-off. So code 511 at fast_hot is set
+  by the held plates' drift along the carry's two paths (Whole column, the held charge), and
+  the old code-dependent threshold happened to widen it; the carry at fast_hot is met with no
+  margin.
+
+A tail kept near vdd in reset by a weak PMOS, in place of MR5, was also tried (rows below): it cut
+the threshold spread only to 0.28 and 0.32 LSB at typical and fast_hot.
+
 Sampling switches
 -----------------
 
@@ -179,7 +209,8 @@ vrefn in power-down, where every plate sits on one reference and the off switch 
 0.232 V: standby at fast_hot rose from 369.7 to 477.4 nA (``signoff sim`` standby, fast_hot, against
 500 nA), which rules out widening further. The delay would take the spread under its 0.25 LSB at
 typical, but it adds to every decision, and the 0.70 V decision at slow_cold already takes 230 of
-its 250 ns.
+its 250 ns. A hold-off of that kind in the comparator (Comparator) took the spread to 0.08
+to 0.10 LSB, but was not kept.
 
 **A reference step through a closing switch.** The first trial's P step was released as soon as P's
 own gate was off, and it pulled vrefn up by about 24 mV through its 1 kOhm just as N's switch was
@@ -339,7 +370,10 @@ corners with the same codes as before (742 at slow_cold, 748 at typical, ``signo
 extracted array). Given to every whole-column deck, the same initial condition moved the carry
 deck's time points at slow_cold, and its sweep lost the timestep at 18.8 us with "cause
 unrecorded", the failure of the held-out sweep below (clean-clone run of commit da3b85b). So only
-the wake deck carries it until that failure is understood.
+the wake deck carries it until that failure is understood. A wake run that stopped early would
+still have printed error_lsb = 0, since both codes then read 0 alike; the deck now checks that its
+transient reached its end, and otherwise prints an error and no figure (``signoff sim`` wake at
+typical and slow_cold read 748 and 742 as before).
 
 **The held charge at fast_hot.** We budgeted the charge on each held top plate at fast_hot at
 reset levels of 0.6 and 0.7 V (a difference of 0.20 V), from the moment its gate opens to the first
@@ -645,3 +679,30 @@ search, centred on the level that the measured weights balance, found every deci
 960: the top nodes still stood 18.6 mV apart there, beyond the 16 mV span, and the bench printed no
 ENOB, which a fault check does not count as a catch. The search now strobes once at that level,
 reads how far apart the top nodes are, and centres its span where they meet.
+
+**Threshold spread, three attempts, open.** Attempt 1 made both switches of every bit equal and
+three times as wide, and attempt 2 made the upper half's four times as wide again (Bottom-plate
+switches); the threshold bench reads 0.34 LSB at typical, 0.28 at slow_cold, 0.36 at slow_hot and
+0.40 at fast_hot against 0.25 (clean-clone sign-off run at 5aaae6e). Attempt 3 held the comparator's
+integration off until some ns after its tail switch closed, with a current-limited tail and a 0.3 um
+pair, and read 0.08 to 0.10 LSB at the four corners, but was not kept (Comparator): the offset
+record lost its timestep in 4 of 200 samples, and code 511 was skipped at fast_hot. The row stays
+printed as unmet with the kept cell's figures.
+
+**Floating decision at slow_cold, one attempt, open.** The held kick raises the inputs to about 0.72
+V at slow_cold, where the PMOS pair carries about 0.1 uA. Attempt 1 tried, on a probe deck of speed
+cells and floating cells (``ngspice``, slow_cold, schematic), two ways of making the pair decide
+within 250 ns, and kept neither:
+
+- Holding the tail near vdd in reset through a weak PMOS (0.15u/20u) in place of MR5 cut the kick
+  from 23 to 12 mV, and with a 0.3 um pair the floating cells decided in 231 ns. But in reset the
+  tail then sits where the pair carries the keeper's current, so it follows the lower of the two
+  inputs. While N samples and P holds, it dragged the held P plate by 0.43, 1.0, 2.2 and 4.8 mV at
+  differences of 0.05, 0.1, 0.2 and 0.4 V (typical, a probe deck that holds P at 0.65 V and steps
+  N), a level-dependent error that MR5 does not make.
+- A smaller integration capacitance (4 um square, about 26 fF, with a 0.3 um pair) decided in 204
+  ns, but noise at slow_hot rose to 136 uV and the threshold spread to 0.50 to 0.64 LSB.
+
+For a given noise the integration needs more current from the pair at 0.72 V, and a wider pair buys
+it only with more kick: 36u/0.4u with 5 um integration caps read 259 ns, with 47 fF of input
+capacitance. The row stays pending at attempt 1 of 3.

@@ -235,8 +235,9 @@ case is covered but not yet fixed.
      - high
      - Both switches are the same width, so no ratio is tuned to a corner, and the upper half's
        switches are twelve times the old vrefn switch (7.2u for 16 units). The threshold still
-       rises by 0.28 to 0.40 LSB from code 64 to 960; a delay before the comparator integrates
-       would take the rest (design notes).
+       rises by 0.28 to 0.40 LSB from code 64 to 960. A hold-off before the comparator integrates
+       took it to 0.08 to 0.10 LSB but was not kept: the offset record lost its timestep in 4 of
+       200 samples, and code 511 was skipped at fast_hot (design notes).
      - threshold bench, rows threshold_spread (pending) and threshold_reversals at every corner;
        carry rows at every corner
    * - 24
@@ -294,7 +295,8 @@ case is covered but not yet fixed.
      - high
      - Speed cells with floating inputs on 0.7 pF, and a zero-difference frame from a 0.70 V reset
        level in the transfer bench. The floating cells at 0.70 V do not decide within the
-       evaluation at slow_cold; the fix changes the input pair (design notes).
+       evaluation at slow_cold; a weak tail keeper and smaller integration caps were tried and not
+       kept (design notes).
      - row comparator_decision_floating (pending at slow_cold); range_zero at every corner
    * - 32
      - A smaller input pair would break the range sizing.
