@@ -84,16 +84,21 @@ and fast_hot with no reversal (``signoff sim`` threshold, every corner, extracte
 both slow corners (``signoff sim`` transfer and carry). It was not kept for two reasons:
 
 - The 200-sample offset record lost its timestep in 1 sample with reset_int a NAND of compare and
-  release, and in 4 samples with reset_int the inverse of release (5.5 to 9.4 ns of hold-off), each time on compare 11 to 16 ns after a strobe while the
-  latch regenerated. The hold-off-free cell lost none. The cause was not found, and a whole-column
-  run makes far more decisions than the record.
-- At fast_hot the carry sweep skipped code 511. On the kept cell code 511 is about half an LSB wide
-  there (one step of the half-LSB sweep, ``signoff sim`` carry, fast_hot), and every variant tried
-  skipped it: the hold-off with the old tail and pair, the hold-off with the new tail and a 0.2 um
-  pair, a 1 ns hold-off, and the new tail and pair without a hold-off. So code 511 at fast_hot is set
-  by the held plates' drift along the carry's two paths (Whole column, the held charge), and
-  the old code-dependent threshold happened to widen it; the carry at fast_hot is met with no
-  margin.
+  release, and in 4 samples with reset_int the inverse of release (5.5 to 9.4 ns of hold-off),
+  each time on compare 11 to 16 ns after a strobe while the latch regenerated; the hold-off-free
+  cell lost none. The record drives compare through 1 kOhm into about 2 fF of gate, and the cell
+  has no wire estimate on that input. Rerun alone, one failing sample converged with 2 fF on
+  compare, with a 2 um release PMOS, or with the 2u/0.5u tail, so the failure is marginal and not
+  yet tied to one cause; a whole-column run makes far more decisions than the record.
+- At fast_hot the carry bench's half-LSB sweep skipped code 511, as it did for every variant tried:
+  the hold-off with the old tail and pair, the hold-off with the new tail and a 0.2 um pair, a 1 ns
+  hold-off, and the new tail and pair without a hold-off. Copies of the carry bench with
+  quarter-LSB steps read code 511 on two steps and code 512 on two steps with the hold-off cell,
+  and the same with the kept cell, so code 511 is about half an LSB wide at fast_hot on both, and
+  which cell's half-LSB sweep finds it is a matter of where the steps fall. The carry at fast_hot
+  is met with no margin, set by the held plates' drift along the carry's two paths (Whole column,
+  the held charge), and a cell that the half-LSB sweep reads as skipping code 511 would turn a
+  met row into a miss.
 
 A tail kept near vdd in reset by a weak PMOS, in place of MR5, was also tried (rows below): it cut
 the threshold spread only to 0.28 and 0.32 LSB at typical and fast_hot.
