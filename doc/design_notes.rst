@@ -552,6 +552,14 @@ saved nothing above. The control variable xtrtol overrides it. With ``set xtrtol
 took 22% less CPU at typical with the same codes, but at slow_cold the third frame read code 0
 against 118 at trtol=1, so the setting was not kept.
 
+**The same run, a different cost.** The clean-clone run of commit af958e8 took 12965 CPU-seconds
+(216 CPU-minutes) and 35 minutes, and the run of 5aaae6e 22466 CPU-seconds (374 CPU-minutes) and 58
+minutes, with the same circuits, the same benches but for the wake deck's end check, and the same
+figures, on the same kind of 8-core machine in two sessions. Every bench's time moved by about the
+same factor (transfer 5468 against 10143 s, carry 1646 against 2696 s), so the machine's speed
+alone moves the sign-off's cost by 1.7 times, and a CPU-minute figure holds only for the run that
+made it.
+
 Rows and their attempts
 -----------------------
 

@@ -27,7 +27,7 @@ column under a shared clock, reference and bias.
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` at commit 5aaae6e (`signoff run` on both
+Every figure below comes from the clean-clone run of `.ci/run` at commit af958e8 (`signoff run` on both
 configurations), with every leaf on its schematic except the DAC array, which is drawn and extracted
 (marked extracted). Every whole-column bench feeds the references through 1 kOhm into 1 pF each.
 Rows marked own are the project's rows, not the specification's. Rows that are not met are listed in
@@ -61,12 +61,12 @@ its worst figure, the curves and the model.
 | dac_bit9_excess (own) | within 0.5 LSB | +0.29 to +0.32 LSB | all four corners | dac_weights, extracted |
 | carry_missing (own) | 0 codes | 0 | all four corners | carry, extracted |
 | carry_widest (own) | at most 2 LSB | 1.5 LSB | all four corners | carry, extracted |
-| threshold_spread (own) | at most 0.25 LSB | 0.28 to 0.40 LSB, unmet after two attempts | all four corners | threshold, extracted |
+| threshold_spread (own) | at most 0.25 LSB | 0.28 to 0.40 LSB, unmet after three attempts | all four corners | threshold, extracted |
 | threshold_reversals (own) | 0 | 0 | all four corners | threshold, extracted |
 | plate_shift (own) | within 0.5 LSB | -0.84 to -0.02 LSB, unmet at fast_hot | all four corners | levels, extracted |
 | comparator_history (own) | at most 0.1 LSB | 0.01 LSB (the search's step) | all four corners | comparator_history |
 | comparator_decision (own) | at most 250 ns | 230 ns | slow_cold | comparator |
-| comparator_decision_floating (own) | at most 250 ns | 3.1 to 22 ns, unmet at slow_cold (no decision in 312 ns) | all four corners | comparator |
+| comparator_decision_floating (own) | at most 250 ns | 3.1 to 22 ns, unmet at slow_cold (no decision in 312 ns) after one attempt | all four corners | comparator |
 | comparator_cin_change (own) | at most 0.6 fF | 0.20 to 0.32 fF | all four corners | comparator |
 | comparator_cin_change_evaluating (own) | at most 0.6 fF | 0.87 to 11.6 fF, unmet after two attempts | all four corners | comparator |
 | flow_routing | 0 violations | 0 | routed logic | flow, stock OpenROAD flow |
@@ -88,25 +88,26 @@ from the flow bench, which reads the routed result in build/flow and runs OpenST
 each Liberty corner with a 5% derate. Both corners use the one SPEF that the flow extracts with
 its own OpenRCX rules, so no corner of the wiring is applied.
 
-The clean-clone run of commit 5aaae6e took 58 minutes of wall time and 374 CPU-minutes on the 8-core
-machine, against the 30 minutes and 170 CPU-minutes allowed and the 120 aimed at, so run_cost stays
-pending (457 CPU-minutes in the run of commit c0a8426). About 80% of a whole-column frame is the PSP
-model's evaluation of the column's 263 transistors, and a frame costs about 45 CPU-seconds on this
-machine. The CPU time of each bench's runs in that run is:
+The clean-clone run of commit af958e8 took 35 minutes of wall time and 216 CPU-minutes (12965
+CPU-seconds) on the 8-core machine, against the 30 minutes and 170 CPU-minutes allowed and the 120
+aimed at, so run_cost stays pending. The run of commit 5aaae6e, with the same circuits and the same
+benches but for the wake deck's end check, took 58 minutes and 374 CPU-minutes on the same kind of
+machine in an earlier session, so the machine's speed alone moves the cost by 1.7 times. About 80% of a whole-column frame is the PSP model's evaluation of
+the column's 263 transistors. The CPU time of each bench's runs in the run of af958e8 is:
 
 | Bench | Runs | Run seconds | Longest run (s) |
 |---|---|---|---|
-| transfer (19 frames, and the model at the four corners) | 9 | 10143 | 1326 |
-| carry (2 + 12 frames) | 4 | 2696 | 692 |
-| levels (8 frames) | 4 | 1837 | 496 |
-| comparator_history | 4 | 1565 | 419 |
-| threshold | 4 | 1354 | 351 |
-| model | 6 | 1297 | 357 |
-| wake | 4 | 626 | 170 |
-| comparator | 4 | 273 | 77 |
-| power | 1 | 244 | 244 |
-| dac_cap, dac_weights, flow, kit_rules, logic, standby | 13 | 67 | 13 |
-| all benches of signoff/kusan_column.toml | 53 | 20101 | |
+| transfer (19 frames, and the model at the four corners) | 9 | 5468 | 692 |
+| carry (2 + 12 frames) | 4 | 1646 | 437 |
+| comparator_history | 4 | 977 | 277 |
+| levels (8 frames) | 4 | 945 | 248 |
+| threshold | 4 | 880 | 230 |
+| model | 6 | 685 | 188 |
+| wake | 4 | 325 | 92 |
+| comparator | 4 | 147 | 40 |
+| power | 1 | 124 | 124 |
+| dac_cap, dac_weights, flow, kit_rules, logic, standby | 13 | 42 | 9 |
+| all benches of signoff/kusan_column.toml | 53 | 11242 | |
 
 The planted faults' reruns come on top of these.
 
