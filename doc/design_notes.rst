@@ -88,8 +88,9 @@ both slow corners (``signoff sim`` transfer and carry). It was not kept for two 
   each time on compare 11 to 16 ns after a strobe while the latch regenerated; the hold-off-free
   cell lost none. The record drives compare through 1 kOhm into about 2 fF of gate, and the cell
   has no wire estimate on that input. Rerun alone, one failing sample converged with 2 fF on
-  compare, with a 2 um release PMOS, or with the 2u/0.5u tail, so the failure is marginal and not
-  yet tied to one cause; a whole-column run makes far more decisions than the record.
+  compare, with a 2 um release PMOS, or with the 2u/0.5u tail, but the whole record with 2 fF on
+  compare still lost 2 of 200 samples, on compare again. So the failure is marginal and not yet
+  tied to one cause, and a whole-column run makes far more decisions than the record.
 - At fast_hot the carry bench's half-LSB sweep skipped code 511, as it did for every variant tried:
   the hold-off with the old tail and pair, the hold-off with the new tail and a 0.2 um pair, a 1 ns
   hold-off, and the new tail and pair without a hold-off. Copies of the carry bench with
@@ -551,6 +552,13 @@ XSPICE devices are present ("Reducing trtol to 1 for xspice 'A' devices"), which
 saved nothing above. The control variable xtrtol overrides it. With ``set xtrtol=7`` three frames
 took 22% less CPU at typical with the same codes, but at slow_cold the third frame read code 0
 against 118 at trtol=1, so the setting was not kept.
+
+**The history bench searched a span it never used.** The comparator_history bench bisected its eight
+thresholds from +-8 mV in 12 runs, while every threshold lies within 4 uV of zero and the planted
+unbuffered latch reset moves them by at most 0.2 LSB (80 uV, its fault run in the clean-clone run of
+af958e8). It now starts from +-1 mV and takes 9 runs to the same 3.9 uV step, and reads the same
+thresholds at the four corners (``signoff sim`` comparator_history), for three quarters of the CPU
+time.
 
 **The same run, a different cost.** The clean-clone run of commit af958e8 took 12965 CPU-seconds
 (216 CPU-minutes) and 35 minutes, and the run of 5aaae6e 22466 CPU-seconds (374 CPU-minutes) and 58
