@@ -57,17 +57,15 @@ let t_read_rest = 100n + 7*625n + 306n
 let t_history_run = 100n + 4*625n + 306n
 let t_history_rest = 100n + 306n
 
-* Bisection on all eight test differences at once, from +-1 mV down to 4 uV. The thresholds lie
-* within a few uV of zero, and a history shift of 0.2 LSB (80 uV) with the latch's reset input
-* unbuffered, so +-1 mV holds them in 9 steps where +-8 mV took 12. A threshold outside the span
-* leaves its interval against one end, which counts as a search fault.
-let span = 1m
+* Bisection on all eight test differences at once, from +-8 mV down to 4 uV. A threshold outside
+* the span leaves its interval against one end, which counts as a search fault.
+let span = 8m
 foreach cell run_high_cm045 run_low_cm045 rest_high_cm045 rest_low_cm045 run_high_cm065 run_low_cm065 rest_high_cm065 rest_low_cm065
   let low_$cell = -span
   let high_$cell = span
 end
 let step = 0
-while step lt 9
+while step lt 12
   foreach cell run_high_cm045 run_low_cm045 rest_high_cm045 rest_low_cm045 run_high_cm065 run_low_cm065 rest_high_cm065 rest_low_cm065
     let mid_$cell = (low_$cell + high_$cell)/2
     let middle = mid_$cell
@@ -132,7 +130,7 @@ print threshold_lsb_run_high_cm065 threshold_lsb_run_low_cm065 threshold_lsb_res
 if search_faults eq 0
   print history_shift_lsb shift_lsb_cm045 shift_lsb_cm065
 else
-  echo "error: a history strobe decided against its preset, or a threshold lies outside +-1 mV, so no shift is printed"
+  echo "error: a history strobe decided against its preset, or a threshold lies outside +-8 mV, so no shift is printed"
 end
 .endc
 

@@ -553,12 +553,12 @@ saved nothing above. The control variable xtrtol overrides it. With ``set xtrtol
 took 22% less CPU at typical with the same codes, but at slow_cold the third frame read code 0
 against 118 at trtol=1, so the setting was not kept.
 
-**The history bench searched a span it never used.** The comparator_history bench bisected its eight
-thresholds from +-8 mV in 12 runs, while every threshold lies within 4 uV of zero and the planted
-unbuffered latch reset moves them by at most 0.2 LSB (80 uV, its fault run in the clean-clone run of
-af958e8). It now starts from +-1 mV and takes 9 runs to the same 3.9 uV step, and reads the same
-thresholds at the four corners (``signoff sim`` comparator_history), for three quarters of the CPU
-time.
+**A narrower history search missed the planted fault.** The comparator_history bench bisects its
+eight thresholds from +-8 mV in 12 runs, while on the column's comparator every threshold lies within
+4 uV of zero. Starting from +-1 mV in 9 runs read the same thresholds at the four corners (``signoff
+sim`` comparator_history), but in the clean-clone run of 8009b54 the planted unbuffered latch reset
+put every threshold beyond -1 mV, the bench printed a search fault and no shift, and the fault check
+failed, since a bench that prints no figure does not catch a fault. The span is back at +-8 mV.
 
 **The same run, a different cost.** The clean-clone run of commit af958e8 took 12965 CPU-seconds
 (216 CPU-minutes) and 35 minutes, and the run of 5aaae6e 22466 CPU-seconds (374 CPU-minutes) and 58
