@@ -155,14 +155,14 @@ of decoupling, so when all 1024 columns of a bank switch alike, one column sees 
 comparator's common-mode kick into a differential error, as unequal switches do. Every whole-column
 bench feeds the column through that network (``bench/references.spice``). One conversion at typical
 draws 917 fC from vrefp and returns 841 fC into vrefn (power bench, clean-clone sign-off run at
-commit af958e8, schematic leaves with the extracted array), about 92 nA per column at 100 kS/s that
+commit fe64954, schematic leaves with the extracted array), about 92 nA per column at 100 kS/s that
 each buffer must supply or sink.
 
 Performance
 -----------
 
 The table gives every row of the sign-off configuration with its worst figure in the clean-clone
-sign-off run of ``.ci/run`` at commit af958e8, the corner or sample where it was measured, and what
+sign-off run of ``.ci/run`` at commit fe64954, the corner or sample where it was measured, and what
 was simulated. Rows marked stretch gate nothing. Rows that are not met are listed in ``signoff/pending`` with their reason.
 Leaves are simulated on their schematics with estimated wire loads, and the DAC array is drawn and
 extracted for every bench that contains it.

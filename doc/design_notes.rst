@@ -564,9 +564,10 @@ failed, since a bench that prints no figure does not catch a fault. The span is 
 (216 CPU-minutes) and 35 minutes, and the run of 5aaae6e 22466 CPU-seconds (374 CPU-minutes) and 58
 minutes, with the same circuits, the same benches but for the wake deck's end check, and the same
 figures, on the same kind of 8-core machine in two sessions. Every bench's time moved by about the
-same factor (transfer 5468 against 10143 s, carry 1646 against 2696 s), so the machine's speed
-alone moves the sign-off's cost by 1.7 times, and a CPU-minute figure holds only for the run that
-made it.
+same factor (transfer 5468 against 10143 s, carry 1646 against 2696 s), and the run of fe64954, the
+same again, took 15180 CPU-seconds (253 CPU-minutes) and 42 minutes later in the session of
+af958e8. So the machine's speed alone moves the sign-off's cost by up to 1.7 times, and a
+CPU-minute figure holds only for the run that made it.
 
 Rows and their attempts
 -----------------------

@@ -27,7 +27,7 @@ column under a shared clock, reference and bias.
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` at commit af958e8 (`signoff run` on both
+Every figure below comes from the clean-clone run of `.ci/run` at commit fe64954 (`signoff run` on both
 configurations), with every leaf on its schematic except the DAC array, which is drawn and extracted
 (marked extracted). Every whole-column bench feeds the references through 1 kOhm into 1 pF each.
 Rows marked own are the project's rows, not the specification's. Rows that are not met are listed in
@@ -88,26 +88,27 @@ from the flow bench, which reads the routed result in build/flow and runs OpenST
 each Liberty corner with a 5% derate. Both corners use the one SPEF that the flow extracts with
 its own OpenRCX rules, so no corner of the wiring is applied.
 
-The clean-clone run of commit af958e8 took 35 minutes of wall time and 216 CPU-minutes (12965
+The clean-clone run of commit fe64954 took 42 minutes of wall time and 253 CPU-minutes (15180
 CPU-seconds) on the 8-core machine, against the 30 minutes and 170 CPU-minutes allowed and the 120
-aimed at, so run_cost stays pending. The run of commit 5aaae6e, with the same circuits and the same
-benches but for the wake deck's end check, took 58 minutes and 374 CPU-minutes on the same kind of
-machine in an earlier session, so the machine's speed alone moves the cost by 1.7 times. About 80% of a whole-column frame is the PSP model's evaluation of
-the column's 263 transistors. The CPU time of each bench's runs in the run of af958e8 is:
+aimed at, so run_cost stays pending. With the same circuits and benches but for the wake deck's end
+check, the run of af958e8 took 35 minutes and 216 CPU-minutes earlier in the same session, and the
+run of 5aaae6e 58 minutes and 374 CPU-minutes in an earlier session, so the machine's speed alone
+moves the cost by up to 1.7 times. About 80% of a whole-column frame is the PSP model's evaluation of
+the column's 263 transistors. The CPU time of each bench's runs in the run of fe64954 is:
 
 | Bench | Runs | Run seconds | Longest run (s) |
 |---|---|---|---|
-| transfer (19 frames, and the model at the four corners) | 9 | 5468 | 692 |
-| carry (2 + 12 frames) | 4 | 1646 | 437 |
-| comparator_history | 4 | 977 | 277 |
-| levels (8 frames) | 4 | 945 | 248 |
-| threshold | 4 | 880 | 230 |
-| model | 6 | 685 | 188 |
-| wake | 4 | 325 | 92 |
-| comparator | 4 | 147 | 40 |
-| power | 1 | 124 | 124 |
-| dac_cap, dac_weights, flow, kit_rules, logic, standby | 13 | 42 | 9 |
-| all benches of signoff/kusan_column.toml | 53 | 11242 | |
+| transfer (19 frames, and the model at the four corners) | 9 | 6006 | 745 |
+| carry (2 + 12 frames) | 4 | 2018 | 564 |
+| levels (8 frames) | 4 | 1245 | 350 |
+| comparator_history | 4 | 1087 | 279 |
+| threshold | 4 | 951 | 272 |
+| model | 6 | 885 | 256 |
+| wake | 4 | 388 | 105 |
+| comparator | 4 | 185 | 59 |
+| power | 1 | 160 | 160 |
+| dac_cap, dac_weights, flow, kit_rules, logic, standby | 13 | 54 | 16 |
+| all benches of signoff/kusan_column.toml | 53 | 12979 | |
 
 The planted faults' reruns come on top of these.
 
