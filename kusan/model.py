@@ -92,6 +92,7 @@ class Parameters:
     leakage: LeakageTable
     signal_residue: float
     plate_residue: float
+    threshold_sweeps: tuple = ()
 
     def figures(self):
         """Scalar parameters as printed figures."""
@@ -261,8 +262,10 @@ def read_leakage(path):
     return LeakageTable(plate_v, col_v, current)
 
 
-def measure(root, env):
-    """Runs every parameter bench at signoff's corner and sample; returns the parameters."""
+def measure(root, env, sweep_strobes=0):
+    """Runs every parameter bench at signoff's corner and sample; returns the parameters.
+
+    With sweep_strobes, each threshold search run goes on through that many strobes about its end."""
     folder = env["SIGNOFF_DIR"]
     column_run.write_spiceinit(folder, root)
     figures = {}
@@ -298,9 +301,9 @@ def measure(root, env):
     balance = [vref * (weight_p + weight_n) @ (code_bits(code) - code_bits(pedestal))
                for code in THRESHOLD_CODES]
     try:
-        threshold_v = threshold.thresholds(
+        threshold_v, sweeps = threshold.thresholds(
             folder, threshold.bench_deck(root, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]), balance,
-            name="model_threshold")
+            sweep_strobes=sweep_strobes, name="model_threshold")
     except threshold.ThresholdError as error:
         raise ModelError(str(error)) from None
     return Parameters(
@@ -319,6 +322,7 @@ def measure(root, env):
         leakage=leakage,
         signal_residue=signal_residue,
         plate_residue=plate_residue,
+        threshold_sweeps=tuple(sweeps),
     )
 
 

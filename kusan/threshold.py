@@ -1,11 +1,11 @@
 """Comparator threshold on the column's own loads at codes 64, 512 and 960, and its monotonicity.
 
-Run by signoff as the command bench threshold; kusan.model takes its thresholds from the same search.
+kusan.model takes its thresholds from this search, and the transfer bench prints the spread and the
+sweeps' reversals from the same runs.
 """
 
 import os
 import re
-import resource
 import sys
 
 import numpy as np
@@ -19,15 +19,13 @@ BENCH = "benches/threshold.spice"
 CODES = (64, 512, 960)
 CELLS = tuple(f"code{code}" for code in CODES)
 
-# levels near each code's balance with the pedestal at 24, as the deck is written
-NOMINAL_LEVEL_V = (0.0165, 0.2016, 0.3868)
-
 # The deck's binary search starts where the top nodes meet and steps against each decision, by
 # first_step and then by half the last step, so it reaches 2 * first_step either side and closes
 # on 4 * first_step / 2**strobes. The narrow search does for the column's own kick; a comparator
 # offset of a mismatch sample needs the wide one, which is run when the narrow one does not close.
 NARROW = (1e-3, 9)
 WIDE = (8e-3, 12)
+# 16 steps of 0.05 mV about the search's end, in the deck's mixed order
 SWEEP_STROBES = 16
 RESOLUTION_V = 16e-6
 
@@ -156,10 +154,10 @@ def search(folder, deck, start_v, sweep_strobes, name):
     return tuple(found), sweeps, attempts
 
 
-def thresholds(folder, deck, start_v, name="threshold_search"):
-    """Each cell's threshold as a comparator-input difference, in volts."""
-    found, _, _ = search(folder, deck, start_v, 0, name)
-    return found
+def thresholds(folder, deck, start_v, sweep_strobes=0, name="threshold_search"):
+    """Each code's threshold as a comparator-input difference in volts, and each code's sweep rows."""
+    found, sweeps, _ = search(folder, deck, start_v, sweep_strobes, name)
+    return found, sweeps
 
 
 def reversals(levels, decisions):
@@ -189,34 +187,20 @@ def spread_lsb(values_v):
     return float(np.ptp(values_v)) / LSB_V
 
 
-def main():
-    root = os.getcwd()
-    try:
-        env = column_run.start(root)
-        folder = env["SIGNOFF_DIR"]
-        deck = bench_deck(root, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
-        found, sweeps, attempts = search(folder, deck, NOMINAL_LEVEL_V, SWEEP_STROBES, "threshold")
-        counts = [reversals([row[0] for row in sweep], [int(row[1]) for row in sweep]) for sweep in sweeps]
-        spread = spread_lsb(found)
-    except (ThresholdError, column_run.RunError) as error:
-        print(f"threshold: {error}", file=sys.stderr)
-        return 1
+def report(found, sweeps):
+    """Lines of the sweeps about each threshold and the figures of the threshold rows."""
+    if len(found) != len(CODES) or len(sweeps) != len(CODES):
+        raise ThresholdError(f"{len(found)} thresholds and {len(sweeps)} sweeps for {len(CODES)} codes")
+    counts = [reversals([row[0] for row in sweep], [int(row[1]) for row in sweep]) for sweep in sweeps]
+    spread = spread_lsb(found)
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
-    strobes = sum(search_strobes + SWEEP_STROBES for _, search_strobes in attempts)
-    print(f"{len(attempts)} run(s), {strobes} strobes, {cpu.ru_utime + cpu.ru_stime:.0f} CPU seconds")
+    lines = []
     for cell, sweep, value in zip(CELLS, sweeps, found):
-        print(f"sweep {cell}: input_mv from_threshold_uv decision")
+        lines.append(f"sweep {cell}: input_mv from_threshold_uv decision")
         for difference, high in sorted(sweep):
-            print(f"  {difference * 1e3:+9.4f} {(difference - value) * 1e6:+8.1f} {'high' if high else 'low'}")
-    for code, value in zip(CODES, found):
-        print(f"threshold_uv_code{code} = {value * 1e6:.6g}")
-    print(f"threshold_spread_lsb = {spread:.6g}")
+            lines.append(f"  {difference * 1e3:+9.4f} {(difference - value) * 1e6:+8.1f} {'high' if high else 'low'}")
+    lines.append(f"threshold_spread_lsb = {spread:.6g}")
     for code, count in zip(CODES, counts):
-        print(f"reversals_code{code} = {count}")
-    print(f"threshold_reversals = {sum(counts)}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
+        lines.append(f"reversals_code{code} = {count}")
+    lines.append(f"threshold_reversals = {sum(counts)}")
+    return lines

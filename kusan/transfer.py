@@ -2,7 +2,8 @@
 model against the transistors at the same levels.
 
 Run by signoff as the command bench transfer: it runs benches/transfer.spice in $SIGNOFF_DIR, and at
-a corner without mismatch the model's block benches and the model at the same 16 levels. With two
+a corner without mismatch the model's block benches and the model at the same 16 levels. The model's
+threshold search there goes on through a sweep about each threshold, which gives the threshold rows. With two
 files, "python3 -m kusan.transfer CODES_FILE RANGE_FILE", it only fits codes that a run wrote. Each
 file holds one line a frame, "slot level_v code valid [reset_v]".
 """
@@ -12,7 +13,7 @@ import sys
 
 import numpy as np
 
-from kusan import column_run, model
+from kusan import column_run, model, threshold
 
 FULL_SCALE_V = 0.40
 CODES = 1024
@@ -133,7 +134,8 @@ def print_figures(figures):
 
 def agreement(root, env, frames):
     """The model's block benches at this corner, then the model at the frames' levels, without noise."""
-    parameters = model.measure(root, env)
+    parameters = model.measure(root, env, sweep_strobes=threshold.SWEEP_STROBES)
+    threshold_lines = threshold.report(parameters.threshold_v, parameters.threshold_sweeps)
     levels = np.array([frame[1] for frame in frames])
     reset = np.array([frame[4] for frame in frames])
     model_codes = model.Column(parameters, noise=False).convert(reset, reset - levels)
@@ -148,6 +150,8 @@ def agreement(root, env, frames):
         print(f"agreement_level{rank} = {difference[index]:.6g}")
     print(f"agreement_worst_lsb = {worst:.6g}")
     print(f"agreement_rms_lsb = {rms:.6g}")
+    for line in threshold_lines:
+        print(line)
 
 
 def run_bench():
@@ -170,7 +174,7 @@ def run_bench():
             print(f"agreement: not run in mismatch sample {sample}, no row reads it there")
         else:
             agreement(root, env, frames)
-    except (OSError, CodesError, column_run.RunError, model.ModelError) as error:
+    except (OSError, CodesError, column_run.RunError, model.ModelError, threshold.ThresholdError) as error:
         print(f"transfer: {error}", file=sys.stderr)
         return 1
     return 0

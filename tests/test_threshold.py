@@ -9,7 +9,8 @@ from kusan import column_run, threshold
 
 LSB = 0.4 / 1024
 CASES = os.path.join(os.path.dirname(__file__), "cases", "threshold")
-START = threshold.NOMINAL_LEVEL_V
+# levels near each code's balance with the pedestal at 24
+START = (0.0165, 0.2016, 0.3868)
 STEP = 0.05e-3
 
 
@@ -38,8 +39,9 @@ def fake_run(values, runs=None, drift=0.0):
 def test_narrow_search_finds_each_code_in_one_run(monkeypatch, values):
     runs = []
     monkeypatch.setattr(threshold, "run", fake_run(values, runs))
-    found = threshold.thresholds("unused", "unused", START)
+    found, sweeps = threshold.thresholds("unused", "unused", START)
     assert found == pytest.approx(values, abs=threshold.RESOLUTION_V / 2)
+    assert sweeps == [[], [], []]
     assert runs == [(f"threshold_search_code{code}", threshold.NARROW, 0) for code in threshold.CODES]
 
 
@@ -47,7 +49,7 @@ def test_narrow_search_finds_each_code_in_one_run(monkeypatch, values):
 def test_offset_beyond_the_narrow_search_takes_the_wide_one(monkeypatch, values):
     runs = []
     monkeypatch.setattr(threshold, "run", fake_run(values, runs))
-    found = threshold.thresholds("unused", "unused", START)
+    found, _ = threshold.thresholds("unused", "unused", START)
     assert found == pytest.approx(values, abs=threshold.RESOLUTION_V / 2)
     wanted = []
     for value in values:
@@ -85,6 +87,38 @@ def test_sweep_follows_the_search_in_the_same_run(monkeypatch):
     assert found == pytest.approx((0.3e-3,) * 3, abs=threshold.RESOLUTION_V / 2)
     assert [len(sweep) for sweep in sweeps] == [16, 16, 16]
     assert threshold.reversals(*zip(*[(level, int(high)) for level, high in sweeps[0]])) == 0
+
+
+# report of the threshold rows
+
+def sweep_rows(value, decisions):
+    return [(value + (step - 7.5) * STEP, bool(high)) for step, high in enumerate(decisions)]
+
+
+CLEAN = [0] * 8 + [1] * 8
+TWICE_BACK = [0] * 6 + [1, 0, 1, 0] + [1] * 6
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_report_prints_the_spread_and_each_codes_reversals(order):
+    found = (0.1e-3, -0.2e-3, 0.4e-3)[::order]
+    decisions = (CLEAN, TWICE_BACK, CLEAN)[::order]
+    lines = threshold.report(found, [sweep_rows(value, steps) for value, steps in zip(found, decisions)])
+    printed = column_run.parse_figures("\n".join(lines))
+    assert printed["threshold_spread_lsb"] == pytest.approx(0.6e-3 / LSB)
+    assert printed["reversals_code512"] == 4
+    assert printed["reversals_code64"] + printed["reversals_code960"] == 0
+    assert printed["threshold_reversals"] == 4
+
+
+@pytest.mark.parametrize("sweeps", [
+    [sweep_rows(0.0, CLEAN)] * 2,
+    [sweep_rows(0.0, CLEAN), sweep_rows(0.0, CLEAN), []],
+    [sweep_rows(0.0, CLEAN), sweep_rows(0.0, CLEAN), sweep_rows(0.0, [0] * 16)],
+])
+def test_report_with_a_missing_or_flat_sweep_fails(sweeps):
+    with pytest.raises(threshold.ThresholdError):
+        threshold.report((0.0, 0.0, 0.0), sweeps)
 
 
 # strobes read from a run
