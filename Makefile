@@ -8,6 +8,15 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
+# The kit and the tools are checked before anything is built, so that a missing one is named at once
+# and not as a failed command line further down.
+ifneq ($(filter-out clean,$(or $(MAKECMDGOALS),all)),)
+SETUP_FAULT := $(shell PDK_ROOT='$(PDK_ROOT)' PYTHON='$(PYTHON)' scripts/check_setup.sh)
+ifneq ($(SETUP_FAULT),)
+$(error $(SETUP_FAULT))
+endif
+endif
+
 LEAVES := column_load bias_mirror sample_switch dac_array dac_switches_p dac_switches_n comparator
 NETLISTS := $(LEAVES:%=build/schematic/%.spice)
 LOGIC_LIB := build/logic/kusan_logic.so
