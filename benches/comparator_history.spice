@@ -51,9 +51,10 @@ xrest_low_cm065 compare_rest vdd history_cell common=0.65 sign=-1 test={test_res
 .save v(xrest_high_cm065.decision) v(xrest_low_cm065.decision)
 
 .control
-let t_end = 100n + 8*625n
 let t_read_run = 100n + 5*625n + 306n
 let t_read_rest = 100n + 7*625n + 306n
+* Each run ends just past the rest cells' test strobe, the last thing read.
+let t_end = t_read_rest + 10n
 let t_history_run = 100n + 4*625n + 306n
 let t_history_rest = 100n + 306n
 
