@@ -13,8 +13,13 @@ vpix vpix 0 {vpix}
 vdd_bias vdd_bias 0 {vdd}
 
 * power-down through 1 kOhm, released at t_release
+* The decks hold it high while the level replica ramps, which takes a third of the time points with
+* the column idle, and then restore this release. The frames' run starts again from uic, so the
+* column's state after the ramp never reaches them.
 vpd pd_source 0 pwl(0 {vdd} {t_release} {vdd} {t_release+1n} 0)
 rpd pd_source pd 1k
+.csparam vdd_bench = {vdd}
+.csparam t_release_bench = {t_release}
 
 * pixel and column line
 xpixel drive pixel_out vpix 0 pixel_follower

@@ -36,7 +36,10 @@ end
 
 * pixel drive for each column level: a slow ramp on the replica while the column is powered down
 alter @vdrive_replica[pwl] = [ 0 0.6 2u 0.6 12u 2.0 ]
+alter @vpd[pwl] = [ 0 $&vdd_bench 1 $&vdd_bench ]
 tran 20n 12u 0 20n uic
+let pd_released = t_release_bench + 1n
+alter @vpd[pwl] = [ 0 $&vdd_bench $&t_release_bench $&vdd_bench $&pd_released 0 ]
 let reset_drives = vector(8)
 let signal_drives = vector(8)
 let slot = 0

@@ -28,7 +28,10 @@ let levels[3] = 0.259
 
 * pixel drive from the replica
 alter @vdrive_replica[pwl] = [ 0 0.6 2u 0.6 12u 2.0 ]
+alter @vpd[pwl] = [ 0 $&vdd_bench 1 $&vdd_bench ]
 tran 20n 12u 0 20n uic
+let pd_released = t_release_bench + 1n
+alter @vpd[pwl] = [ 0 $&vdd_bench $&t_release_bench $&vdd_bench $&pd_released 0 ]
 meas tran drive_reset find v(drive_replica) when v(col_replica)=$&reset_level
 let drives = vector(4)
 let k = 0

@@ -238,8 +238,8 @@ case is covered but not yet fixed.
        rises by 0.28 to 0.40 LSB from code 64 to 960. A hold-off before the comparator integrates
        took it to 0.08 to 0.10 LSB but was not kept: the offset record lost its timestep in 4 of
        200 samples, and code 511 was skipped at fast_hot (design notes).
-     - threshold bench, rows threshold_spread (pending) and threshold_reversals at every corner;
-       carry rows at every corner
+     - threshold sweeps in the transfer bench, rows threshold_spread (pending) and
+       threshold_reversals at every corner; carry rows at every corner
    * - 24
      - level_shift was met by cancellation at fast_hot: the sampled difference moved by -0.30 mV
        between reset levels of 0.6 and 0.7 V.
@@ -280,14 +280,15 @@ case is covered but not yet fixed.
      - The cost plan did not reach 120 CPU-minutes.
      - high
      - The frame was profiled by phase and by function (design notes). Setting xtrtol=7 saved 22%
-       but read a wrong code at slow_cold and was not kept. The threshold bench and the model's
-       search strobe once a clock in one run a code, at about a third of the cost.
+       but read a wrong code at slow_cold and was not kept. The model's threshold search strobes
+       once a clock in one run a code, at about a third of the cost, and now also gives the
+       threshold rows, so the threshold bench is gone.
      - run_cost (pending)
    * - 30
      - Threshold rows were finer than the simulation's tolerance.
      - high
-     - The threshold bench and the model's search run at reltol=1e-5, and the search checks that
-       the setting is in force.
+     - The model's threshold search, which also gives the threshold rows in the transfer bench,
+       runs at reltol=1e-5 and checks that the setting is in force.
      - threshold rows; tests/test_threshold.py
    * - 31
      - The held kick raises the comparator's common mode to about 0.74 V at slow_cold, and no bench
@@ -319,3 +320,84 @@ case is covered but not yet fixed.
        slow_cold met it too when an initial condition moved its time points. No setting was
        changed (design notes).
      - carry rows at every corner; design notes
+
+Fourth review
+-------------
+
+The column with its whole specification built was read again (netlists, benches, design notes,
+pending list), its clean-clone sign-off run was repeated on an idle machine, and the transfer runs'
+frame waveforms were read for the kick on the held plates. Held-out carry sweeps and mid-level
+frames that no bench runs were simulated. A reading of the plan's next changes against the landed
+design then worked cases through it. Rows marked open are covered by a later part of the plan, not
+yet built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - A half-LSB carry sweep read a code half an LSB wide as one step or as none, so carry_missing
+       passed or failed by where the steps fell. At fast_hot codes 511 and 512 were each about
+       half an LSB wide.
+     - high
+     - The carry bench finds the edges 510|511, 511|512 and 512|513 by bisection to 1/16 LSB
+       after its first pass and prints both widths. The model's drift along each code's path and
+       its linearity over every code at every corner are open.
+     - rows carry_missing, carry_widest and carry_narrowest at every corner; the model's
+       linearity is open
+   * - 36
+     - level_shift stood at its limit at slow_cold, because the held kick slows the floating
+       decision from a 0.70 V reset level.
+     - high
+     - Open: the kick is to be removed at its source.
+     - open; comparator_decision_floating (pending), range_zero from 0.70 V
+   * - 37
+     - Both sides' gate detectors loaded gate_n and nothing loaded gate_p, so N's injection
+       followed the level through its slower edge.
+     - high
+     - The two sides now share one detector, which halves gate_n's extra load. Equal loads and
+       edges on both gates, with the detector buffered from gate_n, are open.
+     - open; row plate_shift at every corner (pending)
+   * - 38
+     - The sign-off was over its CPU bound: 194 CPU-minutes and 31 minutes on an idle machine,
+       253 CPU-minutes on a loaded one.
+     - high
+     - Each measure was priced in simulated clocks first (design notes, "Run time"). The threshold
+       rows come from the transfer bench, the bottom-plate switch cells lost 51 devices, the
+       replica ramp runs with the column powered down and the history runs end at their last
+       strobe.
+     - ``.ci/run`` prints wall and CPU time; run_cost
+   * - 39
+     - A neutralising device of the pair's size would break the input capacitance and range rows.
+     - high
+     - No neutraliser is built. Any cancelling device is to be sized to the charge that the pair
+       takes.
+     - open; comparator_cin_change, range rows
+   * - 40
+     - A precharged tail cannot remove the kick without drawing power or dragging the held plate.
+     - medium
+     - Dropped from the remedies.
+     - none needed
+   * - 41
+     - Even a 5 mV held kick would leave the floating decision at about 270 ns at slow_cold.
+     - medium
+     - Open: the rows are the results, and the hold-off cell's numerical failure is to be traced
+       before it is judged again.
+     - open; threshold rows, comparator_decision_floating (pending)
+   * - 42
+     - The cost plan landed near 165 CPU-minutes, and a machine's speed moves a run's cost by up to
+       1.7 times.
+     - high
+     - Every measure was priced in simulated clocks before it was made, and the time points were
+       judged against tight runs at every corner (design notes, "Run time").
+     - ``.ci/run``; run_cost
+   * - 43
+     - The DAC array would lose its matching in a 20 um strip.
+     - medium
+     - Open: the strip is 40 um wide in the plan, and the array is to be redrawn along it.
+     - open; dac_bit5_excess on the redrawn array
