@@ -1,9 +1,7 @@
-"""Missing and wide codes in half-LSB steps across the major carry, located at each corner first.
+"""Edges of codes 511 and 512 across the major carry, found by bisection after a two-frame first pass.
 
-Run by signoff as the command bench carry, it converts two frames either side of the expected carry,
-interpolates where the code crosses 511.5, and sweeps half-LSB steps centred there. Prints
-carry_centre_mv, first_pass_code_low, first_pass_code_high, carry_missing_codes and carry_widest_lsb.
-Usage: python3 -m kusan.carry [SWEEP_FILE] measures a sweep already written ("slot level_v code valid").
+Run by signoff as the command bench carry. Usage: python3 -m kusan.carry [RECORD_FILE] replays a
+record that a run wrote ("slot level_v code valid", one line a frame) and prints its figures.
 """
 
 import os
@@ -17,9 +15,24 @@ from kusan import column_run
 from kusan.transfer import FULL_SCALE_V, CODES, CodesError, read_frames
 
 LSB_V = FULL_SCALE_V / CODES
-CARRY_CODE = 512
-CROSSING_CODE = CARRY_CODE - 0.5
-STEP_COUNT = 12
+RESOLUTION_V = LSB_V / 16
+CROSSING_CODE = 511.5
+
+# edge j is the lowest level that reads code j or above
+EDGES = (511, 512, 513)
+LOWEST_CODE = EDGES[0] - 1
+HIGHEST_CODE = EDGES[-1]
+STEP_ORDER = (1, 0, 2)
+WINDOW_V = 2 * LSB_V
+FIRST_PASS_FRAMES = 2
+SEARCH_FRAMES = 24
+FRAMES = FIRST_PASS_FRAMES + SEARCH_FRAMES
+
+# Levels closer than TIE_V count as equal, so the deck and this replay agree to the last bit. The
+# deck's echo keeps six digits, so a recorded level is checked to 1 uV (1/400 LSB), well inside the
+# 12 uV of the finest step.
+TIE_V = 1e-12
+LEVEL_MATCH_V = 1e-6
 
 # The typical transfer fit puts the carry at 202.4 mV, and the corners move it from about 199.4 to
 # 203.7 mV, so the first pass reaches 6 mV either side to keep a few mV of margin everywhere.
@@ -27,8 +40,8 @@ EXPECTED_CARRY_V = 0.2024
 FIRST_PASS_OFFSET_V = 6e-3
 
 CARRY_DECK = "benches/carry.spice"
-FRAMES_LINE = ".param frames = 12"
-LEVELS_LINE = "compose differences values "
+FRAMES_LINE = ".param frames = "
+LEVELS_LINE = "compose first_pass values "
 
 
 def first_pass_levels():
@@ -50,42 +63,147 @@ def crossing(frames):
     return low_level + (CROSSING_CODE - low_code) * (high_level - low_level) / (high_code - low_code)
 
 
-def sweep_levels(centre):
-    return centre + (np.arange(STEP_COUNT) - (STEP_COUNT - 1) / 2) * LSB_V / 2
+def edge_name(index):
+    return f"{EDGES[index] - 1}|{EDGES[index]}"
 
 
-def measure(frames):
-    """Codes skipped between the lowest and highest code, and the widest code inside them."""
-    if not all(frame[3] for frame in frames):
-        raise CodesError("a frame of the sweep gave no valid code")
-    ordered = sorted(frames, key=lambda frame: frame[1])
-    levels = np.array([frame[1] for frame in ordered])
-    codes = np.array([frame[2] for frame in ordered])
-    steps = np.diff(levels)
-    if np.any(steps <= 0) or np.ptp(steps) > 0.01 * np.mean(steps):
-        raise CodesError("the sweep's levels are not evenly spaced")
-    if not codes.min() < CARRY_CODE <= codes.max():
-        raise CodesError(f"the sweep reads {codes.min()} to {codes.max()} and misses the carry")
-    step_lsb = float(np.mean(steps)) / LSB_V
+class Search:
+    """Three edges bisected in turn from 2-LSB windows around the first pass's crossing.
 
-    # The first and last codes of the sweep are cut off by its ends, so they have no width.
-    inside = range(codes.min() + 1, codes.max())
-    counts = [int(np.sum(codes == code)) for code in inside]
-    missing = sum(1 for count in counts if count == 0)
-    widest = max(counts, default=0) * step_lsb
-    return {"carry_missing_codes": missing, "carry_widest_lsb": widest}
+    Every frame narrows every edge it tells about, not only the one it steps. A window end counts
+    once a frame has been read there; an edge found beyond an end that no frame has read moves that
+    end out by a window. The deck's control section makes the same choices in the same arithmetic,
+    and replay() checks that it did."""
+
+    def __init__(self, centre):
+        self.low = [centre + (index - 2) * LSB_V for index in range(len(EDGES))]
+        self.high = [centre + index * LSB_V for index in range(len(EDGES))]
+        self.low_read = [False] * len(EDGES)
+        self.high_read = [False] * len(EDGES)
+        self.turn = 0
+        self.codes_read = set()
+        self.steps = 0
+
+    def is_open(self, index):
+        return self.high[index] - self.low[index] > RESOLUTION_V * 1.001
+
+    def next_step(self):
+        """The edge to step next and its level, or None once every edge is closed."""
+        for index in range(len(EDGES)):
+            if not self.is_open(index):
+                if not self.low_read[index]:
+                    self.low[index] -= WINDOW_V
+                if not self.high_read[index]:
+                    self.high[index] += WINDOW_V
+        for offset in range(len(STEP_ORDER)):
+            index = STEP_ORDER[(self.turn + offset) % len(STEP_ORDER)]
+            if self.is_open(index):
+                self.turn = (self.turn + offset + 1) % len(STEP_ORDER)
+                return index, (self.low[index] + self.high[index]) / 2
+        return None
+
+    def record(self, level, code, valid):
+        where = f"{level * 1e3:.4f} mV"
+        if not valid:
+            raise CodesError(f"the frame at {where} gave no valid code")
+        if not LOWEST_CODE <= code <= HIGHEST_CODE:
+            raise CodesError(f"the frame at {where} read {code}, outside {LOWEST_CODE} to {HIGHEST_CODE}")
+        self.steps += 1
+        self.codes_read.add(code)
+        for index, edge in enumerate(EDGES):
+            if code >= edge:
+                if level <= self.low[index] + TIE_V:
+                    if self.low_read[index]:
+                        raise CodesError(self.contradiction(index, where, code, self.low[index]))
+                    self.low[index] = level - WINDOW_V
+                    self.high[index] = level
+                    self.high_read[index] = True
+                elif level <= self.high[index] + TIE_V:
+                    self.high[index] = level
+                    self.high_read[index] = True
+            else:
+                if level >= self.high[index] - TIE_V:
+                    if self.high_read[index]:
+                        raise CodesError(self.contradiction(index, where, code, self.high[index]))
+                    self.high[index] = level + WINDOW_V
+                    self.low[index] = level
+                    self.low_read[index] = True
+                elif level >= self.low[index] - TIE_V:
+                    self.low[index] = level
+                    self.low_read[index] = True
+
+    @staticmethod
+    def contradiction(index, where, code, bound):
+        return (f"code {code} at {where} contradicts the frame at {bound * 1e3:.4f} mV on edge "
+                f"{edge_name(index)}: the code does not rise with the level")
+
+    def edges(self):
+        return [(low + high) / 2 for low, high in zip(self.low, self.high)]
+
+
+def measure(search):
+    """Widths of codes 511 and 512 from the closed edges; a code is missing if never read or its
+    edges cross."""
+    edges = search.edges()
+    widths = [(edges[index + 1] - edges[index]) / LSB_V for index in range(len(EDGES) - 1)]
+    missing = sum(1 for code, width in zip(EDGES[:-1], widths) if width <= 0 or code not in search.codes_read)
+    figures = {"carry_missing_codes": missing, "carry_widest_lsb": max(widths),
+               "carry_narrowest_lsb": min(widths)}
+    for code, width in zip(EDGES[:-1], widths):
+        figures[f"code_{code}_lsb"] = width
+    for index, edge in enumerate(edges):
+        figures[f"edge_{EDGES[index] - 1}_{EDGES[index]}_mv"] = edge * 1e3
+    return figures
+
+
+def replay(frames, first_levels=None):
+    """The search and first-pass crossing that a run's frames record, checked step by step."""
+    first_levels = first_pass_levels() if first_levels is None else first_levels
+    if len(frames) < FIRST_PASS_FRAMES:
+        raise CodesError(f"the run recorded {len(frames)} frames, fewer than the first pass's two")
+    for number, frame in enumerate(frames):
+        if frame[0] != number:
+            raise CodesError(f"frame {number} is recorded as slot {frame[0]}")
+    first = [(frame[0], level) + tuple(frame[2:]) for frame, level in zip(frames, first_levels)]
+    for frame, level in zip(frames, first_levels):
+        if abs(frame[1] - level) > LEVEL_MATCH_V:
+            raise CodesError(f"first-pass frame {frame[0]} was converted at {frame[1] * 1e3:.6f} mV, "
+                             f"not at {level * 1e3:.6f} mV")
+    centre = crossing(first)
+    search = Search(centre)
+    for frame in frames[FIRST_PASS_FRAMES:]:
+        step = search.next_step()
+        if step is None:
+            raise CodesError(f"the run converted frame {frame[0]} after the search had closed")
+        index, level = step
+        if abs(frame[1] - level) > LEVEL_MATCH_V:
+            raise CodesError(f"frame {frame[0]} was converted at {frame[1] * 1e3:.6f} mV, where the search "
+                             f"steps edge {edge_name(index)} to {level * 1e3:.6f} mV")
+        search.record(level, frame[2], frame[3])
+    if search.next_step() is not None:
+        raise CodesError(f"the run ended with the search still open after {search.steps} steps")
+    return centre, search
+
+
+def figures_of(frames):
+    centre, search = replay(frames)
+    first = sorted(frames[:FIRST_PASS_FRAMES], key=lambda frame: frame[1])
+    figures = {"carry_centre_mv": centre * 1e3, "first_pass_code_low": first[0][2],
+               "first_pass_code_high": first[1][2], "carry_frames": len(frames)}
+    figures.update(measure(search))
+    return figures
 
 
 def carry_deck(root, header, netlist, levels):
-    """The carry deck with its frame count and levels rewritten."""
+    """The carry deck with its first-pass levels and frame count written in."""
     deck = column_run.bench_deck(root, CARRY_DECK, header, netlist)
     lines = deck.split("\n")
-    frames_at = [index for index, line in enumerate(lines) if line.strip() == FRAMES_LINE]
+    frames_at = [index for index, line in enumerate(lines) if line.startswith(FRAMES_LINE)]
     levels_at = [index for index, line in enumerate(lines) if line.startswith(LEVELS_LINE)]
     if len(frames_at) != 1 or len(levels_at) != 1:
-        raise column_run.RunError(f"{CARRY_DECK} needs one line '{FRAMES_LINE}' and one starting "
-                                  f"'{LEVELS_LINE}' to set its frames")
-    lines[frames_at[0]] = f".param frames = {len(levels)}"
+        raise column_run.RunError(f"{CARRY_DECK} needs one line starting '{FRAMES_LINE}' and one "
+                                  f"starting '{LEVELS_LINE}'")
+    lines[frames_at[0]] = f"{FRAMES_LINE}{FRAMES}"
     lines[levels_at[0]] = LEVELS_LINE + " ".join(f"{level:.9f}" for level in levels)
     return "\n".join(lines)
 
@@ -95,63 +213,63 @@ def child_cpu_seconds():
     return usage.ru_utime + usage.ru_stime
 
 
-def convert(root, env, name, levels):
-    """Runs the deck at the given levels; returns its frames and the CPU seconds it took."""
-    folder = env["SIGNOFF_DIR"]
-    started = child_cpu_seconds()
-    column_run.run_ngspice(folder, f"{name}.sp", carry_deck(root, env["SIGNOFF_HEADER"],
-                                                             env["SIGNOFF_NETLIST"], levels))
-    seconds = child_cpu_seconds() - started
-    path = os.path.join(folder, f"{name}.txt")
-    shutil.move(os.path.join(folder, "carry.txt"), path)
-    return read_frames(path, count=len(levels)), seconds
+def read_record(path):
+    if not os.path.isfile(path):
+        raise CodesError(f"{path} is missing")
+    with open(path, encoding="ascii") as handle:
+        count = sum(1 for line in handle if line.strip() and not line.lstrip().startswith("*"))
+    return read_frames(path, count=count)
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 def run_bench():
     root = os.getcwd()
     try:
         env = column_run.start(root)
-
-        first_frames, first_seconds = convert(root, env, "carry_first_pass", first_pass_levels())
-        print(f"first pass took {first_seconds:.1f} CPU s")
-        codes = [frame[2] for frame in sorted(first_frames, key=lambda frame: frame[1])]
-        centre = crossing(first_frames)
-
-        sweep_frames, sweep_seconds = convert(root, env, "carry_sweep", sweep_levels(centre))
-        print(f"sweep took {sweep_seconds:.1f} CPU s")
-        figures = measure(sweep_frames)
+        folder = env["SIGNOFF_DIR"]
+        started = child_cpu_seconds()
+        deck = carry_deck(root, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], first_pass_levels())
+        record = os.path.join(folder, "carry.txt")
+        if os.path.exists(record):
+            os.remove(record)
+        try:
+            column_run.run_ngspice(folder, "carry.sp", deck)
+        finally:
+            seconds = child_cpu_seconds() - started
+            print(f"carry run took {seconds:.1f} CPU s")
+        frames = read_record(record)
+        print("slot level_mv code")
+        for frame in frames:
+            print(f"  {frame[0]:2d} {frame[1] * 1e3:.4f} {frame[2]:4d}")
+        figures = figures_of(frames)
     except (OSError, CodesError, column_run.RunError) as error:
         print(f"carry: {error}", file=sys.stderr)
         return 1
-
-    print("slot level_mv code")
-    for frame in sorted(sweep_frames, key=lambda frame: frame[1]):
-        print(f"  {frame[0]:2d} {frame[1] * 1e3:.4f} {frame[2]:4d}")
-    print(f"carry_centre_mv = {centre * 1e3:.6g}")
-    print(f"first_pass_code_low = {codes[0]}")
-    print(f"first_pass_code_high = {codes[1]}")
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    figures["carry_cpu_seconds"] = seconds
+    print_figures(figures)
     return 0
 
 
-def measure_file(path):
+def replay_file(path):
     try:
-        figures = measure(read_frames(path, count=STEP_COUNT))
+        figures = figures_of(read_record(path))
     except (OSError, CodesError) as error:
         print(f"carry: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 
 def main(argv):
     if len(argv) > 2:
-        print("usage: python3 -m kusan.carry [SWEEP_FILE]", file=sys.stderr)
+        print("usage: python3 -m kusan.carry [RECORD_FILE]", file=sys.stderr)
         return 2
     if len(argv) == 2:
-        return measure_file(argv[1])
+        return replay_file(argv[1])
     return run_bench()
 
 

@@ -59,8 +59,9 @@ its worst figure, the curves and the model.
 | range_full_mismatch (own) | at most 1022 | 988 to 998 | five samples at typical | transfer, extracted |
 | dac_bit5_excess (own) | within 0.25 LSB | -0.03 to +0.01 LSB | all four corners | dac_weights, extracted |
 | dac_bit9_excess (own) | within 0.5 LSB | +0.29 to +0.32 LSB | all four corners | dac_weights, extracted |
-| carry_missing (own) | 0 codes | 0 | all four corners | carry, extracted |
-| carry_widest (own) | at most 2 LSB | 1.5 LSB | all four corners | carry, extracted |
+| carry_missing (own) | 0 codes | 0 (half-LSB sweep) | all four corners | carry, extracted |
+| carry_widest (own) | at most 1.5 LSB | not in this run (the sweep read 1.5 LSB against 2 LSB) | all four corners | carry, extracted |
+| carry_narrowest (own) | at least 0.5 LSB | not in this run | all four corners | carry, extracted |
 | threshold_spread (own) | at most 0.25 LSB | 0.28 to 0.40 LSB, unmet after three attempts | all four corners | threshold, extracted |
 | threshold_reversals (own) | 0 | 0 | all four corners | threshold, extracted |
 | plate_shift (own) | within 0.5 LSB | -0.84 to -0.02 LSB, unmet at fast_hot | all four corners | levels, extracted |
@@ -99,7 +100,7 @@ the column's 263 transistors. The CPU time of each bench's runs in the run of fe
 | Bench | Runs | Run seconds | Longest run (s) |
 |---|---|---|---|
 | transfer (19 frames, and the model at the four corners) | 9 | 6006 | 745 |
-| carry (2 + 12 frames) | 4 | 2018 | 564 |
+| carry (half-LSB sweep of 2 + 12 frames in that run, now 2 + 15 bisection frames in one run) | 4 | 2018 | 564 |
 | levels (8 frames) | 4 | 1245 | 350 |
 | comparator_history | 4 | 1087 | 279 |
 | threshold | 4 | 951 | 272 |
@@ -219,7 +220,7 @@ bench, and prints `signoff/pending`.
 | bench/ | bench models (pixel follower, column line, bias generator, level replica), shared bench parts and the logic's Icarus testbenches |
 | benches/ | ngspice decks of the sign-off and leaf benches |
 | layout/ | the Magic Tcl script that draws the DAC array |
-| kusan/ | the column model and its threshold search, the spectral and linearity code, measurement code (transfer fit and agreement, carry sweep, power, standby, logic and flow commands, the kit-rule script, the offset record) |
+| kusan/ | the column model and its threshold search, the spectral and linearity code, measurement code (transfer fit and agreement, carry edge search, power, standby, logic and flow commands, the kit-rule script, the offset record) |
 | doc/ | datasheet with its curves, design review, design notes, crossings, comparator offset and the picture of the array |
 | signoff/ | configurations, the locked limits and the pending list |
 | crossings/ | configuration of the crossing corners, kept out of signoff/ so that CI does not run it |
