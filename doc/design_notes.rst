@@ -650,6 +650,91 @@ pending list until attempt 5, the equal switches three times as wide (under Bott
 after which the carry rows, now judged at every corner, read no missing code and at most 1.5 LSB,
 and transfer_corners at most 1.47 LSB (clean-clone sign-off run).
 
+**Carry edges by bisection.** A half-LSB sweep reads a code half an LSB wide on one step or on
+none, so at fast_hot, where codes 511 and 512 are each about half an LSB wide, carry_missing passed
+or failed by where the steps fell. The carry bench now finds the edges 510|511, 511|512 and 512|513
+themselves. The two-frame first pass at 202.4 +- 6 mV still interpolates where the code crosses
+511.5, and each edge starts in a 2 LSB window around that crossing: 511|512 centred on it, the other
+two 1 LSB lower and higher. The frames then step the three edges in turn, 511|512 first, each to the
+middle of its window, and every code read narrows every edge that it tells about. An edge is closed
+when its window is 1/16 LSB wide, after at most five steps of its own, and its level is the middle
+of that window, so a width is good to 1/16 LSB. An edge found beyond a window end where no frame has been read moves that end out by
+2 LSB. A code outside 510 to 513, a frame without valid or a code that falls as the level rises
+stops the bench with an error. Code 511 or 512 counts as missing when it was never read or its two
+edges meet, and carry_widest (at most 1.5 LSB) and carry_narrowest (at least 0.5 LSB) take the two
+widths.
+
+Each level depends on the code before it, so the deck holds its run after every code (ngspice's
+``stop when``, an ``alter`` of the drive's levels, ``resume``) and pays the start-up and the
+replica's level ramp once. The drive waveform carries every frame's time points from the start,
+because ngspice takes its breakpoints from the waveform that the run began with and misses points
+added later (seen on a small RC deck). With every edge in its first window a corner costs at most
+8.5 + 17 x 16 = 280.5 clocks in one run, against 241 clocks in two runs with two replica ramps for
+the old 2 + 12 frames. The command replays the record with its own copy of the search and fails if
+any frame was converted anywhere else, and a test runs the deck's control section on an ideal
+converter built from behavioural sources to check that both copies agree.
+
+At every corner the bench as it now stands reads the edges below (``signoff sim`` carry, one run a
+corner, schematic leaves and extracted array, reltol=1e-4, commit 03bf7b7). Every window held its
+edge, so no window moved. Code 511 at fast_hot reads 0.4375 LSB against the 0.5 LSB of
+carry_narrowest, and at reltol=1e-5 (the same deck and header in a copy outside signoff) 511|512
+moves down by one step of 1/16 LSB and the widths become 0.375 and 0.5625 LSB, so the row is missed
+at both settings. The four corners took 2423 CPU-seconds in all, against 2018 for the half-LSB sweep
+in the run of fe64954, and the fast_hot run at reltol=1e-5 took 887.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 510|511 (mV)
+     - 511|512 (mV)
+     - 512|513 (mV)
+     - Code 511 (LSB)
+     - Code 512 (LSB)
+     - Frames
+     - CPU (s)
+   * - typical
+     - 201.486
+     - 201.998
+     - 202.389
+     - 1.3125
+     - 1.0
+     - 17
+     - 632
+   * - slow_cold
+     - 203.351
+     - 203.888
+     - 204.327
+     - 1.375
+     - 1.125
+     - 17
+     - 649
+   * - slow_hot
+     - 203.165
+     - 203.678
+     - 204.117
+     - 1.3125
+     - 1.125
+     - 17
+     - 604
+   * - fast_hot
+     - 199.544
+     - 199.715
+     - 199.910
+     - 0.4375
+     - 0.5
+     - 16
+     - 538
+   * - fast_hot, reltol=1e-5
+     - 199.544
+     - 199.690
+     - 199.910
+     - 0.375
+     - 0.5625
+     - 16
+     - 887
+
+
 **Model agreement, four attempts before it was met.** Attempt 1 took the comparator's offset from
 its own bench (inputs through 3 kOhm from ideal sources) and read 2.70 LSB RMS against the
 transistors (``signoff sim`` agreement, typical): model minus transistor went from -3 at the lowest
