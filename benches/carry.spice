@@ -55,8 +55,11 @@ let points = vector(4 + frames*8)
 
 * pixel drive for each column level: a slow ramp on the replica while the column is powered down
 alter @vdrive_replica[pwl] = [ 0 0.6 2u 0.6 12u 2.0 ]
+alter @vpd[pwl] = [ 0 $&vdd_bench 1 $&vdd_bench ]
 tran 20n 12u 0 20n uic
 set replica_plot = $curplot
+let pd_released = t_release_bench + 1n
+alter @vpd[pwl] = [ 0 $&vdd_bench $&t_release_bench $&vdd_bench $&pd_released 0 ]
 meas tran drive_reset find v(drive_replica) when v(col_replica)=$&reset_level
 let target = reset_level - first_pass[0]
 meas tran drive_first find v(drive_replica) when v(col_replica)=$&target
