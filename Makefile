@@ -8,7 +8,7 @@ PYTHON ?= python3
 PYTHON_EXE ?= $(PYTHON)
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
-LEAVES := column_load bias_mirror sample_switch dac_array dac_switches_p dac_switches_n comparator
+LEAVES := column_load bias_mirror sample_switch dac_array dac_switches_p dac_switches_n gate_detector comparator
 NETLISTS := $(LEAVES:%=build/schematic/%.spice)
 LOGIC_LIB := build/logic/kusan_logic.so
 MAPPED := build/logic/sar_control_mapped.v build/logic/cells_sim.v
@@ -63,6 +63,9 @@ xschem/dac_array.sch: scripts/write_dac_array.py
 
 xschem/dac_switches_%.sch: scripts/write_dac_switches.py
 	$(PYTHON) scripts/write_dac_switches.py $* > $@.tmp && mv $@.tmp $@
+
+xschem/gate_detector.sch: scripts/write_dac_switches.py
+	$(PYTHON) scripts/write_dac_switches.py detector > $@.tmp && mv $@.tmp $@
 
 # vlnggen names its library after a .v source only, so from .sv files it writes ".so"
 $(LOGIC_LIB): rtl/kusan_logic.sv rtl/sar_control.sv

@@ -35,8 +35,7 @@ vdrive_replica drive_replica 0 pwl(0 0.6 2u 0.6 12u 2.0)
 xreplica drive_replica col_replica vdd_replica vpix_replica 0 level_replica
 
 * Benches that start from an operating point (standby) can find the comparator's SR latch at its
-* metastable point, where the logic's input bridge never settles, and the interlock detectors halfway
-* through their slow release. Both start from their power-down state instead.
+* metastable point, where the logic's input bridge never settles, and the gate detector halfway
+* through its slow release. Both start from their power-down state instead.
 .nodeset v(xcolumn.xcore.xcomparator.q)=0 v(xcolumn.xcore.xcomparator.qb)={vdd}
-.nodeset v(xcolumn.xcore.xswitchp.gate_low)={vdd} v(xcolumn.xcore.xswitchp.gate_on)=0
-.nodeset v(xcolumn.xcore.xswitchn.gate_low)={vdd} v(xcolumn.xcore.xswitchn.gate_on)=0
+.nodeset v(xcolumn.xcore.xdetector.gate_low)={vdd} v(xcolumn.xcore.xdetector.gate_on)=0

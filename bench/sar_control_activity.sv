@@ -18,12 +18,17 @@ module sar_control_activity;
   logic       ready;
   logic       valid;
   logic [9:0] code;
+  logic       gate_off;
+  logic [9:0] dac;
   logic [9:0] targets [4];
   int         frame = 0;
   string      vcd_file;
   int         target;
 
   sar_control control (.*);
+
+  // gate detector: N's gate off 20 ns after sample_n falls
+  assign #(20, 0) gate_off = !sample_n;
 
   bit standby = 1'b0;
 

@@ -14,6 +14,8 @@ module sar_control_check;
   localparam int CYCLE_LIMIT = 12000;
   localparam int PRINT_LIMIT = 1000;
   localparam int DIRECTED_COUNT = 20;
+  // gate detector: reports N's gate off this long after sample_n falls, and on at once
+  localparam real DETECT_NS = 20.0;
 
   logic       clk = 1'b0;
   logic       pd;
@@ -26,8 +28,12 @@ module sar_control_check;
   logic       ready;
   logic       valid;
   logic [9:0] code;
+  logic       gate_off;
+  logic [9:0] dac;
 
   sar_control control (.*);
+
+  assign #(DETECT_NS, 0) gate_off = !sample_n;
 
   always #(CLOCK_NS / 2) clk = !clk;
 
@@ -122,6 +128,12 @@ module sar_control_check;
     if (code !== expected[9:0]) fail($sformatf("%s: code is %0d (%b), expected %0d", place, code, code, expected));
   endtask
 
+  // The DAC shows the register once N's gate is off, and the pedestal while N tracks.
+  task automatic expect_dac(int expected, string place);
+    checks++;
+    if (dac !== expected[9:0]) fail($sformatf("%s: dac is %0d (%b), expected %0d", place, dac, dac, expected));
+  endtask
+
   function automatic int trial_code(int target, int clock);
     int trial_bit = 14 - clock;
     return ((target >> (trial_bit + 1)) << (trial_bit + 1)) | (1 << trial_bit);
@@ -144,14 +156,24 @@ module sar_control_check;
         expect_bit("compare", compare, 1'b0, place);
         expect_bit("valid", valid, have_result, place);
         expect_code(have_result ? result : 0, place);
+        // Before ready, sample_n's rise is left to the synchroniser, so the DAC follows it.
+        if (edges >= READY_EDGE || sample_n === 1'b1) expect_dac(PEDESTAL, place);
+        else expect_dac(have_result ? result : 0, place);
       end else begin
         expect_bit("sample_p", sample_p, clock_index == 1 || (clock_index == 2 && high_half), place);
         expect_bit("sample_n", sample_n, clock_index >= 1 && clock_index <= 4, place);
         expect_bit("compare", compare, clock_index >= 5 && clock_index <= 14 && !high_half, place);
         expect_bit("valid", valid, clock_index == LAST_CLOCK, place);
-        if (clock_index < 5) expect_code(PEDESTAL, place);
-        else if (clock_index < LAST_CLOCK) expect_code(trial_code(level, clock_index), place);
-        else expect_code(level, place);
+        if (clock_index < 5) begin
+          expect_code(PEDESTAL, place);
+          expect_dac(PEDESTAL, place);
+        end else if (clock_index < LAST_CLOCK) begin
+          expect_code(trial_code(level, clock_index), place);
+          expect_dac(trial_code(level, clock_index), place);
+        end else begin
+          expect_code(level, place);
+          expect_dac(level, place);
+        end
       end
     end
   endtask
@@ -164,6 +186,7 @@ module sar_control_check;
     expect_bit("ready", ready, 1'b0, place);
     expect_bit("valid", valid, 1'b0, place);
     expect_code(0, place);
+    expect_dac(0, place);
   endtask
 
   always @(posedge clk) #(CLOCK_NS / 4) if (!finished) check_outputs(1'b1);
@@ -176,6 +199,17 @@ module sar_control_check;
     if (compare === 1'b1 && (clk !== 1'b0 || pd !== 1'b0 || clock_index < 5 || clock_index > 14)) begin
       checks++;
       fail($sformatf("%s: compare strobed outside the low half of a trial clock", where(clk)));
+    end
+  end
+
+  // The DAC may leave the pedestal only once the detector reports N's gate off, which every change
+  // of either is checked against. Zero-width steps inside one time step are left alone, as above.
+  always @(dac or gate_off) begin
+    #0.01;
+    if (!finished && pd === 1'b0 && gate_off !== 1'b1) begin
+      checks++;
+      if (dac !== PEDESTAL[9:0])
+        fail($sformatf("%s: dac is %0d with N's gate not yet off", where(clk), dac));
     end
   end
 

@@ -4,7 +4,8 @@
 module sar_control_reset;
 
   localparam real CLOCK_NS = 625.0;
-  localparam int  OUTPUT_BITS = 16;
+  localparam int  OUTPUT_BITS = 26;
+  localparam real DETECT_NS = 20.0;
 
   logic       clk = 1'b0;
   logic       pd;
@@ -17,8 +18,13 @@ module sar_control_reset;
   logic       ready;
   logic       valid;
   logic [9:0] code;
+  logic       gate_off;
+  logic [9:0] dac;
 
   sar_control control (.*);
+
+  // gate detector on N's sampling gate
+  assign #(DETECT_NS, 0) gate_off = !sample_n;
 
   bit clock_on = 1'b0;
 
@@ -28,17 +34,17 @@ module sar_control_reset;
   logic [OUTPUT_BITS - 1:0] unknown = '0;
   int                       checks = 0;
 
-  assign outputs = {sample_p, sample_n, compare, bias_on, ready, valid, code};
+  assign outputs = {sample_p, sample_n, compare, bias_on, ready, valid, code, dac};
 
   function automatic string bit_name(int index);
     case (index)
-      15: return "sample_p";
-      14: return "sample_n";
-      13: return "compare";
-      12: return "bias_on";
-      11: return "ready";
-      10: return "valid";
-      default: return $sformatf("code[%0d]", index);
+      25: return "sample_p";
+      24: return "sample_n";
+      23: return "compare";
+      22: return "bias_on";
+      21: return "ready";
+      20: return "valid";
+      default: return index >= 10 ? $sformatf("code[%0d]", index - 10) : $sformatf("dac[%0d]", index);
     endcase
   endfunction
 

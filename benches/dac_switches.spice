@@ -1,6 +1,6 @@
-DAC bottom-plate switches, both sides, interlock and settling
+DAC bottom-plate switches, both sides, with the gate detector and the logic's pedestal hold
 
-.param t_clock=625n t_edge=1n t_start=1u cu=20.6f r_source=1k
+.param t_clock=625n t_edge=1n t_start=1u cu=20.6f
 .param t_gate_rise={t_start+12*t_clock} t_end={t_start+15*t_clock}
 
 * supplies and references, one pair per side
@@ -25,34 +25,30 @@ xgate_n gate sample vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 m=1
 xgate_p gate sample vdd_gate vdd_gate sg13_lv_pmos w=0.6u l=0.3u ng=1 m=1
 cgate gate vss 10f
 
-* bits, set one per clock from bit9, then bit9 and bit8 dropped
-vbit9 bit9_source 0 pwl(0 0 {t_start} 0 {t_start+t_edge} {vdd}
+* register bits, set one per clock from bit9, then bit9 and bit8 dropped
+vcode9 code9 0 pwl(0 0 {t_start} 0 {t_start+t_edge} {vdd}
 + {t_start+10*t_clock} {vdd} {t_start+10*t_clock+t_edge} 0)
-vbit8 bit8_source 0 pwl(0 0 {t_start+1*t_clock} 0 {t_start+1*t_clock+t_edge} {vdd}
+vcode8 code8 0 pwl(0 0 {t_start+1*t_clock} 0 {t_start+1*t_clock+t_edge} {vdd}
 + {t_start+11*t_clock} {vdd} {t_start+11*t_clock+t_edge} 0)
-vbit7 bit7_source 0 pwl(0 0 {t_start+2*t_clock} 0 {t_start+2*t_clock+t_edge} {vdd})
-vbit6 bit6_source 0 pwl(0 0 {t_start+3*t_clock} 0 {t_start+3*t_clock+t_edge} {vdd})
-vbit5 bit5_source 0 pwl(0 0 {t_start+4*t_clock} 0 {t_start+4*t_clock+t_edge} {vdd})
-vbit4 bit4_source 0 pwl(0 0 {t_start+5*t_clock} 0 {t_start+5*t_clock+t_edge} {vdd})
-vbit3 bit3_source 0 pwl(0 0 {t_start+6*t_clock} 0 {t_start+6*t_clock+t_edge} {vdd})
-vbit2 bit2_source 0 pwl(0 0 {t_start+7*t_clock} 0 {t_start+7*t_clock+t_edge} {vdd})
-vbit1 bit1_source 0 pwl(0 0 {t_start+8*t_clock} 0 {t_start+8*t_clock+t_edge} {vdd})
-vbit0 bit0_source 0 pwl(0 0 {t_start+9*t_clock} 0 {t_start+9*t_clock+t_edge} {vdd})
-rbit9 bit9_source bit9 {r_source}
-rbit8 bit8_source bit8 {r_source}
-rbit7 bit7_source bit7 {r_source}
-rbit6 bit6_source bit6 {r_source}
-rbit5 bit5_source bit5 {r_source}
-rbit4 bit4_source bit4 {r_source}
-rbit3 bit3_source bit3 {r_source}
-rbit2 bit2_source bit2 {r_source}
-rbit1 bit1_source bit1 {r_source}
-rbit0 bit0_source bit0 {r_source}
+vcode7 code7 0 pwl(0 0 {t_start+2*t_clock} 0 {t_start+2*t_clock+t_edge} {vdd})
+vcode6 code6 0 pwl(0 0 {t_start+3*t_clock} 0 {t_start+3*t_clock+t_edge} {vdd})
+vcode5 code5 0 pwl(0 0 {t_start+4*t_clock} 0 {t_start+4*t_clock+t_edge} {vdd})
+vcode4 code4 0 pwl(0 0 {t_start+5*t_clock} 0 {t_start+5*t_clock+t_edge} {vdd})
+vcode3 code3 0 pwl(0 0 {t_start+6*t_clock} 0 {t_start+6*t_clock+t_edge} {vdd})
+vcode2 code2 0 pwl(0 0 {t_start+7*t_clock} 0 {t_start+7*t_clock+t_edge} {vdd})
+vcode1 code1 0 pwl(0 0 {t_start+8*t_clock} 0 {t_start+8*t_clock+t_edge} {vdd})
+vcode0 code0 0 pwl(0 0 {t_start+9*t_clock} 0 {t_start+9*t_clock+t_edge} {vdd})
+
+* DAC bits through the logic's hold on the detector
+.include bench/pedestal_hold.spice
+xhold code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 gate_off
++ bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 pedestal_hold
 
 * devices under test
-xp bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 gate
+xdetector gate gate_off vdd vss gate_detector
+xp bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0
 + p9 p8 p7 p6 p5 p4 p3 p2 p1 p0 refp_p refn_p vdd vss dac_switches_p
-xn bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0 gate
+xn bit9 bit8 bit7 bit6 bit5 bit4 bit3 bit2 bit1 bit0
 + n9 n8 n7 n6 n5 n4 n3 n2 n1 n0 refp_n refn_n vdd vss dac_switches_n
 
 * DAC bottom plates, units plus 10% plate parasitic

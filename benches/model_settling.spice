@@ -28,7 +28,7 @@ xreplica drive_replica col_replica vdd vpix 0 level_replica
 * trial, and the top node is read at the strobe, half a clock later.
 vbit bit_source 0 pwl(0 0 1u 0 1.0003u {vdd})
 vlow low 0 {0+0}
-xswitches bit_source low low low low low low low low low low
+xswitches bit_source low low low low low low low low low
 + plate9 plate8 plate7 plate6 plate5 plate4 plate3 plate2 plate1 plate0 vrefp vrefn vdd 0 dac_switches_p
 xplates top ltop mn_idle ln_idle plate9 plate8 plate7 plate6 plate5 plate4 plate3 plate2 plate1 plate0
 + zero zero zero zero zero zero zero zero zero zero 0 dac_array
@@ -37,9 +37,6 @@ rtop top 0 1T
 rltop ltop 0 1T
 rmn_idle mn_idle 0 1T
 rln_idle ln_idle 0 1T
-
-* The runs start from uic, so the interlock starts released, as in the column's own decks.
-.ic v(xswitches.gate_low)={vdd} v(xswitches.gate_on)=0
 
 .save v(mn) v(col) v(top) v(col_replica) v(drive_replica)
 

@@ -1,8 +1,8 @@
 Comparator threshold on the column's own loads, at one DAC code
 
 * The cell samples the reset level on P and the signal level on N with the array, both switch
-* cells, the sampling switches, the references and the column line in place, and moves its plates
-* from the pedestal to its code on the edge that opens N. A run holds one cell, so that in a
+* cells, the gate detector, the sampling switches, the references and the column line in place, and
+* moves its plates from the pedestal to its code once N's gate is off. A run holds one cell, so that in a
 * mismatch sample every code is searched on the same draw of the column, behind its own share of
 * the reference network. The comparator is then strobed once a
 * clock, as in the column, for as many strobes as kusan.threshold asks for.
@@ -20,8 +20,9 @@ Comparator threshold on the column's own loads, at one DAC code
 vdd vdd 0 {vdd}
 .include bench/references.spice
 .include bench/column_line.spice
+.include bench/pedestal_hold.spice
 
-.param reset_level=0.65 pedestal=24
+.param reset_level=0.65
 .func bit(value, place) {floor(value/place) - 2*floor(value/(2*place))}
 .param t_p=0.6u t_transfer=0.7u t_n=1u t_first={1u+312n} period=625n evaluation=312.5n
 
@@ -54,20 +55,24 @@ xline col_near col 0 column_line
 xsample col mp lp mn ln sample_p_source sample_n_source gate_p gate_n vdd 0 sample_switch
 xarray mp lp mn ln bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0
 + bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 0 dac_array
-* bits hold the pedestal until the edge that opens N, then take the cell's code
-vb9 b9 0 pwl(0 {vdd*bit(pedestal,512)} {t_n} {vdd*bit(pedestal,512)} {t_n+0.3n} {vdd*bit(code,512)})
-vb8 b8 0 pwl(0 {vdd*bit(pedestal,256)} {t_n} {vdd*bit(pedestal,256)} {t_n+0.3n} {vdd*bit(code,256)})
-vb7 b7 0 pwl(0 {vdd*bit(pedestal,128)} {t_n} {vdd*bit(pedestal,128)} {t_n+0.3n} {vdd*bit(code,128)})
-vb6 b6 0 pwl(0 {vdd*bit(pedestal,64)} {t_n} {vdd*bit(pedestal,64)} {t_n+0.3n} {vdd*bit(code,64)})
-vb5 b5 0 pwl(0 {vdd*bit(pedestal,32)} {t_n} {vdd*bit(pedestal,32)} {t_n+0.3n} {vdd*bit(code,32)})
-vb4 b4 0 pwl(0 {vdd*bit(pedestal,16)} {t_n} {vdd*bit(pedestal,16)} {t_n+0.3n} {vdd*bit(code,16)})
-vb3 b3 0 pwl(0 {vdd*bit(pedestal,8)} {t_n} {vdd*bit(pedestal,8)} {t_n+0.3n} {vdd*bit(code,8)})
-vb2 b2 0 pwl(0 {vdd*bit(pedestal,4)} {t_n} {vdd*bit(pedestal,4)} {t_n+0.3n} {vdd*bit(code,4)})
-vb1 b1 0 pwl(0 {vdd*bit(pedestal,2)} {t_n} {vdd*bit(pedestal,2)} {t_n+0.3n} {vdd*bit(code,2)})
-vb0 b0 0 pwl(0 {vdd*bit(pedestal,1)} {t_n} {vdd*bit(pedestal,1)} {t_n+0.3n} {vdd*bit(code,1)})
-xswitchp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 gate_n
+* The register holds the cell's code from the edge that opens N, and the bits follow it through
+* the logic's hold once the detector reports N's gate off, as in the column.
+vc9 code9 0 {vdd*bit(code,512)}
+vc8 code8 0 {vdd*bit(code,256)}
+vc7 code7 0 {vdd*bit(code,128)}
+vc6 code6 0 {vdd*bit(code,64)}
+vc5 code5 0 {vdd*bit(code,32)}
+vc4 code4 0 {vdd*bit(code,16)}
+vc3 code3 0 {vdd*bit(code,8)}
+vc2 code2 0 {vdd*bit(code,4)}
+vc1 code1 0 {vdd*bit(code,2)}
+vc0 code0 0 {vdd*bit(code,1)}
+xdetector gate_n gate_off vdd 0 gate_detector
+xhold code9 code8 code7 code6 code5 code4 code3 code2 code1 code0 gate_off
++ b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 pedestal_hold
+xswitchp b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
 + bp9 bp8 bp7 bp6 bp5 bp4 bp3 bp2 bp1 bp0 vrefp vrefn vdd 0 dac_switches_p
-xswitchn b9 b8 b7 b6 b5 b4 b3 b2 b1 b0 gate_n
+xswitchn b9 b8 b7 b6 b5 b4 b3 b2 b1 b0
 + bn9 bn8 bn7 bn6 bn5 bn4 bn3 bn2 bn1 bn0 vrefp vrefn vdd 0 dac_switches_n
 
 * The target input difference is kept in millivolts on a 1 F node, so that vntol does not round
@@ -98,8 +103,8 @@ xcomparator input_p input_n compare_source decision vdd 0 comparator
 xcell sample_p_source sample_n_source compare_source step_window track_window vrefp vrefn vdd
 + threshold_cell code={cell_code} level={cell_level}
 
-* The runs start from uic, so each interlock starts released, as in the column's own decks.
-.ic v(xcell.xswitchp.gate_low)={vdd} v(xcell.xswitchp.gate_on)=0 v(xcell.xswitchn.gate_low)={vdd} v(xcell.xswitchn.gate_on)=0
+* The runs start from uic, so the detector starts released, as in the column's own decks.
+.ic v(xcell.xdetector.gate_low)={vdd} v(xcell.xdetector.gate_on)=0
 .ic v(xcell.shift)=0 v(xcell.target)=0
 
 .save v(vdd) v(xcell.decision) v(xcell.input_p) v(xcell.input_n)

@@ -25,18 +25,17 @@ vdrive drive 0 pwl(0 1.2 1 1.2)
 * plates leaked high during a long power-down
 .ic v(xcolumn.xcore.mp)=1.1 v(xcolumn.xcore.lp)=1.1 v(xcolumn.xcore.mn)=1.1 v(xcolumn.xcore.ln)=1.1
 
-* The detectors' weak pull-up stacks sit at vdd in every state, since no current flows through them
+* The detector's weak pull-up stack sits at vdd in every state, since no current flows through it
 * once gate_low has settled. Started at 0 V under uic, their inner nodes swung to -2.3 V and the run
 * lost its timestep 51 ns in at slow_cold. The other whole-column decks still start them at 0 V: with
 * this initial condition the carry deck at slow_cold moved its time points onto the lost timestep of
 * a late frame that the design notes describe, so it stays with this deck until that is found.
-.ic v(xcolumn.xcore.xswitchp.detect_load)={vdd} v(xcolumn.xcore.xswitchp.detect_stack1)={vdd}
-+ v(xcolumn.xcore.xswitchp.detect_stack2)={vdd} v(xcolumn.xcore.xswitchp.detect_stack3)={vdd}
-.ic v(xcolumn.xcore.xswitchn.detect_load)={vdd} v(xcolumn.xcore.xswitchn.detect_stack1)={vdd}
-+ v(xcolumn.xcore.xswitchn.detect_stack2)={vdd} v(xcolumn.xcore.xswitchn.detect_stack3)={vdd}
+.ic v(xcolumn.xcore.xdetector.detect_load)={vdd} v(xcolumn.xcore.xdetector.detect_stack1)={vdd}
++ v(xcolumn.xcore.xdetector.detect_stack2)={vdd} v(xcolumn.xcore.xdetector.detect_stack3)={vdd}
 
 .save v(vdd) v(code9) v(code8) v(code7) v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(valid) v(col) v(col_replica) v(drive_replica)
++ v(xcolumn.xcore.gate_p) v(xcolumn.xcore.gate_n) v(xcolumn.xcore.bn9) v(vrefn)
 
 .control
 let tclk = 625n
@@ -77,6 +76,26 @@ let tstop = t_second + 16*tclk
 * tstop lives in the replica's plot, so the check after the transient reads a copy of its value
 set stop_s = "$&tstop"
 tran 1n $&tstop 0 5n uic
+
+* guards in the first frame after release, timed as in the transfer bench
+let t_gate_p = -1
+let t_gate_n = -1
+let t_plate_n = -1
+let t_transfer = t_first + 3*tclk
+let t_window = t_first + tclk
+meas tran t_gate_p when v(xcolumn.xcore.gate_p)=0.2 fall=1 from=$&t_window
+let t_window = t_first + 4.5*tclk
+meas tran t_gate_n when v(xcolumn.xcore.gate_n)=0.2 fall=1 from=$&t_window
+let plate_n9 = v(xcolumn.xcore.bn9) - v(vrefn)
+meas tran t_plate_n when plate_n9=0.001 rise=1 from=$&t_window
+if t_gate_p < 0 | t_gate_n < 0 | t_plate_n < 0
+  echo "error: a gate or the b9 plate never crossed in the first frame, so no guard is printed"
+else
+  let guard_p = (t_transfer - t_gate_p)*1e9
+  let guard_n = (t_plate_n - t_gate_n)*1e9
+  echo "guard_p_ns = $&guard_p"
+  echo "guard_n_ns = $&guard_n"
+end
 
 * codes in both output slots
 let half = vecmax(v(vdd))/2

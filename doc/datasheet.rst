@@ -29,11 +29,11 @@ Block diagram
                       |            dac_array P half              dac_array N half
                 bias_mirror              | bottom plates               | bottom plates
                 ibias, pd          dac_switches_p               dac_switches_n
-                                         | (vrefp/vrefn, interlock)    |
+                                         | (vrefp/vrefn)               |
                                          +--> comparator (+)  (-) <----+
                                                 StrongARM, SR latch
                                                      |
-                                           sar_control (SystemVerilog)
+                                           sar_control (SystemVerilog) <-- gate_off <-- gate_detector (N's gate)
                                                      +--> code[9:0], valid
 
 Each half of the DAC has an MSB half of 1, 2, 4, 8 and 16 units and an LSB half of the same,

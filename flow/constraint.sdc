@@ -24,5 +24,11 @@ set_output_delay -min 0.0 -clock clk [all_outputs]
 set_input_delay 0.0 -clock clk [get_ports pd]
 set_false_path -from [get_ports pd]
 
+# gate_off comes from the analog gate detector, unclocked, and releases the DAC bits through
+# gates alone. Each ns on this path is taken from the first trial's settling, so it gets 5 ns.
+# OpenSTA takes the outputs' own output delay out of a max delay to them, so it is added back.
+set_input_delay 0.0 -clock clk [get_ports gate_off]
+set_max_delay [expr {0.2 * $clk_period + 5.0}] -from [get_ports gate_off] -to [get_ports {dac[*]}]
+
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

@@ -1,28 +1,31 @@
 // SAR conversion and power sequencing for one column.
 // A frame is sixteen clocks: clear, sample the reset level on P, sample the signal level on N,
 // ten bit trials and an output slot. The comparator is strobed in the low half of each trial clock
-// and its decision is taken on the next rising edge. pd stops everything at once, and its release
-// walks through a two-flop synchroniser and a short warm-up count before a frame is accepted.
+// and its decision is taken on the next rising edge. The DAC bits show the pedestal until the gate
+// detector reports N's sampling gate off, and the register after that. pd stops everything at
+// once, and its release walks through a two-flop synchroniser and a short warm-up count.
 module sar_control (
   input  logic       clk,
   input  logic       pd,
   input  logic       start,
   input  logic       decision,
+  input  logic       gate_off,
   output logic       sample_p,
   output logic       sample_n,
   output logic       compare,
   output logic       bias_on,
   output logic       ready,
   output logic       valid,
-  output logic [9:0] code
+  output logic [9:0] code,
+  output logic [9:0] dac
 );
 
   localparam logic [3:0] LAST_CLOCK = 4'd15;
   localparam logic [3:0] FIRST_TRIAL = 4'd5;
   localparam logic [3:0] LAST_TRIAL = 4'd14;
   localparam logic [2:0] WARM_COUNT = 3'd5;
-  // The bottom-plate switches hold this code while a side samples, so the register starts from it
-  // and nothing moves when the sampling gate opens.
+  // The DAC holds this code while a side samples, and the register starts from it, so nothing
+  // moves when N's sampling gate opens.
   localparam logic [9:0] PEDESTAL = 10'd24;
 
   logic [1:0] release_sync;
@@ -123,6 +126,13 @@ module sar_control (
   end
 
   assign sample_p = sample_n && !hold_p;
+
+  // DAC bits
+  // gate_off comes from the analog gate detector on N's sampling gate, so this path is
+  // combinational and timed by its own max delay. N's gate is on whenever P's is, so holding
+  // while N tracks or its gate is not yet off keeps every plate still while its top plate is
+  // connected. In power-down the plates park at code 0.
+  assign dac = pd ? '0 : (sample_n || !gate_off) ? PEDESTAL : code;
 
   // comparator strobe, low half of each trial clock
   assign compare = busy && phase >= FIRST_TRIAL && phase <= LAST_TRIAL && !clk;

@@ -17,11 +17,11 @@ column under a shared clock, reference and bias.
                    |            dac_array P half              dac_array N half
              bias_mirror              | bottom plates               | bottom plates
              ibias, pd          dac_switches_p               dac_switches_n
-                                      | (vrefp/vrefn, interlock)    |
+                                      | (vrefp/vrefn)               |
                                       +--> comparator (+)  (-) <----+
                                              StrongARM, SR latch
                                                   |
-                                      sar_control (SystemVerilog, d_cosim)
+                                      sar_control (SystemVerilog, d_cosim) <-- gate_off <-- gate_detector (N's gate)
                                                   +--> code[9:0], valid
 ```
 
@@ -134,15 +134,21 @@ clock 0. With start held high, frames run back to back at 100 kS/s. While idle, 
 connected so the top plates follow the column.
 
 A set bit moves a P bottom plate from vrefp to vrefn and an N bottom plate from vrefn to vrefp. While
-a side samples, its bottom-plate switches hold the pedestal code p = 24 (bits 4 and 3 set), and the
+a side samples, its bottom plates sit at the pedestal code p = 24 (bits 4 and 3 set), and the
 SAR register starts every frame from the same code, so the comparator sees
 (VR - VS) - 2 a VREF (k - p) / 1024, where a is the DAC's share of its top-node capacitance. A zero
 difference therefore reads about 24, clear of the bottom code by 4.5 sigma of the comparator's offset,
-and vrefp = 0.232 V puts 0.40 V about 30 codes below the top. Each side's bottom plates keep the
-pedestal until N's sampling gate has crossed off, so no plate moves while its top plate is still
-connected to the column, and P's first step cannot disturb the references while N's switch is still
-closing. Both switches of a bit are the same width, so the comparator's kick at each strobe meets
-the same path to either reference.
+and vrefp = 0.232 V puts 0.40 V about 30 codes below the top.
+
+sar_control drives the DAC bits apart from its code port. They show the pedestal while N tracks and
+until gate_detector, a small cell on N's sampling gate, reports the gate below about 0.3 V (gate_off,
+through an input bridge), and the register after that. Both sides take the same bits, and N's gate
+is on whenever P's is, so no plate moves while its top plate is still connected to the column, and
+P's first step cannot disturb the references while N's switch is still closing. Each bit of each
+side is two inverters and two switches. The inverters are skewed so that a switch's gate falls
+before the other one's rises (break before make). Both switches of a bit are the same width, so
+the comparator's kick at each strobe meets the same path to either reference. In power-down the
+bits park at code 0.
 
 pd opens every sampling switch, turns the load off, opens the ibias input and grounds the mirror
 gates. Its release passes a two-flop synchroniser, and ready rises on the seventh rising edge, so a
@@ -167,9 +173,11 @@ The logic bench runs two Icarus testbenches on rtl/sar_control.sv and on the map
 kit's cell models. The self-checking bench converts 295 frames against a behavioural comparator that
 decides 250 ns after each strobe: the ends of the range, the pedestal, the major carry and 240
 fixed-seed random levels. It checks every output against the frame table in the middle of each half
-clock, and asserts pd in each half of every clock of a frame. The reset test holds pd with the clock
-stopped and then running, releases it, and counts the output bits that are ever x or z before a
-start.
+clock, and asserts pd in each half of every clock of a frame. A model of the gate detector raises
+gate_off 20 ns after sample_n falls and drops it when sample_n rises, and at every change of gate_off
+or of the DAC bits the bench checks that the bits still show the pedestal until gate_off is high.
+The reset test holds pd with the clock stopped and then running, releases it, and counts the output
+bits that are ever x or z before a start.
 
 ## Ports
 
@@ -183,6 +191,20 @@ start.
 | start | in | frame request, sampled on the rising edge |
 | pd | in | power-down, asynchronous, active high |
 | code[9:0], valid | out | result, valid in the output slot |
+
+Inside the column, sar_control runs in d_cosim behind XSPICE bridges, and every logic output that
+enters an analog leaf drives a transistor inverter there.
+
+| sar_control port | Direction | Description |
+|---|---|---|
+| clk, pd, start | in | the column's own pins |
+| decision | in | comparator output, taken on the rising edge after each strobe |
+| gate_off | in | from gate_detector, high once N's sampling gate is below about 0.3 V |
+| sample_p, sample_n | out | sampling switch drivers |
+| compare, bias_on | out | comparator strobe, bias and load enable |
+| dac[9:0] | out | DAC bits to both switch cells: the pedestal while sample_n is high or gate_off low, then the register, and 0 in power-down |
+| code[9:0], valid | out | the SAR register and the output slot, to the column's pins |
+| ready | out | high once a frame can start, not taken out of the column |
 
 ## Building and testing
 
@@ -212,7 +234,7 @@ bench, and prints `signoff/pending`.
 
 | Folder | Contents |
 |---|---|
-| xschem/ | leaf cells (dac_array.sch, dac_switches_p.sch and dac_switches_n.sch are typed out by scripts/) |
+| xschem/ | leaf cells (dac_array.sch, dac_switches_p.sch, dac_switches_n.sch and gate_detector.sch are typed out by scripts/) |
 | spice/ | kusan_column_core (leaves wired by hand) and kusan_column (with the logic in d_cosim) |
 | rtl/ | sar_control and its cosimulation wrapper |
 | flow/ | configuration, constraints and script that take sar_control through the stock OpenROAD flow |
