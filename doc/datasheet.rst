@@ -110,8 +110,9 @@ A frame is sixteen clocks of 625 ns, counted from the rising edge that accepts s
      - output slot: valid is high and code holds the result
 
 With start held high, frames run back to back. While idle, both halves follow the column, so a
-frame never starts from a stale level. The bottom plates of both halves hold the pedestal until
-N's sampling gate has turned off (P's gate is off by then too), so no plate moves while its top
+frame never starts from a stale level. sar_control holds the DAC bits of both halves at the
+pedestal until a detector on N's sampling gate reports it off (P's gate is off by then too), so no
+plate moves while its top
 plate is still connected to the column, and P's first step does not disturb the references while
 N's switch is closing. pd opens every switch and turns the load and the mirror off at once. Its release passes
 a two-flop synchroniser, ready rises on the seventh rising edge, and a frame requested on the eighth

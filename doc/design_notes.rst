@@ -141,6 +141,36 @@ dummy.
 Bottom-plate switches
 ---------------------
 
+Each side's cell (dac_switches_p, dac_switches_n) has ten bit slices of two inverters and two NMOS
+switches of the same width, one to each reference. The first inverter takes the DAC bit from
+sar_control and drives the clear switch, and the second drives the set switch from the clear gate.
+Both pair a 0.3u NMOS with a weak 0.15u/0.5u PMOS, so a gate falls fast and rises late, and the set
+gate falls before the clear switch turns on (break before make). One detector, gate_detector,
+watches N's sampling gate: a 1u/0.5u NMOS against a switched stack of four long PMOS loads, with a
+keeper, trips at 0.26 to 0.28 V at slow_cold, and two inverters give gate_off. sar_control shows
+the pedestal on the DAC bits while sample_n is high or gate_off is low, and code 0 in power-down.
+N's gate is on whenever P's is, so neither side's plates move while their top plates are connected.
+
+**The hold moved into the logic.** Each slice used to gate its bit with the sampling gate itself (a
+NAND with gate_off, or a NOR with gate_on for bits 4 and 3), and each side had its own detector, so
+the two cells held 182 of the column's 263 transistors. With the hold in sar_control and one
+detector, they hold 120 and the detector 11, 212 in the column. The first plate move now also
+waits for the logic's bridges, and the N guard of the transfer bench (gate_n at 0.2 V to the first
+1 mV move of the b9 plate) reads 2.48 ns at typical (1.55 ns before, same session), 3.37 at
+slow_cold, 2.45 at fast_hot and 3.58 at slow_hot, with guard_p at 310 ns. The wake bench now prints
+the same guards for its first frame after release: GUARD_WAKE. The dac_switches bench, which
+now drives the switch cells through a copy of the logic's hold on the detector, reads the b9 plate
+moving 0.87 to 1.50 ns after the gate crosses 0.3 V and the gate at 1.8 to 5.0 mV by then, against
+0.84 to 1.94 ns and 2.6 to 11.7 mV before. Standby at fast_hot fell from 477.4 to 450.0 nA (the
+analog supply from 206 to 165 nA, the logic from 118.5 to 132.4 nA) and reads 33.4 nA at typical
+(31.5 before). The transfer codes at typical are the same but for one level one code lower (0.48
+against 0.45 LSB, 0 function faults, code_zero 24, code_full 989 against 990), and the thresholds
+searched at codes 64, 512 and 960 moved by at most 0.25 uV. FAST_HOT_TRANSFER The same transfer
+run at typical took 704 CPU-seconds against 910, and the wake bench 92 against 143. All figures are
+``signoff sim`` runs with the extracted array and schematic leaves. Covered by the transfer and wake
+benches (``guard_p_ns``, ``guard_n_ns``), the dac_switches bench and the logic bench, which checks
+at every change that the DAC bits hold the pedestal until gate_off rises.
+
 **Gate detector tripped too high at slow_cold.** A skewed inverter on the sampling gate tripped at
 0.43 V at slow_cold, where the sampling NMOS can still conduct. A 0.5 um NMOS against a long switched
 load trips at 0.26 to 0.28 V. Covered by the dac_switches bench (``interlock_ns``, ``gate_at_move_mv``).
@@ -159,16 +189,16 @@ detector as it is. This is recorded, not fixed.
 
 **Eighteen devices a bit set the run time.** Each bit had an input inverter, a request gate with
 the interlock, an inverter and a cross-coupled NOR pair for break-before-make, 18 devices, and the
-two sides held 378 of the column's 450 transistors. A bit is now one NAND (or NOR) of the bit and the
-sampling gate, an inverter and the two switches. The NAND's weak pull-up and the inverter's low trip
-point order the edges, so set falls before clear turns its switch on, and the largest reference
-overlap charge is 45 nA over 20 ns (dac_switches bench, typical, schematic), against 72 nA
-before. The two sides now hold 182 transistors.
+two sides held 378 of the column's 450 transistors. A bit then became one NAND (or NOR) of the bit
+and the sampling gate, an inverter and the two switches. The NAND's weak pull-up and the inverter's
+low trip point order the edges, so set falls before clear turns its switch on, and the largest
+reference overlap charge was 45 nA over 20 ns (dac_switches bench, typical, schematic), against 72
+nA before. The two sides then held 182 transistors.
 
 **A pedestal in the register never reached the plates.** The interlock forces a side's plates to
 code 0 while its sampling gate is on, so the plates sample at code 0 whatever the register holds.
-Bits 4 and 3 now use a NOR in place of the NAND and sit at their set reference while the side
-samples, so the plates sample at code 24. sar_control starts the register from the same code, so
+Bits 4 and 3 then took a NOR in place of the NAND and sat at their set reference while the side
+sampled, so the plates sample at code 24 (the logic now holds the same code). sar_control starts the register from the same code, so
 nothing moves when the gate opens. Covered by the transfer bench (``code_zero``) and the
 dac_switches bench, which measures early movement against each bit's sampling state.
 
@@ -278,7 +308,8 @@ the bottom-plate switches in place, and the interlock's detector started halfway
 release. The settling deck stopped with 'timestep too small' at slow_hot sample 1, and the threshold
 deck stopped when the P plates moved to their code while N was still sampling. The decks now give
 the detector its released state as an initial condition, and the threshold deck holds the bits at
-the pedestal until the edge that opens N, as the logic does.
+the pedestal until the edge that opens N, as the logic did then. With the hold in the logic, it now
+takes the bits through a bench copy of that hold on the detector (Bottom-plate switches).
 
 **Threshold search lost its timestep at gate edges.** With the search inside one ngspice run, a
 single strobe that stopped with 'timestep too small' a few ns after a sampling gate turned off
