@@ -29,11 +29,11 @@ Block diagram
                       |            dac_array P half              dac_array N half
                 bias_mirror              | bottom plates               | bottom plates
                 ibias, pd          dac_switches_p               dac_switches_n
-                                         | (vrefp/vrefn, interlock)    |
+                                         | (vrefp/vrefn)               |
                                          +--> comparator (+)  (-) <----+
                                                 StrongARM, SR latch
                                                      |
-                                           sar_control (SystemVerilog)
+                                           sar_control (SystemVerilog) <-- gate_off <-- gate_detector (N's gate)
                                                      +--> code[9:0], valid
 
 Each half of the DAC has an MSB half of 1, 2, 4, 8 and 16 units and an LSB half of the same,
@@ -110,8 +110,9 @@ A frame is sixteen clocks of 625 ns, counted from the rising edge that accepts s
      - output slot: valid is high and code holds the result
 
 With start held high, frames run back to back. While idle, both halves follow the column, so a
-frame never starts from a stale level. The bottom plates of both halves hold the pedestal until
-N's sampling gate has turned off (P's gate is off by then too), so no plate moves while its top
+frame never starts from a stale level. sar_control holds the DAC bits of both halves at the
+pedestal until a detector on N's sampling gate reports it off (P's gate is off by then too), so no
+plate moves while its top
 plate is still connected to the column, and P's first step does not disturb the references while
 N's switch is closing. pd opens every switch and turns the load and the mirror off at once. Its release passes
 a two-flop synchroniser, ready rises on the seventh rising edge, and a frame requested on the eighth
