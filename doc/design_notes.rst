@@ -154,22 +154,32 @@ N's gate is on whenever P's is, so neither side's plates move while their top pl
 **The hold moved into the logic.** Each slice used to gate its bit with the sampling gate itself (a
 NAND with gate_off, or a NOR with gate_on for bits 4 and 3), and each side had its own detector, so
 the two cells held 182 of the column's 263 transistors. With the hold in sar_control and one
-detector, they hold 120 and the detector 11, 212 in the column. The first plate move now also
-waits for the logic's bridges, and the N guard of the transfer bench (gate_n at 0.2 V to the first
-1 mV move of the b9 plate) reads 2.48 ns at typical (1.55 ns before, same session), 3.37 at
-slow_cold, 2.45 at fast_hot and 3.58 at slow_hot, with guard_p at 310 ns. The wake bench now prints
-the same guards for its first frame after release: GUARD_WAKE. The dac_switches bench, which
-now drives the switch cells through a copy of the logic's hold on the detector, reads the b9 plate
-moving 0.87 to 1.50 ns after the gate crosses 0.3 V and the gate at 1.8 to 5.0 mV by then, against
-0.84 to 1.94 ns and 2.6 to 11.7 mV before. Standby at fast_hot fell from 477.4 to 450.0 nA (the
-analog supply from 206 to 165 nA, the logic from 118.5 to 132.4 nA) and reads 33.4 nA at typical
-(31.5 before). The transfer codes at typical are the same but for one level one code lower (0.48
-against 0.45 LSB, 0 function faults, code_zero 24, code_full 989 against 990), and the thresholds
-searched at codes 64, 512 and 960 moved by at most 0.25 uV. FAST_HOT_TRANSFER The same transfer
-run at typical took 704 CPU-seconds against 910, and the wake bench 92 against 143. All figures are
-``signoff sim`` runs with the extracted array and schematic leaves. Covered by the transfer and wake
-benches (``guard_p_ns``, ``guard_n_ns``), the dac_switches bench and the logic bench, which checks
-at every change that the DAC bits hold the pedestal until gate_off rises.
+detector they hold 120 and the detector 11, and the column 212. The runs below are ``signoff sim``
+with the extracted array, old and new cells in the same session. The transfer bench's N guard
+(gate_n at 0.2 V to the first 1 mV move of the b9 plate) reads 2.48 ns at typical against 1.55,
+and 3.37, 2.45 and 3.58 ns at slow_cold, fast_hot and slow_hot (the -1.0 ns above is gone). The
+wake bench now prints the guards of its first frame after release: 2.49, 3.36 and 2.55 ns at
+typical, slow_cold and fast_hot, with the first code equal to the settled one. The dac_switches
+bench, which drives the cells through a copy of the logic's hold on the detector, reads the b9
+plate moving 0.87 to 1.50 ns after the gate crosses 0.3 V over the four corners, with the gate at
+1.8 to 5.0 mV by then (0.84 to 1.94 ns and 2.6 to 11.7 mV before). Standby reads 450.0 nA at
+fast_hot against 477.4 and 33.4 nA at typical against 31.5 (the logic leaks 14 and 3 nA more). At
+typical the transfer codes are unchanged but for one level one code lower (0.48 against 0.45 LSB),
+and the thresholds searched at codes 64, 512 and 960 moved by 0.25 uV at most. The same transfer
+run took 704 CPU-seconds against 910, and the wake bench 92 against 143. The flow gives the path
+from gate_off to the DAC bits 5 ns, which the routed logic meets with 3.67 ns to spare at the slow
+Liberty corner. Covered by the transfer and wake benches (``guard_n_ns``, ``guard_p_ns``), the
+dac_switches bench and the logic bench, which checks at every change that the DAC bits hold the
+pedestal until gate_off rises (0 failures in 85706 checks on the RTL and the mapped netlist).
+
+**A faster N gate edge moved three codes at fast_hot.** With one detector in place of two, gate_n
+carries less load and falls faster. At fast_hot three of the 16 transfer levels, all above 0.2 V,
+read one code lower (537, 833 and 950 against 538, 834 and 951), and error_lsb rose from 1.51 to
+2.02 LSB (3 allowed) and the model's RMS difference from 0.75 to 0.94 LSB (1 allowed). A copy of
+the column with the second detector's gate load put back on gate_n read the old codes exactly, so
+the edge is the cause. The same edge takes the plate-read shift at fast_hot from -0.84 to -0.71
+LSB and the mean level shift from -1 to -0.75 LSB (levels bench), so we kept it. slow_cold and
+slow_hot read 0.54 and 0.70 LSB with no function fault.
 
 **Gate detector tripped too high at slow_cold.** A skewed inverter on the sampling gate tripped at
 0.43 V at slow_cold, where the sampling NMOS can still conduct. A 0.5 um NMOS against a long switched
@@ -252,8 +262,8 @@ to 0.10 LSB, but was not kept.
 own gate was off, and it pulled vrefn up by about 24 mV through its 1 kOhm just as N's switch was
 turning off, so part of it leaked back onto mn by an amount that followed the level (0.43 fC at a
 0.4 V signal and 0.19 fC at 0.5 V, fast_hot). The P drivers now wait for N's gate, which is on
-whenever P's is, so no plate still moves while connected. Both sides' detectors now load gate_n, so
-each is 1u wide, which keeps gate_n's edge as it was, since a slower N edge makes N's injection
+whenever P's is, so no plate still moves while connected. Both sides' detectors then loaded gate_n,
+so each was 1u wide, which kept gate_n's edge as it was, since a slower N edge makes N's injection
 follow the level. The plate-read level shift at fast_hot went from -1.79 to -0.85 LSB (``signoff
 sim`` levels, extracted array). Covered by the levels bench (``plate_shift_lsb``, row plate_shift).
 

@@ -112,6 +112,11 @@ the column's 263 transistors. The CPU time of each bench's runs in the run of fe
 
 The planted faults' reruns come on top of these.
 
+Since that run, the pedestal hold has moved from the switch cells into sar_control and the two
+sides share one gate detector, so the column has 212 transistors. In one session, `signoff sim`
+transfer at typical (extracted array) took 704 CPU-seconds against 910 with the old cells, and the
+wake bench 92 against 143.
+
 The transfer bench now carries the model's agreement, so the separate agreement bench and its 64
 frames are gone. The threshold bench strobes once a clock in one run for each code. The four planted
 faults are rerun by the same command: the comparator's latch reset input left unbuffered (caught
