@@ -158,8 +158,8 @@ detector they hold 120 and the detector 11, and the column 212. The runs below a
 with the extracted array, old and new cells in the same session. The transfer bench's N guard
 (gate_n at 0.2 V to the first 1 mV move of the b9 plate) reads 2.48 ns at typical against 1.55,
 and 3.37, 2.45 and 3.58 ns at slow_cold, fast_hot and slow_hot (the -1.0 ns above is gone). The
-wake bench now prints the guards of its first frame after release: 2.49, 3.36 and 2.55 ns at
-typical, slow_cold and fast_hot, with the first code equal to the settled one. The dac_switches
+wake bench now prints the guards of its first frame after release: 2.49, 3.36, 2.55 and 3.54 ns
+at typical, slow_cold, fast_hot and slow_hot, with the first code equal to the settled one. The dac_switches
 bench, which drives the cells through a copy of the logic's hold on the detector, reads the b9
 plate moving 0.87 to 1.50 ns after the gate crosses 0.3 V over the four corners, with the gate at
 1.8 to 5.0 mV by then (0.84 to 1.94 ns and 2.6 to 11.7 mV before). Standby reads 450.0 nA at
