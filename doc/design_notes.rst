@@ -166,7 +166,8 @@ plate moving 0.87 to 1.50 ns after the gate crosses 0.3 V over the four corners,
 fast_hot against 477.4 and 33.4 nA at typical against 31.5 (the logic leaks 14 and 3 nA more). At
 typical the transfer codes are unchanged but for one level one code lower (0.48 against 0.45 LSB),
 and the thresholds searched at codes 64, 512 and 960 moved by 0.25 uV at most. The same transfer
-run took 704 CPU-seconds against 910, and the wake bench 92 against 143. The flow gives the path
+run took 704 CPU-seconds against 910 (795 against 823 at fast_hot), and the wake bench 92 against
+143. The flow gives the path
 from gate_off to the DAC bits 5 ns, which the routed logic meets with 3.67 ns to spare at the slow
 Liberty corner. Covered by the transfer and wake benches (``guard_n_ns``, ``guard_p_ns``), the
 dac_switches bench and the logic bench, which checks at every change that the DAC bits hold the
