@@ -116,7 +116,7 @@ Since that run, the pedestal hold has moved from the switch cells into sar_contr
 sides share one gate detector, so the column has 212 transistors. In one session, `signoff sim`
 transfer (extracted array) took 704 CPU-seconds against 910 with the old cells at typical and 795
 against 823 at fast_hot, and the wake bench 92 against 143 at typical. The transfer bench's time
-includes the model's block benches and threshold searches, which the change hardly touches.
+also holds the model's block benches and threshold searches.
 
 The transfer bench now carries the model's agreement, so the separate agreement bench and its 64
 frames are gone. The threshold bench strobes once a clock in one run for each code. The four planted
