@@ -181,7 +181,7 @@ the column with the second detector's gate load put back on gate_n read the old 
 the edge is the cause. The same edge takes the plate-read shift at fast_hot from -0.84 to -0.71
 LSB and the mean level shift from -1 to -0.75 LSB (levels bench), so we kept it. slow_cold and
 slow_hot read 0.54 and 0.70 LSB with no function fault, and the carry bench finds no missing code,
-with code 511 1.00 LSB wide at fast_hot and 1.50 at typical.
+and its widest code is 1.00 LSB at fast_hot and 1.50 at typical.
 
 **Gate detector tripped too high at slow_cold.** A skewed inverter on the sampling gate tripped at
 0.43 V at slow_cold, where the sampling NMOS can still conduct. A 0.5 um NMOS against a long switched
