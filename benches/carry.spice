@@ -66,7 +66,7 @@ end
 alter @vdrive[pwl] = points
 
 let tstop = tfirst + frames*tframe
-tran 1n $&tstop 0 5n uic
+tran 1n $&tstop 0 10n uic
 
 * codes in each output slot
 let half = vecmax(v(vdd))/2

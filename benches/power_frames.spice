@@ -60,7 +60,7 @@ end
 alter @vdrive[pwl] = points
 
 let tstop = tfirst + 4*tframe
-tran 1n $&tstop 0 5n uic
+tran 1n $&tstop 0 10n uic
 
 * average currents over the four frames, each at the voltage that supplies it
 let tend = tfirst + 4*tframe

@@ -94,7 +94,7 @@ end
 alter @vdrive[pwl] = points
 
 let tstop = tfirst + frames*tframe
-tran 1n $&tstop 0 5n uic
+tran 1n $&tstop 0 10n uic
 
 * waveforms of the run, for the datasheet's frame plot
 set wr_vecnames

@@ -76,7 +76,7 @@ alter @vdrive[pwl] = points
 let tstop = t_second + 16*tclk
 * tstop lives in the replica's plot, so the check after the transient reads a copy of its value
 set stop_s = "$&tstop"
-tran 1n $&tstop 0 5n uic
+tran 1n $&tstop 0 10n uic
 
 * codes in both output slots
 let half = vecmax(v(vdd))/2

@@ -353,7 +353,7 @@ failures began with the comparator's new buffer inverters, whose four nodes, lik
 clkb, had no capacitance in the schematic, so the latch's regeneration ran between nodes of a few
 tenths of a femtofarad. Each of them now carries an estimated 1 fF of wire, as outp and outn did.
 With that, the failing transfer runs at slow_cold and slow_hot, the levels run at slow_cold and the
-power run all pass on gear at reltol 1e-4 and a 5 ns step, which the whole-column decks use.
+power run all pass on gear at reltol 1e-4 and a 5 ns step, which the whole-column decks then used.
 With the P and N switch cells, the transfer bench's fifth mismatch sample at typical lost its
 timestep again, at 54.4 us, 6 ns after the last trial's strobe (clean-clone sign-off run). Rerun
 alone, the same deck passed that point with reltol=5e-5, with a 2 ns step, with rshunt=1e12, with
@@ -520,7 +520,7 @@ run time.
 
 With the latch nodes loaded, a 10 ns maximum step gave the same 18 codes as 5 ns at typical and
 fast_hot, but lost the timestep at 161 us at slow_cold (``signoff sim`` transfer, extracted array),
-so the decks stay at 5 ns. trtol=15 gave the same codes and no saving at slow_cold and typical
+so the decks stayed at 5 ns until the check against a tight run described below. trtol=15 gave the same codes and no saving at slow_cold and typical
 (389 s against 376 s). A two-frame run with ``rusage`` spends 91% of its time loading the devices
 (17,636 time points, 3 Newton iterations each), so the cost follows the number of time points and
 devices, not the matrix.
@@ -543,15 +543,211 @@ its power functions; the matrix takes under 6%. The same wake run on the column 
 took 114 s against 117 s on the present one, on the same machine, so the design has not made a
 frame dearer. ``.options klu`` saved 7% on that run and nothing on the held-out sweep at slow_cold,
 and a 10 ns maximum step cut the sweep's points by 17% but its CPU time by only 8%, since each point
-then takes more iterations; neither was adopted. The threshold bench with one cell a run and one
+then takes more iterations; neither was adopted at the time. The threshold bench with one cell a run and one
 strobe a clock takes 280 CPU-seconds at typical against 859 s for 25 one-strobe runs of three
 cells.
 
 **trtol has no say while the logic is in the circuit.** ngspice lowers trtol from 7 to 1 whenever
 XSPICE devices are present ("Reducing trtol to 1 for xspice 'A' devices"), which is why trtol=15
-saved nothing above. The control variable xtrtol overrides it. With ``set xtrtol=7`` three frames
-took 22% less CPU at typical with the same codes, but at slow_cold the third frame read code 0
-against 118 at trtol=1, so the setting was not kept.
+saved nothing above. The control variable xtrtol overrides it, and ngspice reads it at each analysis,
+so a deck could set it in its control block before ``tran``. An earlier three-frame run with
+``set xtrtol=7`` read code 0 against 118 in its third frame at slow_cold. That code did not come back,
+neither on the present cells nor on the switches of commit 6afbd82 (both read 118), so its exact path
+is not known. What we did find is below.
+
+**A looser trtol breaks the latch's regeneration.** We ran six-frame copies of the transfer deck at
+every corner (schematic cells and the extracted array of commit f760c28, the sign-off's corner
+headers) and judged each setting against a tight run of the same frames at reltol=1e-5. The frames
+are the transfer bench's first three (15.0, 210.2 and 39.4 mV) and three levels no bench was tuned
+on: 202.4 mV next to the major carry, 25 mV near code 64 and 375 mV near code 960. The sign-off's
+setting (reltol=1e-4, trtol 1, 5 ns step cap) read the tight run's codes in all 24 frames, and its
+decisions followed the tight run's in all 240 trials. Every xtrtol value read some code 1 LSB or more
+away from the tight run. Points are those of the frames' transient. Iterations and CPU seconds cover
+the whole run with its 12 us replica sweep, on a machine whose other cores were busy, so the Newton
+iterations are the better measure of cost.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Corner
+     - Codes off the tight run
+     - Points
+     - Iterations
+     - CPU s
+   * - reltol=1e-5 (tight run)
+     - typical
+     - reference
+     - 54,194
+     - 209,890
+     - 424
+   * - reltol=1e-5 (tight run)
+     - slow_cold
+     - reference
+     - 54,145
+     - 211,632
+     - 392
+   * - reltol=1e-5 (tight run)
+     - slow_hot
+     - reference
+     - 52,259
+     - 199,390
+     - 346
+   * - reltol=1e-5 (tight run)
+     - fast_hot
+     - reference
+     - 53,258
+     - 202,728
+     - 410
+   * - reltol=1e-4, trtol 1 (sign-off)
+     - typical
+     - none
+     - 33,697
+     - 129,573
+     - 244
+   * - reltol=1e-4, trtol 1 (sign-off)
+     - slow_cold
+     - none
+     - 33,313
+     - 132,177
+     - 244
+   * - reltol=1e-4, trtol 1 (sign-off)
+     - slow_hot
+     - none
+     - 32,694
+     - 123,460
+     - 197
+   * - reltol=1e-4, trtol 1 (sign-off)
+     - fast_hot
+     - none
+     - 33,255
+     - 125,283
+     - 238
+   * - 10 ns step cap
+     - typical
+     - none
+     - 27,771
+     - 118,012
+     - 204
+   * - 10 ns step cap
+     - slow_cold
+     - none
+     - 27,682
+     - 122,085
+     - 218
+   * - 10 ns step cap
+     - slow_hot
+     - none
+     - 26,829
+     - 111,922
+     - 214
+   * - 10 ns step cap
+     - fast_hot
+     - none
+     - 27,266
+     - 113,522
+     - 198
+   * - xtrtol=2
+     - typical
+     - 1 of 6 (-1 LSB)
+     - 29,672
+     - 113,081
+     - 194
+   * - xtrtol=2
+     - fast_hot
+     - 2 of 6 (-1, +1 LSB)
+     - 29,514
+     - 111,253
+     - 178
+   * - xtrtol=3
+     - typical
+     - none
+     - 27,831
+     - 106,139
+     - 180
+   * - xtrtol=3
+     - slow_cold
+     - none
+     - 27,454
+     - 109,335
+     - 219
+   * - xtrtol=3
+     - slow_hot
+     - none
+     - 27,175
+     - 103,147
+     - 229
+   * - xtrtol=3
+     - fast_hot
+     - 3 of 6 (+1, -1, +1 LSB)
+     - 27,576
+     - 102,915
+     - 180
+   * - xtrtol=7
+     - typical
+     - 1 of 6 (-1 LSB)
+     - 24,341
+     - 90,176
+     - 149
+   * - xtrtol=7
+     - slow_cold
+     - 1 of 6 (+1 LSB)
+     - 24,066
+     - 96,271
+     - 178
+   * - xtrtol=7
+     - slow_hot
+     - 1 of 6 (-1 LSB)
+     - 23,880
+     - 90,499
+     - 181
+   * - xtrtol=7
+     - fast_hot
+     - 4 of 6 (-2, -1, +3, -2 LSB)
+     - 24,053
+     - 86,789
+     - 163
+
+Every wrong code comes from one comparator decision that the latch got numerically wrong, not from a
+doubtful residue. After the strobe, outp minus outn grows with a time constant that falls from about
+0.35 to 0.15 ns at typical as the latch tips. Gear's second-order formula follows a growing mode only
+while the step stays below 1.5 time constants. With a longer step the computed differential changes
+sign from one step to the next, and beyond 4 time constants it decays, so the latch stays at its
+metastable point. The time-step control judges node voltages of some hundred mV and does not see a
+differential of a few mV, so trtol alone sets the step while the latch tips. These cases were seen:
+
+- At trtol=1 the step across the tipping point is about 0.25 ns at typical, and the differential
+  grows as in the tight run.
+- At xtrtol=3 that step was 0.32 ns at typical, and the differential rang (+4.8, -19.6 and
+  +41.7 mV on three steps in the 202.4 mV frame) before it settled on the right side. At fast_hot,
+  where the latch is fastest, xtrtol=3 reversed decisions on residues of -186, +49 and -84 uV.
+- At xtrtol=7 the latch sat at its metastable point for the rest of the strobe at typical and
+  slow_hot (outp and outn both near 0.5 V, once after the differential had reached 7 mV), which the
+  logic reads as a 0. At slow_cold it took 60 ns in 5 ns steps to tip on a -24 uV residue and then
+  jumped into the wrong state in one 1 ns step.
+- xtrtol=2 still missed codes at typical and fast_hot, on residues of +10 and -84 uV, so its runs
+  at the slow corners were stopped.
+
+So xtrtol=7 makes a real numerical error that trtol=1 does not hide. Four stress frames at
+slow_cold, placed so that one trial meets a residue of -9, +11, -40 or +41 uV, read the same codes
+at trtol=1 as in the tight run. The whole-column decks keep trtol at 1.
+
+**A 10 ns step cap keeps the codes.** The step cap acts between edges, where nothing moves, while
+trtol still sets the steps through a regeneration. With a 10 ns cap the same six frames read the
+tight run's codes at every corner and their 240 decisions followed the tight run's, and so did the
+four stress frames at slow_cold, where the slow start of a decision took steps of up to 9 ns. It
+also passed where it once lost the timestep: the transfer bench's 19 frames in their order at
+slow_cold (through 195 us, all 19 codes as at 5 ns), and a carry sweep of 12 half-LSB frames from
+202.93 to 205.07 mV at slow_cold (codes 509 to 514, each as at 5 ns). It saves 17% of the points but
+only 8 to 9% of the iterations, which the CPU time follows, since each longer step takes more
+iterations. The benches themselves, run side by side at 5 and 10 ns (``signoff sim``, schematic
+cells with the extracted array), printed the same codes and figures: levels at slow_cold (shift_lsb
+1, plate_shift_lsb -0.3257 against -0.3247 LSB, 380 against 349 s of wall time), wake at slow_cold
+(code 742 from the first frame, 117 against 100 s) and power at fast_hot (10.92 uW and the same four
+codes, 156 against 153 s). The whole-column decks (transfer, levels, carry, wake and power_frames)
+now use a 10 ns cap. The threshold and comparator_history decks keep their own steps and
+reltol=1e-5. Timestep failures have come and gone with small circuit changes, so the cap is judged
+again on the final circuit.
 
 **A narrower history search missed the planted fault.** The comparator_history bench bisects its
 eight thresholds from +-8 mV in 12 runs, while on the column's comparator every threshold lies within
