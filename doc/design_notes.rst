@@ -737,17 +737,17 @@ trtol still sets the steps through a regeneration. With a 10 ns cap the same six
 tight run's codes at every corner and their 240 decisions followed the tight run's, and so did the
 four stress frames at slow_cold, where the slow start of a decision took steps of up to 9 ns. It
 also passed where it once lost the timestep: the transfer bench's 19 frames in their order at
-slow_cold (through 195 us, all 19 codes as at 5 ns), and a carry sweep of 12 half-LSB frames from
-202.93 to 205.07 mV at slow_cold (codes 509 to 514, each as at 5 ns). It saves 17% of the points but
-only 8 to 9% of the iterations, which the CPU time follows, since each longer step takes more
-iterations. The benches themselves, run side by side at 5 and 10 ns (``signoff sim``, schematic
-cells with the extracted array), printed the same codes and figures: levels at slow_cold (shift_lsb
-1, plate_shift_lsb -0.3257 against -0.3247 LSB, 380 against 349 s of wall time), wake at slow_cold
-(code 742 from the first frame, 117 against 100 s) and power at fast_hot (10.92 uW and the same four
-codes, 156 against 153 s). The whole-column decks (transfer, levels, carry, wake and power_frames)
-now use a 10 ns cap. The threshold and comparator_history decks keep their own steps and
-reltol=1e-5. Timestep failures have come and gone with small circuit changes, so the cap is judged
-again on the final circuit.
+slow_cold (through 195 us, all 19 codes as at 5 ns), and carry sweeps of 12 half-LSB frames from
+202.93 to 205.07 mV at slow_cold and from 198.33 to 200.47 mV at fast_hot (codes 509 to 514 and 508
+to 514, each as at 5 ns). It saves 17% of the points but only 8 to 9% of the iterations, which the
+CPU time follows, since each longer step takes more iterations. The benches themselves, run side by
+side at 5 and 10 ns (``signoff sim``, schematic cells with the extracted array), printed the same
+codes and figures: levels at slow_cold (shift_lsb 1, plate_shift_lsb -0.3257 against -0.3247 LSB,
+380 against 349 s of wall time), wake at slow_cold (code 742 from the first frame, 117 against 100
+s) and power at fast_hot (10.92 uW and the same four codes, 156 against 153 s). The whole-column
+decks (transfer, levels, carry, wake and power_frames) now use a 10 ns cap. The threshold and
+comparator_history decks keep their own steps and reltol=1e-5. Timestep failures have come and gone
+with small circuit changes, so the cap is judged again on the final circuit.
 
 **A narrower history search missed the planted fault.** The comparator_history bench bisects its
 eight thresholds from +-8 mV in 12 runs, while on the column's comparator every threshold lies within
