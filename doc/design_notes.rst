@@ -739,7 +739,7 @@ four stress frames at slow_cold, where the slow start of a decision took steps o
 also passed where it once lost the timestep: the transfer bench's 19 frames in their order at
 slow_cold (through 195 us, all 19 codes as at 5 ns), and carry sweeps of 12 half-LSB frames from
 202.93 to 205.07 mV at slow_cold and from 198.33 to 200.47 mV at fast_hot (codes 509 to 514 and 508
-to 514, each as at 5 ns). It saves 17% of the points but only 8 to 9% of the iterations, which the
+to 514, each as at 5 ns). It saves 17% of the points but only 8 to 10% of the iterations, which the
 CPU time follows, since each longer step takes more iterations. The benches themselves, run side by
 side at 5 and 10 ns (``signoff sim``, schematic cells with the extracted array), printed the same
 codes and figures: levels at slow_cold (shift_lsb 1, plate_shift_lsb -0.3257 against -0.3247 LSB,
