@@ -744,8 +744,11 @@ CPU time follows, since each longer step takes more iterations. The benches them
 side at 5 and 10 ns (``signoff sim``, schematic cells with the extracted array), printed the same
 codes and figures: levels at slow_cold (shift_lsb 1, plate_shift_lsb -0.3257 against -0.3247 LSB,
 380 against 349 s of wall time), wake at slow_cold (code 742 from the first frame, 117 against 100
-s) and power at fast_hot (10.92 uW and the same four codes, 156 against 153 s). The whole-column
-decks (transfer, levels, carry, wake and power_frames) now use a 10 ns cap. The threshold and
+s) and power at fast_hot (10.92 uW and the same four codes, 156 against 153 s). The transfer bench
+on the 10 ns cap at fast_hot and slow_hot (``signoff sim`` transfer, extracted array) gave the fit
+of the clean-clone run of fe64954 on 5 ns: offset 24.7 and 24.2 LSB, gain error -4.88 and -6.56%,
+largest error 1.51 and 0.63 LSB, with range codes 24 and 996 or 980. The whole-column decks
+(transfer, levels, carry, wake and power_frames) now use a 10 ns cap. The threshold and
 comparator_history decks keep their own steps and reltol=1e-5. Timestep failures have come and gone
 with small circuit changes, so the cap is judged again on the final circuit.
 
