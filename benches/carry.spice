@@ -99,7 +99,7 @@ echo "* slot level_v code valid" > carry.txt
 let t_hold = tfirst + 15.5*tclk + 10n
 stop when time > $&t_hold
 let tstop = tfirst + frames*tframe
-tran 1n $&tstop 0 5n uic
+tran 1n $&tstop 0 10n uic
 set frame_plot = $curplot
 let slot = 0
 let half = vecmax(v(vdd))/2

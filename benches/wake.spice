@@ -78,7 +78,7 @@ alter @vdrive[pwl] = points
 let tstop = t_second + 16*tclk
 * tstop lives in the replica's plot, so the check after the transient reads a copy of its value
 set stop_s = "$&tstop"
-tran 1n $&tstop 0 5n uic
+tran 1n $&tstop 0 10n uic
 
 * guards in the first frame after release, timed as in the transfer bench
 let t_gate_p = -1
