@@ -108,8 +108,8 @@ build/flow/sar_control_filled.v: rtl/sar_control.sv $(wildcard flow/*)
 
 convert: all
 	@echo "convert: the transfer bench at typical, 19 whole-column frames (16 levels and 3 range frames)," \
-	  "then the model's block benches and threshold sweeps; one simulation at a time, about 10 minutes" \
-	  "on a machine of 8 cores"
+	  "then the model's block benches and threshold sweeps; one simulation at a time, so about 12 to 16" \
+	  "minutes on a machine of 8 cores, as on one"
 	signoff sim signoff/kusan_column.toml transfer --corner typical --samples 0
 
 # Each block's shortest bench at the crossings of the ranges, outside CI, two simulations at a time.

@@ -155,15 +155,15 @@ of decoupling, so when all 1024 columns of a bank switch alike, one column sees 
 1 pF on each reference, and the two networks must be equal: a difference between them converts the
 comparator's common-mode kick into a differential error, as unequal switches do. Every whole-column
 bench feeds the column through that network (``bench/references.spice``). One conversion at typical
-draws 917 fC from vrefp and returns 841 fC into vrefn (power bench, clean-clone sign-off run at
-commit fe64954, schematic leaves with the extracted array), about 92 nA per column at 100 kS/s that
+draws 929 fC from vrefp and returns 854 fC into vrefn (power bench, clean-clone sign-off run at
+commit 865ceda, schematic leaves with the extracted array), about 93 nA per column at 100 kS/s that
 each buffer must supply or sink.
 
 Performance
 -----------
 
 The table gives every row of the sign-off configuration with its worst figure in the clean-clone
-sign-off run of ``.ci/run`` at commit fe64954, the corner or sample where it was measured, and what
+sign-off run of ``.ci/run`` at commit 865ceda, the corner or sample where it was measured, and what
 was simulated. Rows marked stretch gate nothing. Rows that are not met are listed in ``signoff/pending`` with their reason.
 Leaves are simulated on their schematics with estimated wire loads, and the DAC array is drawn and
 extracted for every bench that contains it.
@@ -178,11 +178,13 @@ Transfer error
 --------------
 
 The transfer bench converts 16 levels across the range on the transistors and fits one line of
-offset and gain. The error left is 0.56 LSB at typical and at most 1.47 LSB at the corners (fast_hot),
-against 3 LSB, and 0.49 to 0.79 LSB over the five mismatch samples at typical. The carry bench finds
-the major carry at each corner and sweeps 12 half-LSB steps across it: no code is missing at any
-corner, and the widest code is 1.5 LSB. At fast_hot codes 511 and 512 are each about half an LSB
-wide, because the held plates drift apart on the two paths of the carry (design notes).
+offset and gain. The error left is 0.45 LSB at typical and at most 2.02 LSB at the corners (fast_hot),
+against 3 LSB, and at most 0.74 LSB over the five mismatch samples at typical (clean-clone sign-off
+run of 865ceda). The carry bench finds the major carry at each corner with two frames, then bisects
+the edges 510|511, 511|512 and 512|513 to 1/16 LSB: no code is missing at any corner, and codes
+511 and 512 are 1.0 to 1.375 LSB wide at typical and the slow corners. At fast_hot code 511 is
+0.4375 LSB and code 512 0.5 LSB wide, against at least 0.5 LSB, because the held plates drift apart
+on the two paths of the carry (design notes, listed in ``signoff/pending``).
 
 .. image:: transfer_error.png
 
@@ -209,7 +211,7 @@ Records too long for the transistors come from the model: a coherent 4096-point 
 0.1875 V amplitude centred at 0.20 V (5 cycles, rectangular window, DC excluded) for ENOB, and a
 slow ramp of 65536 conversions, without noise, for DNL and INL over every code. In the sign-off run
 the sine reads 453 LSB of amplitude, and the model gives ENOB 9.14 bit at typical, with DNL
-within 0.33 LSB and INL within 0.39 LSB and no missing code, and 8.88 to 9.05 bit over the five
+within 0.33 LSB and INL within 0.39 LSB and no missing code, and 8.86 to 9.04 bit over the five
 slow_hot samples (below).
 
 .. image:: model_spectrum.png
@@ -218,9 +220,9 @@ slow_hot samples (below).
 
 At every corner the transfer bench also runs the model's block benches and converts its own 16
 levels on the model, without noise, and compares the codes with no fit. The two agree within
-0.00 LSB RMS at typical, 0.43 LSB at slow_cold, 0.35 LSB at slow_hot and 0.75 LSB at fast_hot, against
-1 LSB.
+0.00 LSB RMS at typical, 0.43 LSB at slow_cold, 0.43 LSB at slow_hot and 0.94 LSB at fast_hot, against
+1 LSB (clean-clone sign-off run of 865ceda).
 The comparator's threshold on the column's loads is not yet independent of the code: it rises by
-0.28 to 0.40 LSB from code 64 to code 960 (threshold bench, against 0.25 LSB, listed in
+0.28 to 0.40 LSB from code 64 to code 960 (the transfer bench's threshold sweeps, against 0.25 LSB, listed in
 ``signoff/pending``), so the model takes it from the three codes. In the five slow_hot mismatch
 samples the three codes of each sample lie within 0.05 to 0.31 mV of each other.

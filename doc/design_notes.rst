@@ -555,6 +555,51 @@ the Makefile renames.
 Run time
 --------
 
+The sign-off's cost is counted in simulated clocks of the column, because about 80% of a
+whole-column frame is the PSP model's evaluation of its transistors. Each measure below was priced
+in clocks before it was made. In the clean-clone run of 865ceda the whole ``.ci/run`` took 42
+minutes and 244 CPU-minutes on the 8-core machine, against 194 CPU-minutes for the run of f760c28
+on an idle machine. The machine was slower this time: comparator_history, whose circuit is the same
+and whose runs are 6% shorter, took 1339 CPU-seconds against 893, so the run would take about 153
+CPU-minutes on that idle machine, an estimate and not a measurement. The README gives each bench's
+time with its clocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Measure
+     - Price in clocks
+     - What it saved or cost
+   * - Threshold rows from the transfer bench; threshold bench removed
+     - the bench's 3 runs of 27 clocks a corner go, and the model's search in the transfer bench
+       grows from 3 x 11 to 3 x 27 clocks, so 33 clocks a corner of one column copy are saved
+     - about 50 CPU-seconds in all (the bench took 711 s at f760c28, and the search with its sweeps
+       about 280 s a corner at typical on a loaded machine)
+   * - Bottom-plate switch cells with two drivers and two switches a bit, one shared detector
+     - no clock changes, 263 to 212 transistors in every whole-column clock
+     - 23% of the typical transfer run, 36% of the typical wake run (Bottom-plate switches)
+   * - Power-down held while the level replica ramps
+     - 19.2 clocks a whole-column run (22 runs) go from the active column to the idle one
+     - the ramp's points fall from 4,161 to 1,197, 19 to 6 s a run at typical, with the same codes
+       at typical and the same wake code at slow_cold
+   * - History runs end just past the last strobe read
+     - 12 runs of 8.16 clocks become 12 of 7.66 a corner, on 8 comparators, and the same in the
+       planted fault's reruns
+     - 6% of the bench, with the same eight thresholds at all four corners
+   * - Carry edges by bisection in one held run
+     - 241 clocks in two runs become at most 280.5 in one run, with one replica ramp
+     - about 20% more than the half-LSB sweep (Rows and their attempts)
+   * - 10 ns step cap in the whole-column decks
+     - no clock changes, 17% fewer points
+     - 8 to 10% of the Newton iterations, with the tight run's codes at every corner (below)
+
+Two more measures were priced and not taken. Ten bisection steps in the history bench in place of
+twelve would save two of its twelve runs (17%), but its step would grow from 0.01 to 0.04 LSB, and
+the planted unbuffered latch reset reads 0.100 LSB at typical against the row's 0.1 LSB (0.200 at
+fast_hot), so the coarser search could let the fault through at typical. One run a corner for the
+history bench saves only its operating points, because each bisection step needs its own history
+clocks. Any xtrtol above 1 misreads codes (below).
+
 The first typical transfer run on transistors took 846 s of wall time (``signoff sim`` transfer,
 typical, schematic), with three other whole-column benches running beside it on the 8-core machine.
 It simulates 10 us of level search and 165 us of frames with a 2 ns maximum step, on the column's 450
@@ -613,143 +658,40 @@ iterations are the better measure of cost.
    :header-rows: 1
 
    * - Setting
-     - Corner
-     - Codes off the tight run
+     - Codes off the tight run (typical, slow_cold, slow_hot, fast_hot)
      - Points
      - Iterations
      - CPU s
    * - reltol=1e-5 (tight run)
-     - typical
      - reference
-     - 54,194
-     - 209,890
-     - 424
-   * - reltol=1e-5 (tight run)
-     - slow_cold
-     - reference
-     - 54,145
-     - 211,632
-     - 392
-   * - reltol=1e-5 (tight run)
-     - slow_hot
-     - reference
-     - 52,259
-     - 199,390
-     - 346
-   * - reltol=1e-5 (tight run)
-     - fast_hot
-     - reference
-     - 53,258
-     - 202,728
-     - 410
-   * - reltol=1e-4, trtol 1 (sign-off)
-     - typical
-     - none
-     - 33,697
-     - 129,573
-     - 244
-   * - reltol=1e-4, trtol 1 (sign-off)
-     - slow_cold
-     - none
-     - 33,313
-     - 132,177
-     - 244
-   * - reltol=1e-4, trtol 1 (sign-off)
-     - slow_hot
-     - none
-     - 32,694
-     - 123,460
-     - 197
-   * - reltol=1e-4, trtol 1 (sign-off)
-     - fast_hot
-     - none
-     - 33,255
-     - 125,283
-     - 238
+     - 52,259 to 54,194
+     - 199,390 to 211,632
+     - 346 to 424
+   * - reltol=1e-4, trtol 1, 5 ns cap (sign-off)
+     - none, none, none, none
+     - 32,694 to 33,697
+     - 123,460 to 132,177
+     - 197 to 244
    * - 10 ns step cap
-     - typical
-     - none
-     - 27,771
-     - 118,012
-     - 204
-   * - 10 ns step cap
-     - slow_cold
-     - none
-     - 27,682
-     - 122,085
-     - 218
-   * - 10 ns step cap
-     - slow_hot
-     - none
-     - 26,829
-     - 111,922
-     - 214
-   * - 10 ns step cap
-     - fast_hot
-     - none
-     - 27,266
-     - 113,522
-     - 198
+     - none, none, none, none
+     - 26,829 to 27,771
+     - 111,922 to 122,085
+     - 198 to 218
    * - xtrtol=2
-     - typical
-     - 1 of 6 (-1 LSB)
-     - 29,672
-     - 113,081
-     - 194
-   * - xtrtol=2
-     - fast_hot
-     - 2 of 6 (-1, +1 LSB)
-     - 29,514
-     - 111,253
-     - 178
+     - 1 of 6 (-1 LSB), not run, not run, 2 of 6 (-1, +1 LSB)
+     - 29,514 to 29,672
+     - 111,253 to 113,081
+     - 178 to 194
    * - xtrtol=3
-     - typical
-     - none
-     - 27,831
-     - 106,139
-     - 180
-   * - xtrtol=3
-     - slow_cold
-     - none
-     - 27,454
-     - 109,335
-     - 219
-   * - xtrtol=3
-     - slow_hot
-     - none
-     - 27,175
-     - 103,147
-     - 229
-   * - xtrtol=3
-     - fast_hot
-     - 3 of 6 (+1, -1, +1 LSB)
-     - 27,576
-     - 102,915
-     - 180
+     - none, none, none, 3 of 6 (+1, -1, +1 LSB)
+     - 27,175 to 27,831
+     - 102,915 to 109,335
+     - 180 to 229
    * - xtrtol=7
-     - typical
-     - 1 of 6 (-1 LSB)
-     - 24,341
-     - 90,176
-     - 149
-   * - xtrtol=7
-     - slow_cold
-     - 1 of 6 (+1 LSB)
-     - 24,066
-     - 96,271
-     - 178
-   * - xtrtol=7
-     - slow_hot
-     - 1 of 6 (-1 LSB)
-     - 23,880
-     - 90,499
-     - 181
-   * - xtrtol=7
-     - fast_hot
-     - 4 of 6 (-2, -1, +3, -2 LSB)
-     - 24,053
-     - 86,789
-     - 163
+     - 1 of 6 (-1), 1 of 6 (+1), 1 of 6 (-1), 4 of 6 (-2, -1, +3, -2 LSB)
+     - 23,880 to 24,341
+     - 86,789 to 96,271
+     - 149 to 181
 
 Every wrong code comes from one comparator decision that the latch got numerically wrong, not from a
 doubtful residue. After the strobe, outp minus outn grows with a time constant that falls from about

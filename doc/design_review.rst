@@ -369,9 +369,11 @@ yet built.
      - high
      - Each measure was priced in simulated clocks first (design notes, "Run time"). The threshold
        rows come from the transfer bench, the bottom-plate switch cells lost 51 devices, the
-       replica ramp runs with the column powered down and the history runs end at their last
-       strobe.
-     - ``.ci/run`` prints wall and CPU time; run_cost
+       replica ramp runs with the column powered down, the history runs end at their last strobe
+       and the whole-column decks take a 10 ns step cap. The clean-clone run of 865ceda still took
+       244 CPU-minutes and 42 minutes on a machine about 1.6 times slower than the idle one of
+       f760c28 (about 153 CPU-minutes scaled, an estimate).
+     - ``.ci/run`` prints wall and CPU time; run_cost (pending)
    * - 39
      - A neutralising device of the pair's size would break the input capacitance and range rows.
      - high
@@ -394,8 +396,9 @@ yet built.
        1.7 times.
      - high
      - Every measure was priced in simulated clocks before it was made, and the time points were
-       judged against tight runs at every corner (design notes, "Run time").
-     - ``.ci/run``; run_cost
+       judged against tight runs at every corner: any xtrtol above 1 misreads codes, and a 10 ns
+       step cap keeps them (design notes, "Run time").
+     - ``.ci/run``; run_cost (pending)
    * - 43
      - The DAC array would lose its matching in a 20 um strip.
      - medium

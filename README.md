@@ -27,7 +27,7 @@ column under a shared clock, reference and bias.
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` at commit fe64954 (`signoff run` on both
+Every figure below comes from the clean-clone run of `.ci/run` at commit 865ceda (`signoff run` on both
 configurations), with every leaf on its schematic except the DAC array, which is drawn and extracted
 (marked extracted). Every whole-column bench feeds the references through 1 kOhm into 1 pF each.
 Rows marked own are the project's rows, not the specification's. Rows that are not met are listed in
@@ -39,44 +39,44 @@ its worst figure, the curves and the model.
 | function_typical | 0 faults | 0 | typical | transfer, extracted |
 | function_corners | 0 faults | 0 | all four corners | transfer, extracted |
 | transfer_typical | at most 2 LSB | 0.45 LSB | typical | transfer, extracted |
-| transfer_mismatch | at most 2 LSB | 0.51 to 0.68 LSB | five samples at typical | transfer, extracted |
-| transfer_corners | at most 3 LSB | 0.45 to 1.51 LSB | all four corners | transfer, extracted |
-| level_shift | at most 1 LSB | 0 to 1 LSB (mean change 0 to -1 LSB) | all four corners | levels, extracted |
+| transfer_mismatch | at most 2 LSB | 0.00 to 0.74 LSB | five samples at typical | transfer, extracted |
+| transfer_corners | at most 3 LSB | 0.45 to 2.02 LSB | all four corners | transfer, extracted |
+| level_shift | at most 1 LSB | 0 to 1 LSB (mean change 0 to -0.75 LSB) | all four corners | levels, extracted |
 | wake | at most 2 LSB | 0 LSB | all four corners | wake, extracted |
-| active_power | at most 12 uW | 9.27 uW | typical | power, extracted |
-| powerdown_current | at most 50 nA | 31.5 nA (logic 24.5 nA) | typical | standby, extracted, logic from the routed and filled netlist |
-| powerdown_current_hot (stretch) | at most 500 nA | 477.4 nA (vrefp and vrefn 149 nA) | fast_hot | standby, extracted, logic from the routed and filled netlist |
-| enob_slow | at least 8.3 bit | 8.88 to 9.05 bit | five samples at slow_hot | model |
+| active_power | at most 12 uW | 9.32 uW | typical | power, extracted |
+| powerdown_current | at most 50 nA | 33.4 nA (logic 27.7 nA) | typical | standby, extracted, logic from the routed and filled netlist |
+| powerdown_current_hot (stretch) | at most 500 nA | 450.0 nA (vrefp and vrefn 149 nA, logic 132.4 nA) | fast_hot | standby, extracted, logic from the routed and filled netlist |
+| enob_slow | at least 8.3 bit | 8.86 to 9.04 bit | five samples at slow_hot | model |
 | enob_typical (stretch) | at least 9 bit | 9.14 bit | typical | model |
-| model_agreement | at most 1 LSB RMS | 0.00 to 0.75 LSB | all four corners | transfer, model against transistors with the extracted array |
+| model_agreement | at most 1 LSB RMS | 0.00 to 0.94 LSB | all four corners | transfer, model against transistors with the extracted array |
 | sampled_cap | at least 0.5 pF | 0.638 to 0.766 pF | all four corners | dac_cap, extracted |
 | sampled_cap_drawn | at least 0.5 pF | 0.638 to 0.766 pF, DRC clean, LVS match | all four corners | dac_cap on signoff/dac_array.toml, extracted |
-| logic_bench | 0 failed checks | 0 of 74563 checks on each view | typical | logic, RTL and mapped netlist |
-| logic_reset | 0 unknown outputs | 0 of 16 output bits on each view | typical | logic, RTL and mapped netlist |
+| logic_bench | 0 failed checks | 0 of 85706 checks on each view | typical | logic, RTL and mapped netlist |
+| logic_reset | 0 unknown outputs | 0 of 26 output bits on each view | typical | logic, RTL and mapped netlist |
 | range_zero (own) | at least 1 | 24 (24 to 30 from a 0.70 V reset) | all four corners | transfer, extracted |
-| range_zero_mismatch (own) | at least 1 | 22 to 32 | five samples at typical | transfer, extracted |
+| range_zero_mismatch (own) | at least 1 | 22 to 26 | five samples at typical | transfer, extracted |
 | range_full (own) | at most 1022 | 980 to 996 | all four corners | transfer, extracted |
-| range_full_mismatch (own) | at most 1022 | 988 to 998 | five samples at typical | transfer, extracted |
+| range_full_mismatch (own) | at most 1022 | 988 to 992 | five samples at typical | transfer, extracted |
 | dac_bit5_excess (own) | within 0.25 LSB | -0.03 to +0.01 LSB | all four corners | dac_weights, extracted |
 | dac_bit9_excess (own) | within 0.5 LSB | +0.29 to +0.32 LSB | all four corners | dac_weights, extracted |
-| carry_missing (own) | 0 codes | 0 (half-LSB sweep) | all four corners | carry, extracted |
-| carry_widest (own) | at most 1.5 LSB | not in this run (the sweep read 1.5 LSB against 2 LSB) | all four corners | carry, extracted |
-| carry_narrowest (own) | at least 0.5 LSB | not in this run | all four corners | carry, extracted |
-| threshold_spread (own) | at most 0.25 LSB | 0.28 to 0.40 LSB, unmet after three attempts | all four corners | threshold, extracted |
-| threshold_reversals (own) | 0 | 0 | all four corners | threshold, extracted |
-| plate_shift (own) | within 0.5 LSB | -0.84 to -0.02 LSB, unmet at fast_hot | all four corners | levels, extracted |
+| carry_missing (own) | 0 codes | 0 | all four corners | carry, extracted |
+| carry_widest (own) | at most 1.5 LSB | 0.50 to 1.375 LSB | all four corners | carry, extracted |
+| carry_narrowest (own) | at least 0.5 LSB | 0.4375 to 1.0625 LSB, unmet at fast_hot (code 511), not yet attempted | all four corners | carry, extracted |
+| threshold_spread (own) | at most 0.25 LSB | 0.28 to 0.40 LSB, unmet after three attempts | all four corners | transfer (threshold sweeps), extracted |
+| threshold_reversals (own) | 0 | 0 | all four corners | transfer (threshold sweeps), extracted |
+| plate_shift (own) | within 0.5 LSB | -0.71 to +0.03 LSB, unmet at fast_hot | all four corners | levels, extracted |
 | comparator_history (own) | at most 0.1 LSB | 0.01 LSB (the search's step) | all four corners | comparator_history |
 | comparator_decision (own) | at most 250 ns | 230 ns | slow_cold | comparator |
 | comparator_decision_floating (own) | at most 250 ns | 3.1 to 22 ns, unmet at slow_cold (no decision in 312 ns) after one attempt | all four corners | comparator |
 | comparator_cin_change (own) | at most 0.6 fF | 0.20 to 0.32 fF | all four corners | comparator |
 | comparator_cin_change_evaluating (own) | at most 0.6 fF | 0.87 to 11.6 fF, unmet after two attempts | all four corners | comparator |
 | flow_routing | 0 violations | 0 | routed logic | flow, stock OpenROAD flow |
-| slack_slow | at least 0 ns | 0.466 ns (hold; setup 61.75 ns) | slow Liberty, 1.08 V, 125 C | flow, routed netlist with the flow's SPEF |
-| slack_fast | at least 0 ns | 0.196 ns (hold; setup 62.19 ns) | fast Liberty, 1.32 V, -40 C | flow, routed netlist with the flow's SPEF |
-| kit_rule_wide_metal (own) | 0 violations | 0 of 706 wide lines (127 in the array, 579 in the logic) | drawn array and routed logic | kit_rules |
-| kit_rule_latchup (own) | 0 violations | 0 of 960 N+ areas, all in the routed logic | drawn array and routed logic | kit_rules |
+| slack_slow | at least 0 ns | 0.470 ns (hold; setup 3.67 ns, on the path from gate_off to the DAC bits) | slow Liberty, 1.08 V, 125 C | flow, routed netlist with the flow's SPEF |
+| slack_fast | at least 0 ns | 0.195 ns (hold; setup 4.43 ns) | fast Liberty, 1.32 V, -40 C | flow, routed netlist with the flow's SPEF |
+| kit_rule_wide_metal (own) | 0 violations | 0 of 791 wide lines (127 in the array, 664 in the logic) | drawn array and routed logic | kit_rules |
+| kit_rule_latchup (own) | 0 violations | 0 of 986 N+ areas, all in the routed logic | drawn array and routed logic | kit_rules |
 
-A zero difference reads 22 to 32 and 0.40 V reads 980 to 998 over the corners and samples, so both
+A zero difference reads 22 to 30 and 0.40 V reads 980 to 996 over the corners and samples, so both
 ends keep more than 4.5 sigma of the comparator's offset (4.79 LSB over 200 samples at typical,
 doc/comparator_offset.rst) clear of codes 0 and 1023. From a 0.70 V reset level a zero difference
 reads 24, except at slow_cold, where it reads 30: there the held kick slows the comparator
@@ -89,42 +89,39 @@ from the flow bench, which reads the routed result in build/flow and runs OpenST
 each Liberty corner with a 5% derate. Both corners use the one SPEF that the flow extracts with
 its own OpenRCX rules, so no corner of the wiring is applied.
 
-The clean-clone run of commit fe64954 took 42 minutes of wall time and 253 CPU-minutes (15180
-CPU-seconds) on the 8-core machine, against the 30 minutes and 170 CPU-minutes allowed and the 120
-aimed at, so run_cost stays pending. With the same circuits and benches but for the wake deck's end
-check, the run of af958e8 took 35 minutes and 216 CPU-minutes earlier in the same session, and the
-run of 5aaae6e 58 minutes and 374 CPU-minutes in an earlier session, so the machine's speed alone
-moves the cost by up to 1.7 times. About 80% of a whole-column frame is the PSP model's evaluation of
-the column's 263 transistors. The CPU time of each bench's runs in the run of fe64954 is:
+The clean-clone run of commit 865ceda took 2495 s (42 minutes) of wall time and 14651 CPU-seconds
+(244 CPU-minutes) on the 8-core machine, against the 25 minutes and 150 CPU-minutes allowed and the
+120 aimed at, so run_cost stays pending. The machine's speed moves that figure by up to 1.7 times:
+the comparator_history bench, whose circuit did not change and whose runs are 6% shorter, took 1339
+CPU-seconds in this run against 893 in the run of f760c28 on an idle machine (194 CPU-minutes in
+all) and 1087 in the run of fe64954 (253 CPU-minutes). Scaled by that bench, this run would take
+about 153 CPU-minutes on the idle machine of f760c28; that is an estimate, not a measurement. The
+time of each bench's runs, from its run folders, and the column clocks it simulates are:
 
-| Bench | Runs | Run seconds | Longest run (s) |
-|---|---|---|---|
-| transfer (19 frames, and the model at the four corners) | 9 | 6006 | 745 |
-| carry (half-LSB sweep of 2 + 12 frames in that run, now 2 + 15 bisection frames in one run) | 4 | 2018 | 564 |
-| levels (8 frames) | 4 | 1245 | 350 |
-| comparator_history | 4 | 1087 | 279 |
-| threshold | 4 | 951 | 272 |
-| model | 6 | 885 | 256 |
-| wake | 4 | 388 | 105 |
-| comparator | 4 | 185 | 59 |
-| power | 1 | 160 | 160 |
-| dac_cap, dac_weights, flow, kit_rules, logic, standby | 13 | 54 | 16 |
-| all benches of signoff/kusan_column.toml | 53 | 12979 | |
+| Bench | Runs | Simulated clocks a run (625 ns each) | Run seconds | Longest run (s) |
+|---|---|---|---|---|
+| transfer | 9 | 19.2 in power-down for the level replica, then 312.5 (8.5 of start-up and 19 frames); at each corner the model's block benches and 3 threshold runs of 27 clocks on one column copy | 6274 | 947 |
+| carry | 4 | 19.2 in power-down, then at most 280.5 (8.5 and 2 + 15 frames) in one held run | 1838 | 516 |
+| comparator_history | 4 | 12 runs of 7.66 clocks on 8 comparators | 1339 | 360 |
+| model | 6 | block benches and 3 threshold runs of 11 clocks on one column copy | 971 | 256 |
+| levels | 4 | 19.2 in power-down, then 136.5 (8.5 and 8 frames) | 938 | 256 |
+| wake | 4 | 19.2 in power-down, then 59.2 (release, two frames 32 clocks apart) | 304 | 87 |
+| comparator | 4 | short cells of one comparator | 214 | 60 |
+| power | 1 | 19.2 in power-down, then 72.5 (8.5 and 4 frames) | 126 | 126 |
+| dac_cap, dac_weights, flow, kit_rules, logic, standby | 13 | no frames | 45 | 11 |
+| all benches of signoff/kusan_column.toml | 49 | | 12050 | |
 
-The planted faults' reruns come on top of these.
+The planted faults' reruns (737 s of wall time) and the build come on top of these. The column has
+212 transistors, 51 fewer than in the run of fe64954, since the pedestal hold moved from the
+bottom-plate switch cells into sar_control and the two sides share one gate detector. The
+whole-column decks hold power-down while the level replica ramps and take a 10 ns maximum step,
+the threshold rows come from the transfer bench's threshold sweeps, and the carry bench bisects
+its edges in one held run. doc/design_notes.rst prices each of these in clocks.
 
-Since that run, the pedestal hold has moved from the switch cells into sar_control and the two
-sides share one gate detector, so the column has 212 transistors. In one session, `signoff sim`
-transfer (extracted array) took 704 CPU-seconds against 910 with the old cells at typical and 795
-against 823 at fast_hot, and the wake bench 92 against 143 at typical. The transfer bench's time
-also holds the model's block benches and threshold searches.
-
-The transfer bench now carries the model's agreement, so the separate agreement bench and its 64
-frames are gone. The threshold bench strobes once a clock in one run for each code. The four planted
-faults are rerun by the same command: the comparator's latch reset input left unbuffered (caught
-by comparator_history), a via loop one column short in the array (caught by LVS), the wire load on
-N's LSB top node typed as 2 pF (caught by enob_slow), and P's
-hold one clock short (caught by logic_bench).
+The four planted faults are rerun by the same command: the comparator's latch reset input left
+unbuffered (caught by comparator_history), a via loop one column short in the array (caught by
+LVS), the wire load on N's LSB top node typed as 2 pF (caught by enob_slow), and P's hold one clock
+short (caught by logic_bench).
 
 ![The drawn DAC array](doc/dac_array.png)
 
@@ -171,10 +168,11 @@ gives ENOB through kusan/spectrum.py, and a slow ramp gives DNL and INL over eve
 corner the transfer bench runs the model's block benches after its own frames, converts the same 16
 levels on the model, and prints the RMS difference of the two sets of codes. The comparator's
 threshold in the model comes from a search on the column's own loads at codes 64, 512 and 960
-(kusan/threshold.py, reltol=1e-5), which the threshold bench also runs, with a 16-step sweep of
-0.05 mV around each threshold that counts decision reversals. Each code has one run on one copy
-of the column: it samples once and strobes once a clock, while ideal sources in series with the
-comparator's inputs step the difference through a binary search and then the sweep.
+(kusan/threshold.py, reltol=1e-5). In the transfer bench each search goes on through a 16-step
+sweep of 0.05 mV around its threshold, which gives the threshold rows: the spread over the three
+codes and the decision reversals. Each code has one run on one copy of the column: it samples once
+and strobes once a clock, while ideal sources in series with the comparator's inputs step the
+difference through a binary search and then the sweep.
 
 The logic bench runs two Icarus testbenches on rtl/sar_control.sv and on the mapped netlist with the
 kit's cell models. The self-checking bench converts 295 frames against a behavioural comparator that
@@ -226,7 +224,7 @@ signed off, with `SIGNOFF PASS` from `signoff run signoff/dac_array.toml` for th
 
 | Command | What it does |
 |---|---|
-| `make` | netlists the leaf schematics, builds the Verilator library for d_cosim, maps the logic to the kit's cells, draws the DAC array in Magic (build/layout/dac_array.gds) and takes sar_control through the kit's stock OpenROAD flow into build/flow |
+| `make` | checks that `$PDK_ROOT` holds ihp-sg13g2 and that the tools above are on the PATH, and stops with one line naming the first one missing; then netlists the leaf schematics, builds the Verilator library for d_cosim, maps the logic to the kit's cells, draws the DAC array in Magic (build/layout/dac_array.gds) and takes sar_control through the kit's stock OpenROAD flow into build/flow |
 | `make convert` | runs the transfer bench at typical and prints the 16 codes |
 | `make crossings` | runs each block's shortest bench at the crossings of the ranges, outside CI, and writes doc/crossings.rst |
 | `make comparator-offset` | searches the comparator's threshold over 200 mismatch samples at typical, outside CI, and writes doc/comparator_offset.rst |
