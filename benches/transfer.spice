@@ -6,8 +6,14 @@ Transfer at 16 levels
 .param t_release = 0.5u
 .param t_start = 5.0u
 .param tfirst = {tclk/2 + 8*tclk}
-.param frames = 19
+* fit_reset, level_first, level_step and range_frames come from the bench's command, on a line
+* after the title
+.param frames = {16 + range_frames}
 .csparam frames = {frames}
+.csparam fit_reset = {fit_reset}
+.csparam level_first = {level_first}
+.csparam level_step = {level_step}
+.csparam range_frames = {range_frames}
 .param t_stop = {tfirst + frames*tframe - tclk}
 
 .include bench/column_bench.spice
@@ -26,32 +32,34 @@ set wr_singlescale
 let tclk = 625n
 let tframe = 16*tclk
 let tfirst = tclk/2 + 8*tclk
-let reset_level = 0.65
 
-* 16 fit levels, each after a far one, then range frames outside the fit: a zero and a full-scale
-* difference, and a zero difference from a 0.70 V reset level, where the comparator decides at its
-* highest common mode
-let levels = vector(19)
-let resets = vector(19)*0 + reset_level
+* 16 fit levels, each after a far one, then any range frames outside the fit: a zero and a
+* full-scale difference from 0.65 V, and a zero difference from a 0.70 V reset level
+let levels = vector(frames)
+let resets = vector(frames)*0 + fit_reset
 let k = 0
 while k < 16
-  let levels[k] = 0.015 + 0.0244*k
+  let levels[k] = level_first + level_step*k
   let k = k + 1
 end
-let levels[16] = 0
-let levels[17] = 0.40
-let levels[18] = 0
-let resets[18] = 0.70
-let order = vector(19)
+let order = vector(frames)
 let slot = 0
 while slot < 8
   let order[2*slot] = slot
   let order[2*slot+1] = slot + 8
   let slot = slot + 1
 end
-let order[16] = 16
-let order[17] = 17
-let order[18] = 18
+if range_frames > 0
+  let levels[16] = 0
+  let levels[17] = 0.40
+  let levels[18] = 0
+  let resets[16] = 0.65
+  let resets[17] = 0.65
+  let resets[18] = 0.70
+  let order[16] = 16
+  let order[17] = 17
+  let order[18] = 18
+end
 
 * pixel drive for each column level: a slow ramp on the replica while the column is powered down
 alter @vdrive_replica[pwl] = [ 0 0.6 2u 0.6 12u 2.0 ]

@@ -3,9 +3,10 @@ model against the transistors at the same levels.
 
 Run by signoff as the command bench transfer: it runs benches/transfer.spice in $SIGNOFF_DIR, and at
 a corner without mismatch the model's block benches and the model at the same 16 levels. The model's
-threshold search there goes on through a sweep about each threshold, which gives the threshold rows. With two
-files, "python3 -m kusan.transfer CODES_FILE RANGE_FILE", it only fits codes that a run wrote. Each
-file holds one line a frame, "slot level_v code valid [reset_v]".
+threshold search there goes on through a sweep about each threshold, which gives the threshold rows.
+"python3 -m kusan.transfer --reset 0.70" converts 16 levels spread evenly over the whole input range,
+0 to 0.40 V, from that reset level, with no range frames and no model. With two files, "python3 -m kusan.transfer CODES_FILE RANGE_FILE", it
+only fits codes that a run wrote. Each file holds one line a frame, "slot level_v code valid [reset_v]".
 """
 
 import os
@@ -154,18 +155,34 @@ def agreement(root, env, frames):
         print(line)
 
 
-def run_bench():
-    """The whole-column deck in signoff's run folder, then the model where the run has no mismatch."""
+def run_bench(fit_reset=None):
+    """The whole-column deck in signoff's run folder, then the model where the run has no mismatch.
+
+    With fit_reset, 16 levels from 0 to 0.40 V are converted from that reset level and only fitted."""
     root = os.getcwd()
     try:
         env = column_run.start(root)
         folder = env["SIGNOFF_DIR"]
         deck = column_run.bench_deck(root, DECK, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+        if fit_reset is None:
+            parameters = f"fit_reset = {RESET_LEVEL_V} level_first = 0.015 level_step = 0.0244 range_frames = {RANGE_COUNT}"
+        else:
+            parameters = f"fit_reset = {fit_reset} level_first = 0 level_step = {FULL_SCALE_V / 15} range_frames = 0"
+        title, body = deck.split("\n", 1)
+        deck = f"{title}\n.param {parameters}\n{body}"
         printed = column_run.run_ngspice(folder, "transfer.sp", deck)
-        frames, figures = figures_from_files(os.path.join(folder, "codes.txt"), os.path.join(folder, "range.txt"))
         for name, value in printed.items():
             if name.startswith(DECK_FIGURES):
                 print(f"{name} = {value:.6g}")
+        if fit_reset is not None:
+            frames = read_frames(os.path.join(folder, "codes.txt"))
+            if any(abs(frame[4] - fit_reset) > 1e-6 for frame in frames):
+                raise CodesError(f"codes.txt holds frames from another reset level than {fit_reset} V")
+            figures = measure(frames)
+            for name in ("error_lsb", "offset_lsb", "gain_error_pct", "function_faults"):
+                print(f"{name} = {figures[name]:.6g}")
+            return 0
+        frames, figures = figures_from_files(os.path.join(folder, "codes.txt"), os.path.join(folder, "range.txt"))
         print_figures(figures)
 
         # No row asks for the agreement on a mismatch sample, so its block benches are not run there.
@@ -183,8 +200,17 @@ def run_bench():
 def main(argv):
     if len(argv) == 1:
         return run_bench()
+    if len(argv) == 3 and argv[1] == "--reset":
+        try:
+            fit_reset = float(argv[2])
+        except ValueError:
+            fit_reset = None
+        if fit_reset is None or not 0.5 <= fit_reset <= 0.8:
+            print(f"transfer: reset level {argv[2]} is not a voltage from 0.5 to 0.8 V", file=sys.stderr)
+            return 2
+        return run_bench(fit_reset)
     if len(argv) != 3:
-        print("usage: python3 -m kusan.transfer [CODES_FILE RANGE_FILE]", file=sys.stderr)
+        print("usage: python3 -m kusan.transfer [--reset VOLTS | CODES_FILE RANGE_FILE]", file=sys.stderr)
         return 2
     try:
         _, figures = figures_from_files(argv[1], argv[2])
