@@ -27,6 +27,17 @@ vhold_mn plate hold_mn 0
 vhold_ln plate hold_ln 0
 xhold col_hold hold_mp hold_lp hold_mn hold_ln zero zero hold_gate_p hold_gate_n vdd 0 sample_switch
 
+* Comparator input current from a held top node: one comparator in reset and one decided, each with
+* inn 1 mV above inp so that the decided one keeps its state. After a decision the pair's source
+* and drains sit at vdd, which is where its gate current is largest.
+vinput input 0 {0.5+0}
+vinput_n input_n input {0.001+0}
+vmeter_reset input input_reset 0
+vmeter_decided input input_decided 0
+xinput_reset input_reset input_n zero decision_reset vdd 0 comparator
+xinput_decided input_decided input_n vdd decision_decided vdd 0 comparator
+.nodeset v(xinput_decided.outn)={vdd} v(xinput_decided.outp)=0
+
 .save v(mp) v(mn) v(col)
 
 .control
@@ -59,5 +70,15 @@ set wr_vecnames
 wrdata leakage.txt col_v plate_v leak_mp leak_lp leak_mn leak_ln
 let points = length(plate_v)
 echo "leakage_points = $&points"
+
+* Current into the comparator's input node, in reset and decided; positive raises a held node.
+save v(input) v(xinput_decided.xa) v(xinput_decided.xb) i(vmeter_reset) i(vmeter_decided)
+dc vinput 0.1 1.0 0.05
+let plate_v = v(input)
+let input_reset = -i(vmeter_reset)
+let input_decided = -i(vmeter_decided)
+let decided_low = vecmin(v(xinput_decided.xa))
+echo "input_decided_xa_min_v = $&decided_low"
+wrdata input.txt plate_v input_reset input_decided
 .endc
 .end

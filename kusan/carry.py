@@ -237,7 +237,7 @@ def run_bench():
         if os.path.exists(record):
             os.remove(record)
         try:
-            column_run.run_ngspice(folder, "carry.sp", deck)
+            column_run.run_column_deck(folder, "carry.sp", deck, outputs=[record])
         finally:
             seconds = child_cpu_seconds() - started
             print(f"carry run took {seconds:.1f} CPU s")

@@ -3,9 +3,15 @@
 import os
 import re
 import subprocess
+import sys
 
 OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi")
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+0-9.eE]+)\s*$")
+
+# The tolerance that every whole-column setting is judged against (design notes, Run time).
+TIGHT_RELTOL = "1e-5"
+TIMESTEP_LOST = "Timestep too small"
+RELTOL_IN_FORCE = re.compile(r"^reltol\s+\(current\)\s*=\s*(\S+)", re.MULTILINE)
 
 
 class RunError(RuntimeError):
@@ -107,3 +113,44 @@ def require(figures, names, source):
     if missing:
         raise RunError(f"{source} printed no " + ", ".join(missing))
     return [figures[name] for name in names]
+
+
+def tight_deck(deck_text):
+    """The deck at the tight reltol, which its control section prints as in force."""
+    lines = deck_text.split("\n")
+    controls = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    ends = [index for index, line in enumerate(lines) if line.strip().lower() == ".endc"]
+    if len(controls) != 1 or len(ends) != 1 or ends[0] < controls[0]:
+        raise RunError(f"a deck to rerun needs one .control section, found {len(controls)} and {len(ends)} ends")
+    # ngspice shows the options in force only once an analysis has run
+    lines.insert(ends[0], "option")
+    lines.insert(controls[0], f".options reltol={TIGHT_RELTOL}")
+    return "\n".join(lines)
+
+
+def run_column_deck(folder, deck_name, deck_text, outputs=()):
+    """A whole-column deck. ngspice now and then loses its timestep while the comparator's latch
+    regenerates, so a run that stops so is repeated once at the tight reltol, and says so. The
+    files in outputs, which the deck appends to, are removed before the rerun."""
+    try:
+        return run_ngspice(folder, deck_name, deck_text)
+    except RunError as error:
+        log_path = os.path.join(folder, os.path.splitext(deck_name)[0] + ".log")
+        with open(log_path, encoding="ascii", errors="replace") as log:
+            if TIMESTEP_LOST not in log.read():
+                raise
+        first = error
+    tight_name = os.path.splitext(deck_name)[0] + "_tight" + os.path.splitext(deck_name)[1]
+    print(f"note: {deck_name} lost its timestep ({first}); rerun as {tight_name} at reltol={TIGHT_RELTOL}",
+          file=sys.stderr)
+    for name in outputs:
+        path = os.path.join(folder, name)
+        if os.path.exists(path):
+            os.remove(path)
+    figures = run_ngspice(folder, tight_name, tight_deck(deck_text))
+    with open(os.path.join(folder, os.path.splitext(tight_name)[0] + ".log"), encoding="ascii",
+              errors="replace") as log:
+        shown = RELTOL_IN_FORCE.findall(log.read())
+    if not shown or float(shown[-1]) != float(TIGHT_RELTOL):
+        raise RunError(f"{tight_name} shows reltol {shown[-1] if shown else 'nowhere'}, not {TIGHT_RELTOL}")
+    return figures

@@ -76,6 +76,20 @@ class LeakageTable:
 
 
 @dataclasses.dataclass
+class InputTable:
+    """Current that the comparator's input gives a held top node, in reset and once decided."""
+    plate_v: np.ndarray
+    reset_a: np.ndarray
+    decided_a: np.ndarray
+
+    def current(self, plate, evaluating):
+        """The share evaluating of the time is spent decided, the rest in reset."""
+        reset = np.interp(plate, self.plate_v, self.reset_a)
+        decided = np.interp(plate, self.plate_v, self.decided_a)
+        return (1.0 - evaluating) * reset + evaluating * decided
+
+
+@dataclasses.dataclass
 class Parameters:
     temperature_k: float
     pedestal: int
@@ -90,6 +104,7 @@ class Parameters:
     injection_p_v: np.ndarray
     injection_n_v: np.ndarray
     leakage: LeakageTable
+    comparator_input: InputTable
     signal_residue: float
     plate_residue: float
     threshold_sweeps: tuple = ()
@@ -125,6 +140,11 @@ class Parameters:
                     mp = self.leakage.current_a["mp"][i, j] * 1e12
                     mn = self.leakage.current_a["mn"][i, j] * 1e12
                     lines.append(f"  {plate:.2f} {col:.2f} {mp:+.3f} {mn:+.3f}")
+        lines.append("comparator input current into a held MSB node, pA: plate_v reset decided")
+        table = self.comparator_input
+        for index in range(0, len(table.plate_v), 2):
+            lines.append(f"  {table.plate_v[index]:.2f} {table.reset_a[index] * 1e12:+.3f} "
+                         f"{table.decided_a[index] * 1e12:+.3f}")
         return lines
 
 
@@ -142,13 +162,15 @@ class Column:
             return np.zeros(shape)
         return sigma * self.random.standard_normal(shape)
 
-    def droop_rate(self, side, top_v, col_v):
-        """Volts a second on a side's MSB top node, from the leakage into both of its top nodes."""
+    def droop_rate(self, side, top_v, col_v, evaluating=0.0):
+        """Volts a second on a side's MSB top node, from the leakage into both of its top nodes and
+        the comparator's input current, which is decided for the share evaluating of the time."""
         parameters = self.parameters
         msb, lsb, inverse = (("mp", "lp", parameters.cinv_p) if side == "p"
                              else ("mn", "ln", parameters.cinv_n))
         leakage = parameters.leakage
-        return (inverse[msb] * leakage.current(msb, top_v, col_v)
+        return (inverse[msb] * (leakage.current(msb, top_v, col_v)
+                                + parameters.comparator_input.current(top_v, evaluating))
                 + inverse[lsb] * leakage.current(lsb, top_v, col_v))
 
     def threshold(self, code):
@@ -203,9 +225,9 @@ class Column:
                 state[:, bit - 1] = 1
             previous_p, previous_n = move_p, move_n
 
-            # a clock of droop to the next strobe
-            droop_p = droop_p + self.droop_rate("p", sampled_p + droop_p + move_p, signal_v) * CLOCK_S
-            droop_n = droop_n + self.droop_rate("n", sampled_n + droop_n + move_n, signal_v) * CLOCK_S
+            # a clock of droop to the next strobe, half of it with the comparator decided
+            droop_p = droop_p + self.droop_rate("p", sampled_p + droop_p + move_p, signal_v, 0.5) * CLOCK_S
+            droop_n = droop_n + self.droop_rate("n", sampled_n + droop_n + move_n, signal_v, 0.5) * CLOCK_S
         return state @ (1 << np.arange(BITS))
 
 
@@ -262,6 +284,25 @@ def read_leakage(path):
     return LeakageTable(plate_v, col_v, current)
 
 
+def read_comparator_input(path):
+    """wrdata columns plate_v input_reset input_decided, the plate rising."""
+    names = ("plate_v", "input_reset", "input_decided")
+    try:
+        with open(path, encoding="ascii") as handle:
+            header = handle.readline().split()
+        rows = np.loadtxt(path, skiprows=1, ndmin=2)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"cannot read the comparator input table {path}: {error}") from None
+    if header[-len(names):] != list(names) or rows.shape[1] != len(header) or rows.shape[0] < 2:
+        raise ModelError(f"{path}: unexpected columns {header} or too few rows")
+    plate, reset, decided = (rows[:, len(header) - len(names) + index] for index in range(len(names)))
+    if not np.all(np.diff(plate) > 0):
+        raise ModelError(f"{path}: plate voltages do not rise")
+    if not (np.all(np.isfinite(reset)) and np.all(np.isfinite(decided))):
+        raise ModelError(f"{path}: an input current is not a number")
+    return InputTable(plate, reset, decided)
+
+
 def measure(root, env, sweep_strobes=0):
     """Runs every parameter bench at signoff's corner and sample; returns the parameters.
 
@@ -297,6 +338,7 @@ def measure(root, env, sweep_strobes=0):
     (signal_residue, plate_residue) = need("settling", ["signal_residue", "plate_residue"])
     levels, step_p, step_n = read_injection(os.path.join(folder, "injection.txt"))
     leakage = read_leakage(os.path.join(folder, "leakage.txt"))
+    comparator_input = read_comparator_input(os.path.join(folder, "input.txt"))
     pedestal = read_pedestal(root)
     balance = [vref * (weight_p + weight_n) @ (code_bits(code) - code_bits(pedestal))
                for code in THRESHOLD_CODES]
@@ -320,6 +362,7 @@ def measure(root, env, sweep_strobes=0):
         injection_p_v=step_p,
         injection_n_v=step_n,
         leakage=leakage,
+        comparator_input=comparator_input,
         signal_residue=signal_residue,
         plate_residue=plate_residue,
         threshold_sweeps=tuple(sweeps),

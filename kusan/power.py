@@ -19,7 +19,7 @@ def main():
         folder = env["SIGNOFF_DIR"]
         deck = column_run.column_deck("Power over four frames", "benches/power_frames.spice", root,
                                       env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
-        figures = column_run.run_ngspice(folder, "power.sp", deck)
+        figures = column_run.run_column_deck(folder, "power.sp", deck)
         parts = column_run.require(figures, PARTS, "the power deck")
         charges = column_run.require(figures, REFERENCE_CHARGES, "the power deck")
         codes = column_run.require(figures, [f"frame_code{index}" for index in range(4)], "the power deck")

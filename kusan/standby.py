@@ -27,7 +27,7 @@ def main():
         column_run.write_spiceinit(folder, root)
         deck = column_run.column_deck("Power-down current", "benches/standby_hold.spice", root,
                                       env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
-        figures = column_run.run_ngspice(folder, "standby.sp", deck)
+        figures = column_run.run_column_deck(folder, "standby.sp", deck)
         parts = column_run.require(figures, PARTS, "the standby deck")
         view = leakage_view(temperature)
         logic = logic_power.standby_leakage(root, folder, view)

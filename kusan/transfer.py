@@ -170,7 +170,7 @@ def run_bench(fit_reset=None):
             parameters = f"fit_reset = {fit_reset} level_first = 0 level_step = {FULL_SCALE_V / 15} range_frames = 0"
         title, body = deck.split("\n", 1)
         deck = f"{title}\n.param {parameters}\n{body}"
-        printed = column_run.run_ngspice(folder, "transfer.sp", deck)
+        printed = column_run.run_column_deck(folder, "transfer.sp", deck)
         for name, value in printed.items():
             if name.startswith(DECK_FIGURES):
                 print(f"{name} = {value:.6g}")

@@ -11,8 +11,11 @@ import tomllib
 
 from kusan import transfer
 
-TRANSFER_RUNS = ("typical", "slow_cold", "slow_hot", "fast_hot") + tuple(
-    f"typical_sample_{sample}" for sample in range(1, 6))
+CORNERS = ("typical", "slow_cold", "slow_hot", "fast_hot")
+# bench, run and its label in the fit table
+TRANSFER_RUNS = tuple(("transfer", run, run.replace("_", " ")) for run in CORNERS + tuple(
+    f"typical_sample_{sample}" for sample in range(1, 6))) + tuple(
+    ("transfer_high_reset", run, f"{run.replace('_', ' ')}, 0.70 V reset") for run in CORNERS)
 
 CONFIGURATION = "signoff/kusan_column.toml"
 
@@ -20,6 +23,7 @@ CONFIGURATION = "signoff/kusan_column.toml"
 SOURCE = {
     "model": "model, parameters from schematic leaves and the extracted array",
     "transfer": "schematic leaves, extracted array",
+    "transfer_high_reset": "schematic leaves, extracted array",
     "levels": "schematic leaves, extracted array",
     "wake": "schematic leaves, extracted array",
     "power": "schematic leaves, extracted array; logic from the mapped netlist",
@@ -114,7 +118,7 @@ def main(argv):
             f"     - {where}",
             f"     - {ROW_SOURCE.get(row['name'], SOURCE.get(bench, bench))}",
         ]
-    lines += offset_table(os.path.join(os.path.dirname(values_path), "transfer"))
+    lines += offset_table(os.path.dirname(values_path))
     with open(out_path, "w", encoding="ascii") as handle:
         handle.write("\n".join(lines) + "\n")
 
@@ -123,8 +127,8 @@ def offset_table(folder):
     """Offset and gain of the one-line fit at each transfer run, from its codes."""
     lines = [
         "",
-        "The transfer bench's fit, from the codes of each run (offset at a zero difference, gain error",
-        "against 1024 codes for 0.40 V):",
+        "The transfer benches' fit, from the codes of each run (offset at a zero difference, gain error",
+        "against 1024 codes for 0.40 V), from a 0.65 V reset level unless marked:",
         "",
         ".. list-table::",
         "   :header-rows: 1",
@@ -134,14 +138,14 @@ def offset_table(folder):
         "     - Gain error (%)",
         "     - Largest error (LSB)",
     ]
-    for run in TRANSFER_RUNS:
-        path = os.path.join(folder, run, "codes.txt")
+    for bench, run, label in TRANSFER_RUNS:
+        path = os.path.join(folder, bench, run, "codes.txt")
         try:
             figures = transfer.measure(transfer.read_frames(path))
         except (OSError, transfer.CodesError) as error:
             sys.exit(f"write_datasheet_table: {error}")
         lines += [
-            f"   * - {run.replace('_', ' ')}",
+            f"   * - {label}",
             f"     - {figures['offset_lsb']:.1f}",
             f"     - {figures['gain_error_pct']:+.2f}",
             f"     - {figures['error_lsb']:.2f}",

@@ -28,6 +28,7 @@ def ideal_parameters(**changes):
         injection_p_v=np.zeros(2),
         injection_n_v=np.zeros(2),
         leakage=model.LeakageTable(grid_plate, grid_col, {node: zero for node in ("mp", "lp", "mn", "ln")}),
+        comparator_input=model.InputTable(grid_plate, np.zeros(2), np.zeros(2)),
         signal_residue=0.0,
         plate_residue=0.0,
     )
@@ -86,6 +87,37 @@ def test_droop_follows_the_leakage_and_the_hold_time(sign):
     leakage = model.LeakageTable(plate, plate, tables)
     codes = convert(ideal_parameters(leakage=leakage), [100, 487, 700])
     assert list(codes) == [24 + step + 2 * sign for step in [100, 487, 700]]
+
+
+@pytest.mark.parametrize("reset_pa, decided_pa", [(-50.0, 2000.0), (400.0, -30.0)])
+def test_comparator_input_mixes_reset_and_decided_by_the_share(reset_pa, decided_pa):
+    plate = np.array([0.2, 0.6])
+    table = model.InputTable(plate, np.array([reset_pa, 0.0]) * 1e-12, np.array([decided_pa, 0.0]) * 1e-12)
+    column = model.Column(ideal_parameters(comparator_input=table), noise=False)
+    cap = 0.7e-12
+    # at 0.3 V a quarter of each current is left, and only the MSB node sees the comparator
+    held = column.droop_rate("n", 0.3, 0.5)
+    evaluating = column.droop_rate("n", 0.3, 0.5, 0.5)
+    assert held == pytest.approx(0.75 * reset_pa * 1e-12 / cap)
+    assert evaluating == pytest.approx(0.75 * (reset_pa + decided_pa) / 2 * 1e-12 / cap)
+    assert column.droop_rate("p", 0.6, 0.5, 0.5) == pytest.approx(0.0)
+
+
+def test_equal_comparator_input_on_both_sides_leaves_the_codes():
+    plate = np.array([0.0, 1.2])
+    table = model.InputTable(plate, np.full(2, -40e-12), np.full(2, 3e-9))
+    codes = convert(ideal_parameters(comparator_input=table), STEPS)
+    assert list(codes) == [24 + step for step in STEPS]
+
+
+def test_comparator_input_on_low_plates_lowers_large_differences():
+    # 2 nA while decided below 0.4 V, none above 0.45 V. For the largest difference N's plate starts
+    # at 0.23 V and ends near 0.41 V, so it droops by a few LSB; a small one keeps it above 0.45 V.
+    plate = np.array([0.0, 0.4, 0.45, 1.2])
+    table = model.InputTable(plate, np.zeros(4), np.array([2e-9, 2e-9, 0.0, 0.0]))
+    codes = convert(ideal_parameters(comparator_input=table), [100, 950])
+    assert codes[0] == 24 + 100
+    assert 24 + 950 - 6 <= codes[1] <= 24 + 950 - 4
 
 
 def test_signal_residue_leaves_part_of_the_step():
@@ -170,6 +202,36 @@ def test_garbled_or_missing_tables_fail(tmp_path):
         model.read_injection(str(tmp_path / "missing.txt"))
     with pytest.raises(model.ModelError):
         model.read_leakage(str(tmp_path / "missing.txt"))
+
+
+def write_input(path, rows):
+    with open(path, "w", encoding="ascii") as handle:
+        handle.write("v-sweep plate_v input_reset input_decided\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.6e}" for value in (row[0],) + tuple(row)) + "\n")
+
+
+def test_comparator_input_table_reads_its_columns(tmp_path):
+    path = tmp_path / "input.txt"
+    write_input(path, [(0.1, -2e-11, 3e-9), (0.5, -6e-11, 7e-10), (0.9, -1.6e-10, 1e-10)])
+    table = model.read_comparator_input(str(path))
+    assert table.current(0.3, 0.0) == pytest.approx(-4e-11)
+    assert table.current(0.3, 1.0) == pytest.approx(1.85e-9)
+
+
+def test_comparator_input_table_garbled_falling_or_missing_fails(tmp_path):
+    path = tmp_path / "input.txt"
+    path.write_text("v-sweep plate_v input_reset input_decided\n0.1 0.1 1e-12 2e-12\n0.5 0.5 nope 1e-12\n")
+    with pytest.raises(model.ModelError):
+        model.read_comparator_input(str(path))
+    write_input(path, [(0.5, -6e-11, 7e-10), (0.1, -2e-11, 3e-9)])
+    with pytest.raises(model.ModelError):
+        model.read_comparator_input(str(path))
+    path.write_text("v-sweep plate_v input_reset\n0.1 0.1 1e-12\n0.5 0.5 1e-12\n")
+    with pytest.raises(model.ModelError):
+        model.read_comparator_input(str(path))
+    with pytest.raises(model.ModelError):
+        model.read_comparator_input(str(tmp_path / "missing.txt"))
 
 
 def test_pedestal_comes_from_the_logic(tmp_path):

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {compare inverter, minimum size, drives the tail and the five reset gates} -20 -240 0 0 0.2 0.2 {}
+T {compare inverter, minimum size, drives the tail, the five reset gates and the kick cancellation caps} -20 -240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -150 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -120 0 0 {name=l2 lab=compare}
@@ -214,6 +214,13 @@ C {lab_pin.sym} 4100 250 0 1 {name=l312 lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 4300 220 0 0 {name=C12 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 4300 190 0 1 {name=l313 lab=clkb}
 C {lab_pin.sym} 4300 250 0 1 {name=l314 lab=vss}
+T {kick cancellation, about 16 fF each. clkb falls by vdd as the tail rises, so each cap takes back about the charge that the pair puts on its held top plate at 0.70 V and slow_cold, where a raised common mode starves the pair} 280 -620 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 300 -480 0 0 {name=C13 model=cap_cmim w=3.25e-6 l=3.25e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 300 -510 0 1 {name=l315 lab=inp}
+C {lab_pin.sym} 300 -450 0 1 {name=l316 lab=clkb}
+C {sg13g2_pr/cap_cmim.sym} 550 -480 0 0 {name=C14 model=cap_cmim w=3.25e-6 l=3.25e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 550 -510 0 1 {name=l317 lab=inn}
+C {lab_pin.sym} 550 -450 0 1 {name=l318 lab=clkb}
 C {ipin.sym} -300 -300 0 0 {name=p1 lab=inp}
 C {ipin.sym} -300 -260 0 0 {name=p2 lab=inn}
 C {ipin.sym} -300 -220 0 0 {name=p3 lab=compare}
