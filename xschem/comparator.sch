@@ -4,13 +4,13 @@ K {}
 V {}
 S {}
 E {}
-T {compare inverter, minimum size, drives the tail, the five reset gates and the kick cancellation caps} -20 -240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MI2 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {compare inverter, twice minimum, because clkb also carries the kick cancellation caps to both inputs and must hold still while the latch regenerates} -20 -240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 -120 0 0 {name=MI2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 -150 0 1 {name=l1 lab=vdd}
 C {lab_pin.sym} -20 -120 0 0 {name=l2 lab=compare}
 C {lab_pin.sym} 20 -90 0 1 {name=l3 lab=clkb}
 C {lab_pin.sym} 20 -120 0 1 {name=l4 lab=vdd}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MI1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MI1 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l5 lab=clkb}
 C {lab_pin.sym} -20 0 0 0 {name=l6 lab=compare}
 C {lab_pin.sym} 20 30 0 1 {name=l7 lab=vss}
