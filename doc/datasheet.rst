@@ -44,7 +44,7 @@ vrefp to vrefn and an N bottom plate from vrefn to vrefp, so the comparator sees
 
    V_{mp} - V_{mn} = (V_R - V_S) - 2\,a\,V_{REF}\,\frac{k - p}{1024}
 
-where *a* is the DAC's share of its top node's capacitance (about 0.91), *k* the trial code and
+where *a* is the DAC's share of its top node's capacitance (about 0.89), *k* the trial code and
 *p* = 24 the pedestal. The DAC array is drawn in common centroid within each half, with P and N
 mirrored and a ring of dummy units (``layout/dac_array.tcl``).
 
@@ -71,7 +71,7 @@ Ports
      - 250 nA sunk from the chip's bias generator, open in power-down
    * - vrefp, vrefn
      - analog in
-     - DAC references: vrefp = 0.232 V, vrefn a quiet 0 V kept apart from vss
+     - DAC references: vrefp = 0.236 V, vrefn a quiet 0 V kept apart from vss
    * - clk
      - in
      - 1.6 MHz, sixteen clocks a frame
@@ -135,17 +135,19 @@ Operating conditions and references
    * - Input range
      - reset minus signal level 0 to 0.40 V, reset level 0.60 to 0.70 V
    * - vrefp, vrefn
-     - 0.232 V and 0 V, each from a buffer shared by the columns (see below)
+     - 0.236 V and 0 V, each from a buffer shared by the columns (see below)
    * - Pedestal
-     - code 24: a zero difference reads about 24, and 0.40 V reads about 990
+     - code 24: a zero difference reads about 24, and 0.40 V reads about 995
    * - Pixel supply vpix
      - 2.25 to 2.75 V (bench corners)
 
-The pedestal keeps 4.5 sigma of the comparator's offset (4.79 LSB over 200 mismatch samples at
-typical, ``doc/comparator_offset.rst``) clear of code 0 at a zero difference, so the dark level
-never clips, and vrefp leaves the same margin below code 1023 at 0.40 V. The column therefore has
-an offset of about 26 LSB and spans about 960 codes for 0.40 V, which the one-line fit of the
-transfer rows takes out. No trim is applied.
+The pedestal keeps about 4.5 sigma of the comparator's offset (4.80 LSB over 200 mismatch
+samples at typical, ``doc/comparator_offset.rst``) clear of code 0 at a zero difference, so the dark
+level never clips, and vrefp leaves about the same margin below code 1023 at 0.40 V. The column
+therefore has an offset of about 24 LSB and spans about 965 codes for 0.40 V, which the one-line fit
+of the transfer rows takes out. No trim is applied. The whole input range holds from a reset level
+of 0.60 to 0.70 V: from 0.70 V the 16 levels of transfer_high_reset, 0 to 0.40 V, leave at most 1.79
+LSB after the fit at the four corners.
 
 References
 ----------
@@ -155,15 +157,14 @@ of decoupling, so when all 1024 columns of a bank switch alike, one column sees 
 1 pF on each reference, and the two networks must be equal: a difference between them converts the
 comparator's common-mode kick into a differential error, as unequal switches do. Every whole-column
 bench feeds the column through that network (``bench/references.spice``). One conversion at typical
-draws 929 fC from vrefp and returns 854 fC into vrefn (power bench, clean-clone sign-off run at
-commit 865ceda, schematic leaves with the extracted array), about 93 nA per column at 100 kS/s that
-each buffer must supply or sink.
+draws 936 fC from vrefp and returns 860 fC into vrefn (power bench, clean-clone sign-off run at 2fb4c14, schematic leaves
+with the extracted array), about 93 nA per column at 100 kS/s that each buffer must supply or sink.
 
 Performance
 -----------
 
 The table gives every row of the sign-off configuration with its worst figure in the clean-clone
-sign-off run of ``.ci/run`` at commit 865ceda, the corner or sample where it was measured, and what
+sign-off run of ``.ci/run`` at commit 2fb4c14, the corner or sample where it was measured, and what
 was simulated. Rows marked stretch gate nothing. Rows that are not met are listed in ``signoff/pending`` with their reason.
 Leaves are simulated on their schematics with estimated wire loads, and the DAC array is drawn and
 extracted for every bench that contains it.
@@ -178,12 +179,13 @@ Transfer error
 --------------
 
 The transfer bench converts 16 levels across the range on the transistors and fits one line of
-offset and gain. The error left is 0.45 LSB at typical and at most 2.02 LSB at the corners (fast_hot),
-against 3 LSB, and at most 0.74 LSB over the five mismatch samples at typical (clean-clone sign-off
-run of 865ceda). The carry bench finds the major carry at each corner with two frames, then bisects
+offset and gain. The error left is 0.49 LSB at typical and at most 2.21 LSB at the corners (fast_hot),
+against 3 LSB, and at most 1.00 LSB over the five mismatch samples at typical (clean-clone sign-off run at 2fb4c14). From a
+0.70 V reset level, 16 levels from 0 to 0.40 V leave at most 1.79 LSB (fast_hot,
+transfer_high_reset). The carry bench finds the major carry at each corner with two frames, then bisects
 the edges 510|511, 511|512 and 512|513 to 1/16 LSB: no code is missing at any corner, and codes
-511 and 512 are 1.0 to 1.375 LSB wide at typical and the slow corners. At fast_hot code 511 is
-0.4375 LSB and code 512 0.5 LSB wide, against at least 0.5 LSB, because the held plates drift apart
+511 and 512 are 1.0625 to 1.3125 LSB wide at typical and the slow corners. At fast_hot code 511 is
+0.375 LSB and code 512 0.5 LSB wide, against at least 0.5 LSB, because the held plates drift apart
 on the two paths of the carry (design notes, listed in ``signoff/pending``).
 
 .. image:: transfer_error.png
@@ -202,16 +204,16 @@ weights, attenuation and inverse capacitance come from an AC bench on the extrac
 switch and comparator loads. The comparator's threshold is searched on the column's own loads at
 codes 64, 512 and 960, each on the same copy of the column, and interpolated in the code between them, because the comparator's kick at
 each strobe divides between the halves through the bottom-plate switches and can move the threshold
-with the code. Its noise comes from ``.noise``,
-injection and hold leakage from the sampling switch, and the settling of the signal sample and of
+with the code. Its noise comes from ``.noise`` and its input current in reset and once decided
+from a DC bench, injection and hold leakage from the sampling switch, and the settling of the signal sample and of
 the bottom plates from short transients. The model starts every frame from the pedestal, as the
 plates do.
 
 Records too long for the transistors come from the model: a coherent 4096-point sine of
 0.1875 V amplitude centred at 0.20 V (5 cycles, rectangular window, DC excluded) for ENOB, and a
-slow ramp of 65536 conversions, without noise, for DNL and INL over every code. In the sign-off run
-the sine reads 453 LSB of amplitude, and the model gives ENOB 9.14 bit at typical, with DNL
-within 0.33 LSB and INL within 0.39 LSB and no missing code, and 8.86 to 9.04 bit over the five
+slow ramp of 65536 conversions, without noise, for DNL and INL over every code. In the clean-clone sign-off run at 2fb4c14
+the sine reads 455 LSB of amplitude, and the model gives ENOB 9.16 bit at typical, with DNL
+within 0.24 LSB and INL within 0.39 LSB and no missing code, and 8.85 to 9.07 bit over the five
 slow_hot samples (below).
 
 .. image:: model_spectrum.png
@@ -220,9 +222,9 @@ slow_hot samples (below).
 
 At every corner the transfer bench also runs the model's block benches and converts its own 16
 levels on the model, without noise, and compares the codes with no fit. The two agree within
-0.00 LSB RMS at typical, 0.43 LSB at slow_cold, 0.43 LSB at slow_hot and 0.94 LSB at fast_hot, against
-1 LSB (clean-clone sign-off run of 865ceda).
-The comparator's threshold on the column's loads is not yet independent of the code: it rises by
-0.28 to 0.40 LSB from code 64 to code 960 (the transfer bench's threshold sweeps, against 0.25 LSB, listed in
-``signoff/pending``), so the model takes it from the three codes. In the five slow_hot mismatch
-samples the three codes of each sample lie within 0.05 to 0.31 mV of each other.
+0.00 LSB RMS at typical, 0.25 LSB at slow_cold, 0.56 LSB at slow_hot and 0.61 LSB at fast_hot, against
+1 LSB (clean-clone sign-off run at 2fb4c14).
+The comparator's threshold on the column's loads rises by 0.20 to 0.22 LSB from code 64 to code 960
+(the transfer bench's threshold sweeps, against 0.25 LSB), and the model takes it from the three
+codes. In the five slow_hot mismatch samples the three codes of each sample lie within 0.03 to
+0.30 mV of each other.

@@ -22,6 +22,13 @@ This is open, not fixed.
 Comparator
 ----------
 
+The comparator is a PMOS-input StrongARM latch. The input pair is 28u/0.2u in 2 um fingers with its
+body on vdd, the tail switch is 2u/0.5u, and each integration node carries about 63 fF of
+cap_cmim. In reset the integration nodes, the latch outputs and the tail are held at vss. A 16 fF
+cap_cmim from each input to clkb takes back the charge that the pair puts on the held top plates at
+each strobe, and the compare inverter that drives clkb is twice minimum width. The latch outputs
+drive a NOR SR latch through two inverters a side.
+
 **Too little current from one wide finger.** A 20u/0.3u input device in one finger carried 62 nA at
 slow_cold and 0.70 V common mode, against about 330 nA from twenty 1 um fingers, and the latch missed
 the half clock. The pair is now 28u/0.2u in 2 um fingers.
@@ -57,16 +64,43 @@ rose from 23.7 fF to 25.6 to 26.6 fF, above the 25 fF that the design review ask
 highest level still reads 995 at most (sign-off run, schematic). Decision time at slow_cold went
 from 230 to 231 ns. Covered by the transfer bench and the comparator bench.
 
-**The held kick stalls the comparator at slow_cold.** The comparator bench qualified its decision
-time through 3 kOhm sources, which drain the strobe's kick in about 10 ns. In the column the top
-plates float, so the kick stays on them. Speed cells whose inputs are driven through a transmission
-gate that opens 25 ns before the strobe, leaving them on 0.7 pF, show the kick at +16 mV after 5 ns
-and +23 mV by the end of the evaluation at slow_cold. At 0.70 V the weakly inverted PMOS pair then
-carries too little current, and the floating cells do not decide within the 312 ns evaluation (457
-ns in a copy of the deck with a 1.3 us evaluation), against 230 ns through 3 kOhm. Typical, slow_hot
-and fast_hot decide in 7.9, 22.1 and 3.1 ns. A fix changes the pair or its tail and so reruns the
-200-sample offset record, which was not done here. Covered by the comparator bench
-(``decision_floating_ns``, row comparator_decision_floating), which stays pending.
+**The held kick stalled the comparator at slow_cold.** In the column the top plates float during
+the trials, so the charge that the pair's overlap takes as the tail rises from vss stays on them
+until reset. At slow_cold it raised a 0.70 V common mode by 16 mV 20 ns into the evaluation and by
+23 mV at its end (the comparator bench's floating cells, which leave the inputs on 0.7 pF), and there
+the weakly inverted pair carries too little current: the floating cells did not decide within the
+312 ns evaluation (457 ns in a longer copy of the deck), against 230 ns through 3 kOhm. In the column
+a zero difference from a 0.70 V reset level read 30 where the line through the other levels gives
+about 23, and the run then lost its timestep (transfer_high_reset, slow_cold, commit e6298ac). Each
+input now has a 16 fF cap_cmim to clkb, which falls by vdd as the tail rises. At 1.08 V that takes
+back about 17 fC, the charge that the pair puts on a plate by the end of an evaluation at 0.70 V. The
+floating common mode then sits 9 mV below the driven level 20 ns into the evaluation and 4 mV above
+it at the end, and the floating cells decide in 196 ns at slow_cold and 198 ns at slow_cold_bcs.
+At the other corners, where the pair has headroom, the same cap leaves a net kick of the old sign.
+The threshold spread over codes 64 to 960 fell from 0.28 to 0.40 LSB to 0.20 to 0.22 LSB
+(clean-clone sign-off run at 2fb4c14), since less kick is left to divide between the halves
+through the bottom-plate switches. The caps add about 17 fF to each input (41 to 44 fF in reset,
+comparator bench), which lowers the DAC's share a by about 2% and raised the code of 0.40 V by
+about 20, so vrefp went from 0.232 to 0.236 V to keep the same margin below code 1023. Covered by the comparator bench (row comparator_decision_floating), the
+transfer_high_reset bench and the threshold rows. At the crossings of supply and temperature with
+tt, ss and ff transistors (1.08 and 1.32 V, -40 and 105 C, ss with wcs and bcs passives, ff with
+bcs and wcs), every floating cell decides right, within 198 ns at 0.70 V at ss, 1.08 V and -40 C
+with bcs passives and within 41 ns at every crossing that is not ss and cold at 1.08 V (comparator
+bench on 20 corners of a probe configuration kept outside the repository, schematic, before the
+compare inverter was widened). On the final cell ``make crossings`` reads 196 ns at slow_cold and
+198 ns at slow_cold_bcs.
+
+Tried and not kept (comparator bench floating cells, schematic, and ``signoff sim`` transfer at the
+four corners with the old vrefp):
+
+- 12 fF caps alone decided in 241 ns at slow_cold, too little margin under 250 ns.
+- 12 fF caps with a 0.3 um pair decided in 194 ns, as fast as the 16 fF caps, for the same input
+  capacitance. The larger gate draws 1.3 times the gate current from the held plates at fast_hot,
+  where transfer_corners read 2.31 LSB and model_agreement 1.03 LSB.
+- The 0.3 um pair alone still did not decide within the evaluation.
+- Earlier, a tail held near vdd in reset by a weak PMOS dragged the held P plate by up to 4.8 mV
+  with the level, and 26 fF integration caps raised noise at slow_hot to 136 uV (Rows and their
+  attempts, floating decision).
 
 **An integration hold-off met the threshold spread but was not kept.** The integration nodes' reset
 switches (MR1, MR2) were driven from a release node that rises through a 0.15u/10u PMOS, so that the
@@ -368,6 +402,18 @@ the kink at code 512 in the slow_hot samples: sample 4 read -1.44, -2.71 and +1.
 512 and 960, 10.8 LSB apart (``signoff sim`` model, slow_hot, five samples), against 0.35 LSB
 without mismatch. The deck now holds one cell, and each code has runs of its own on the same draw.
 
+**The model missed the comparator's gate current.** Once the comparator has decided, the pair's
+source and drains sit at vdd and its gates take current from the held plates: at fast_hot the input
+gives a plate 2.2 nA at 0.2 V and 0.31 nA at 0.70 V, against 26 to 106 pA the other way in reset
+(model_switch bench, fast_hot, schematic). Over the ten trials the low N plate of a large difference
+therefore rises faster than the P plate, and the transistors read up to 3 LSB below the model at the
+top levels, which held model_agreement at 0.90 to 1.03 LSB at fast_hot over the comparator variants
+tried. The model_switch bench now measures the comparator's input current in reset and decided
+against the plate voltage, and the model applies the decided current for half of each trial clock
+and the reset current for the rest of the hold. Agreement reads 0 LSB at typical, 0.25 at slow_cold,
+0.56 at slow_hot and 0.61 at fast_hot (clean-clone sign-off run at 2fb4c14, schematic leaves,
+extracted array). Covered by model_agreement and the model's tests.
+
 Whole column
 ------------
 
@@ -376,8 +422,11 @@ zero difference read 3 LSB above 0 at typical and below 0 in one of five mismatc
 would have read about 1039. The comparator's offset over 200 mismatch samples at typical has a sigma
 of 4.77 LSB with the buffered comparator (4.70 before, and 4.79 with 2 fF on its latch-stage nodes, doc/comparator_offset.rst), so 4.5 sigma is 21.6 LSB. The pedestal of 24 codes leaves a
 zero difference at 26 to 28 over the corners, and vrefp is 0.232 V on the extracted array, which
-puts 0.40 V at 984 to 991 (transfer bench, typical and fast_hot, before the sign-off run). Covered by
-the range rows on ``code_zero`` and ``code_full``.
+puts 0.40 V at 984 to 991 (transfer bench, typical and fast_hot, before the sign-off run). The
+comparator's cancellation caps later lowered a by about 2%, and vrefp went to 0.236 V: the offset
+record then reads 4.80 LSB at 0.45 V and 4.50 LSB at 0.65 V (comparator of commit 2fb4c14), a zero
+difference reads 22 to 26 and 0.40 V 985 to 1000 over the corners and samples. Covered by the range
+rows on ``code_zero`` and ``code_full``.
 
 **Hold droop is not what shifts the level at fast_hot.** The levels bench at fast_hot (extracted
 array) moved its four pairs by -1, -1, 0 and 0. With the dummies' gate current switched off in a
@@ -592,6 +641,11 @@ time with its clocks.
    * - 10 ns step cap in the whole-column decks
      - no clock changes, 17% fewer points
      - 8 to 10% of the Newton iterations, with the tight run's codes at every corner (below)
+   * - transfer_high_reset, 16 levels from a 0.70 V reset level at each corner
+     - 4 runs of 19.2 clocks in power-down and 264.5 active (8.5 and 16 frames), 1,058 active clocks,
+       against 9 x 256 if its frames joined the transfer runs, whose mismatch samples no row needs here
+     - 1,075 CPU-seconds at 1e-4 in the first sign-off run on the new comparator, and about three
+       times a run's time again whenever a run loses its timestep and is rerun at 1e-5
 
 Two more measures were priced and not taken. Ten bisection steps in the history bench in place of
 twelve would save two of its twelve runs (17%), but its step would grow from 0.01 to 0.04 LSB, and
@@ -734,8 +788,36 @@ on the 10 ns cap at fast_hot and slow_hot (``signoff sim`` transfer, extracted a
 of the clean-clone run of fe64954 on 5 ns: offset 24.7 and 24.2 LSB, gain error -4.88 and -6.56%,
 largest error 1.51 and 0.63 LSB, with range codes 24 and 996 or 980. The whole-column decks
 (transfer, levels, carry, wake and power_frames) now use a 10 ns cap. The threshold and
-comparator_history decks keep their own steps and reltol=1e-5. Timestep failures have come and gone
-with small circuit changes, so the cap is judged again on the final circuit.
+comparator_history decks keep their own steps and reltol=1e-5.
+
+**A minimum compare inverter under the cancellation caps lost the timestep.** With the cancelling
+caps in the comparator, the transfer_high_reset run at typical stopped with 'timestep too small' at
+161.255 us, 5 ns after the strobe of its last frame's bit-5 trial, while the latch regenerated
+("trouble with node vrefp"). It repeats exactly, and a dump of every node over the last 95 points
+shows no node outside its rails and none oscillating. The same deck passed with a 5 ns cap, at
+reltol=5e-5, with the trapezoidal method, with the cancelling caps typed as plain capacitors or
+turned round, without them, and with vrefp at 0.232 V, and failed as before with gmin=1e-11. Three
+sign-off runs of that circuit, at reltol=1e-4 on the 10 ns cap, at 5e-5 on 10 ns and at 1e-4 on a 5
+ns cap, each lost the timestep in one of their whole-column runs, always in a regeneration:
+transfer_high_reset at typical, transfer_high_reset at slow_hot (31.888 us, where a 5 ns cap,
+itl4=50 and maxord=2 failed at the same instant) and carry at slow_cold (68.762 us), and the
+200-sample offset record lost 2 samples (48 and 181, on compare). What the failures share is clkb:
+it now carries 16 fF to each input, and the minimum compare inverter let it move by up to 1.7 mV
+(1.1 mV median) while the latch regenerated. With the inverter twice as wide it moves by at most
+0.85 mV, and all five failing runs pass at their own settings (the same decks rerun with only the
+inverter changed, schematic leaves, extracted array). The decks stay on the 10 ns cap at 1e-4. That
+did not end it: the clean-clone run of 2fb4c14 lost the timestep once more, in the transfer run at
+slow_hot (83.76 us, again in a regeneration), where the run before the wider inverter had passed.
+
+Timestep failures have come and gone with small changes before, so the command benches' runner
+(kusan/column_run.py) also repeats a whole-column run that loses its timestep once at reltol=1e-5,
+the tolerance that every setting is judged against, checks in the log that 1e-5 was in force, and
+prints a note. A rerun costs about three times its run (853 to 923 s a corner for
+transfer_high_reset), and at 1e-5 transfer_high_reset reads the same 16 codes at every corner as at
+1e-4 (``signoff sim``, schematic leaves, extracted array, before the wider inverter). In the
+clean-clone run of 2fb4c14 the slow_hot transfer run was rerun so, and read the same largest error
+(0.956 LSB) as the sign-off run of 1d1a65b at 1e-4. The levels and wake decks, which signoff runs itself,
+get no rerun.
 
 **A narrower history search missed the planted fault.** The comparator_history bench bisects its
 eight thresholds from +-8 mV in 12 runs, while on the column's comparator every threshold lies within
@@ -971,29 +1053,21 @@ search, centred on the level that the measured weights balance, found every deci
 ENOB, which a fault check does not count as a catch. The search now strobes once at that level,
 reads how far apart the top nodes are, and centres its span where they meet.
 
-**Threshold spread, three attempts, open.** Attempt 1 made both switches of every bit equal and
+**Threshold spread, met at attempt 4.** Attempt 1 made both switches of every bit equal and
 three times as wide, and attempt 2 made the upper half's four times as wide again (Bottom-plate
-switches); the threshold bench reads 0.34 LSB at typical, 0.28 at slow_cold, 0.36 at slow_hot and
-0.40 at fast_hot against 0.25 (clean-clone sign-off run at 5aaae6e). Attempt 3 held the comparator's
-integration off until some ns after its tail switch closed, with a current-limited tail and a 0.3 um
-pair, and read 0.08 to 0.10 LSB at the four corners, but was not kept (Comparator): the offset
-record lost its timestep in 4 of 200 samples, and code 511 was skipped at fast_hot. The row stays
-printed as unmet with the kept cell's figures.
+switches), which read 0.28 to 0.40 LSB against 0.25 (clean-clone sign-off run at 865ceda). Attempt
+3 held the comparator's integration off for some ns after its tail switch closed and read 0.08 to
+0.10 LSB, but was not kept (Comparator). Attempt 4 took the kick back at its source with the
+comparator's cancellation caps (Comparator, the held kick), and the transfer bench's threshold
+sweeps read 0.22 LSB at typical and 0.20 at the other corners with no reversal (clean-clone sign-off
+run at 2fb4c14, schematic leaves, extracted array).
 
-**Floating decision at slow_cold, one attempt, open.** The held kick raises the inputs to about 0.72
-V at slow_cold, where the PMOS pair carries about 0.1 uA. Attempt 1 tried, on a probe deck of speed
-cells and floating cells (``ngspice``, slow_cold, schematic), two ways of making the pair decide
-within 250 ns, and kept neither:
-
-- Holding the tail near vdd in reset through a weak PMOS (0.15u/20u) in place of MR5 cut the kick
-  from 23 to 12 mV, and with a 0.3 um pair the floating cells decided in 231 ns. But in reset the
-  tail then sits where the pair carries the keeper's current, so it follows the lower of the two
-  inputs. While N samples and P holds, it dragged the held P plate by 0.43, 1.0, 2.2 and 4.8 mV at
-  differences of 0.05, 0.1, 0.2 and 0.4 V (typical, a probe deck that holds P at 0.65 V and steps
-  N), a level-dependent error that MR5 does not make.
-- A smaller integration capacitance (4 um square, about 26 fF, with a 0.3 um pair) decided in 204
-  ns, but noise at slow_hot rose to 136 uV and the threshold spread to 0.50 to 0.64 LSB.
-
-For a given noise the integration needs more current from the pair at 0.72 V, and a wider pair buys
-it only with more kick: 36u/0.4u with 5 um integration caps read 259 ns, with 47 fF of input
-capacitance. The row stays pending at attempt 1 of 3.
+**Floating decision at slow_cold, met at attempt 2.** The held kick raised the inputs to about 0.72
+V at slow_cold, where the PMOS pair carries about 0.1 uA. Attempt 1, on a probe deck of speed cells
+and floating cells (``ngspice``, slow_cold, schematic), kept neither of two changes: a tail held
+near vdd in reset through a weak PMOS (0.15u/20u) in place of MR5 decided in 231 ns with a 0.3 um
+pair, but in reset the tail then followed the lower input and dragged the held P plate by 0.43 to
+4.8 mV with the level, and a 26 fF integration capacitance with a 0.3 um pair decided in 204 ns but
+raised noise at slow_hot to 136 uV and the threshold spread to 0.50 to 0.64 LSB. A wider pair buys
+current only with more kick: 36u/0.4u with 5 um integration caps read 259 ns. Attempt 2 is the
+cancellation caps (Comparator), which decide in 196 ns at slow_cold.

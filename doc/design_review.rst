@@ -295,10 +295,9 @@ case is covered but not yet fixed.
        decided there with floating inputs.
      - high
      - Speed cells with floating inputs on 0.7 pF, and a zero-difference frame from a 0.70 V reset
-       level in the transfer bench. The floating cells at 0.70 V do not decide within the
-       evaluation at slow_cold; a weak tail keeper and smaller integration caps were tried and not
-       kept (design notes).
-     - row comparator_decision_floating (pending at slow_cold); range_zero at every corner
+       level in the transfer bench. The cancelling caps of 44 make the floating cells decide
+       within 250 ns at every corner.
+     - row comparator_decision_floating; range_zero at every corner
    * - 32
      - A smaller input pair would break the range sizing.
      - medium
@@ -317,8 +316,8 @@ case is covered but not yet fixed.
      - Not fixed. On the present design the sweep stops in its frame 19 while the comparator
        regenerates; the analog circuit alone converges there, and a 10 ns step, KLU or
        reltol=1e-5 converge with the same codes, so the failure is numerical. The carry bench at
-       slow_cold met it too when an initial condition moved its time points. No setting was
-       changed (design notes).
+       slow_cold met it too when an initial condition moved its time points. A command bench's
+       whole-column run that loses its timestep is rerun once at reltol=1e-5 (design notes).
      - carry rows at every corner; design notes
 
 Fourth review
@@ -354,8 +353,8 @@ yet built.
      - level_shift stood at its limit at slow_cold, because the held kick slows the floating
        decision from a 0.70 V reset level.
      - high
-     - Open: the kick is to be removed at its source.
-     - open; comparator_decision_floating (pending), range_zero from 0.70 V
+     - The kick is taken back at its source (44).
+     - comparator_decision_floating, transfer_high_reset
    * - 37
      - Both sides' gate detectors loaded gate_n and nothing loaded gate_p, so N's injection
        followed the level through its slower edge.
@@ -377,9 +376,9 @@ yet built.
    * - 39
      - A neutralising device of the pair's size would break the input capacitance and range rows.
      - high
-     - No neutraliser is built. Any cancelling device is to be sized to the charge that the pair
-       takes.
-     - open; comparator_cin_change, range rows
+     - No neutraliser of the pair's size is built. The cancelling caps are sized to the charge
+       that the pair takes at 0.70 V and slow_cold (44).
+     - comparator_cin_change, range rows
    * - 40
      - A precharged tail cannot remove the kick without drawing power or dragging the held plate.
      - medium
@@ -388,9 +387,8 @@ yet built.
    * - 41
      - Even a 5 mV held kick would leave the floating decision at about 270 ns at slow_cold.
      - medium
-     - Open: the rows are the results, and the hold-off cell's numerical failure is to be traced
-       before it is judged again.
-     - open; threshold rows, comparator_decision_floating (pending)
+     - The rows are the results, and both are met with the cancelling caps (44).
+     - threshold rows, comparator_decision_floating
    * - 42
      - The cost plan landed near 165 CPU-minutes, and a machine's speed moves a run's cost by up to
        1.7 times.
@@ -404,3 +402,9 @@ yet built.
      - medium
      - Open: the strip is 40 um wide in the plan, and the array is to be redrawn along it.
      - open; dac_bit5_excess on the redrawn array
+   * - 44
+     - From a 0.70 V reset level at slow_cold the held kick stalled the comparator, so a zero
+       difference read 30 against about 23.
+     - high
+     - A 16 fF cap from each input to clkb takes the kick back; vrefp is 0.236 V.
+     - transfer_high_reset and comparator_decision_floating at every corner

@@ -261,22 +261,28 @@ def read_injection(path):
     return rows[:, 0], rows[:, 1], rows[:, 2]
 
 
-def read_leakage(path):
-    """wrdata columns col_v plate_v leak_mp leak_lp leak_mn leak_ln, plate swept inside col."""
-    names = ("col_v", "plate_v", "leak_mp", "leak_lp", "leak_mn", "leak_ln")
+def read_wrdata(path, names, what):
+    """The named last columns of a wrdata file written with wr_vecnames."""
     try:
         with open(path, encoding="ascii") as handle:
             header = handle.readline().split()
         rows = np.loadtxt(path, skiprows=1, ndmin=2)
     except (OSError, ValueError) as error:
-        raise ModelError(f"cannot read the leakage table {path}: {error}") from None
+        raise ModelError(f"cannot read the {what} {path}: {error}") from None
     if header[-len(names):] != list(names) or rows.shape[1] != len(header):
         raise ModelError(f"{path}: unexpected columns {header}")
-    columns = {name: rows[:, len(header) - len(names) + index] for index, name in enumerate(names)}
+    return {name: rows[:, len(header) - len(names) + index] for index, name in enumerate(names)}
+
+
+def read_leakage(path):
+    """wrdata columns col_v plate_v leak_mp leak_lp leak_mn leak_ln, plate swept inside col."""
+    columns = read_wrdata(path, ("col_v", "plate_v", "leak_mp", "leak_lp", "leak_mn", "leak_ln"),
+                          "leakage table")
+    points = len(columns["plate_v"])
     plate_v = np.unique(np.round(columns["plate_v"], 6))
     col_v = np.unique(np.round(columns["col_v"], 6))
-    if len(plate_v) * len(col_v) != rows.shape[0] or len(plate_v) < 2 or len(col_v) < 2:
-        raise ModelError(f"{path}: {rows.shape[0]} points do not fill a {len(plate_v)} x {len(col_v)} grid")
+    if len(plate_v) * len(col_v) != points or len(plate_v) < 2 or len(col_v) < 2:
+        raise ModelError(f"{path}: {points} points do not fill a {len(plate_v)} x {len(col_v)} grid")
     shape = (len(col_v), len(plate_v))
     current = {node: columns[f"leak_{node}"].reshape(shape).T for node in ("mp", "lp", "mn", "ln")}
     if not all(np.all(np.isfinite(table)) for table in current.values()):
@@ -286,18 +292,10 @@ def read_leakage(path):
 
 def read_comparator_input(path):
     """wrdata columns plate_v input_reset input_decided, the plate rising."""
-    names = ("plate_v", "input_reset", "input_decided")
-    try:
-        with open(path, encoding="ascii") as handle:
-            header = handle.readline().split()
-        rows = np.loadtxt(path, skiprows=1, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise ModelError(f"cannot read the comparator input table {path}: {error}") from None
-    if header[-len(names):] != list(names) or rows.shape[1] != len(header) or rows.shape[0] < 2:
-        raise ModelError(f"{path}: unexpected columns {header} or too few rows")
-    plate, reset, decided = (rows[:, len(header) - len(names) + index] for index in range(len(names)))
-    if not np.all(np.diff(plate) > 0):
-        raise ModelError(f"{path}: plate voltages do not rise")
+    columns = read_wrdata(path, ("plate_v", "input_reset", "input_decided"), "comparator input table")
+    plate, reset, decided = columns["plate_v"], columns["input_reset"], columns["input_decided"]
+    if len(plate) < 2 or not np.all(np.diff(plate) > 0):
+        raise ModelError(f"{path}: plate voltages do not rise over two or more rows")
     if not (np.all(np.isfinite(reset)) and np.all(np.isfinite(decided))):
         raise ModelError(f"{path}: an input current is not a number")
     return InputTable(plate, reset, decided)

@@ -27,7 +27,7 @@ column under a shared clock, reference and bias.
 
 ## Results
 
-Every figure below comes from the clean-clone run of `.ci/run` at commit 865ceda (`signoff run` on both
+Every figure below comes from the clean-clone run of `.ci/run` at commit 2fb4c14 (`signoff run` on both
 configurations), with every leaf on its schematic except the DAC array, which is drawn and extracted
 (marked extracted). Every whole-column bench feeds the references through 1 kOhm into 1 pF each.
 Rows marked own are the project's rows, not the specification's. Rows that are not met are listed in
@@ -38,50 +38,52 @@ its worst figure, the curves and the model.
 |---|---|---|---|---|
 | function_typical | 0 faults | 0 | typical | transfer, extracted |
 | function_corners | 0 faults | 0 | all four corners | transfer, extracted |
-| transfer_typical | at most 2 LSB | 0.45 LSB | typical | transfer, extracted |
-| transfer_mismatch | at most 2 LSB | 0.00 to 0.74 LSB | five samples at typical | transfer, extracted |
-| transfer_corners | at most 3 LSB | 0.45 to 2.02 LSB | all four corners | transfer, extracted |
-| level_shift | at most 1 LSB | 0 to 1 LSB (mean change 0 to -0.75 LSB) | all four corners | levels, extracted |
+| transfer_typical | at most 2 LSB | 0.49 LSB | typical | transfer, extracted |
+| transfer_mismatch | at most 2 LSB | 0.44 to 1.00 LSB | five samples at typical | transfer, extracted |
+| transfer_corners | at most 3 LSB | 0.49 to 2.21 LSB | all four corners | transfer, extracted |
+| transfer_high_reset (own) | at most 3 LSB | 0.43 to 1.79 LSB | all four corners, 16 levels from 0 to 0.40 V from a 0.70 V reset level | transfer_high_reset, extracted |
+| level_shift | at most 1 LSB | 0 to 1 LSB (mean change 0 to -1 LSB) | all four corners | levels, extracted |
 | wake | at most 2 LSB | 0 LSB | all four corners | wake, extracted |
-| active_power | at most 12 uW | 9.32 uW | typical | power, extracted |
+| active_power | at most 12 uW | 9.37 uW | typical | power, extracted |
 | powerdown_current | at most 50 nA | 33.4 nA (logic 27.7 nA) | typical | standby, extracted, logic from the routed and filled netlist |
-| powerdown_current_hot (stretch) | at most 500 nA | 450.0 nA (vrefp and vrefn 149 nA, logic 132.4 nA) | fast_hot | standby, extracted, logic from the routed and filled netlist |
-| enob_slow | at least 8.3 bit | 8.86 to 9.04 bit | five samples at slow_hot | model |
-| enob_typical (stretch) | at least 9 bit | 9.14 bit | typical | model |
-| model_agreement | at most 1 LSB RMS | 0.00 to 0.94 LSB | all four corners | transfer, model against transistors with the extracted array |
+| powerdown_current_hot (stretch) | at most 500 nA | 453.1 nA (vrefp and vrefn 150 nA, logic 132.4 nA) | fast_hot | standby, extracted, logic from the routed and filled netlist |
+| enob_slow | at least 8.3 bit | 8.85 to 9.07 bit | five samples at slow_hot | model |
+| enob_typical (stretch) | at least 9 bit | 9.16 bit | typical | model |
+| model_agreement | at most 1 LSB RMS | 0.00 to 0.61 LSB | all four corners | transfer, model against transistors with the extracted array |
 | sampled_cap | at least 0.5 pF | 0.638 to 0.766 pF | all four corners | dac_cap, extracted |
 | sampled_cap_drawn | at least 0.5 pF | 0.638 to 0.766 pF, DRC clean, LVS match | all four corners | dac_cap on signoff/dac_array.toml, extracted |
 | logic_bench | 0 failed checks | 0 of 85706 checks on each view | typical | logic, RTL and mapped netlist |
 | logic_reset | 0 unknown outputs | 0 of 26 output bits on each view | typical | logic, RTL and mapped netlist |
-| range_zero (own) | at least 1 | 24 (24 to 30 from a 0.70 V reset) | all four corners | transfer, extracted |
+| range_zero (own) | at least 1 | 23 to 24 (23 to 24 from a 0.70 V reset) | all four corners | transfer, extracted |
 | range_zero_mismatch (own) | at least 1 | 22 to 26 | five samples at typical | transfer, extracted |
-| range_full (own) | at most 1022 | 980 to 996 | all four corners | transfer, extracted |
-| range_full_mismatch (own) | at most 1022 | 988 to 992 | five samples at typical | transfer, extracted |
+| range_full (own) | at most 1022 | 985 to 1000 | all four corners | transfer, extracted |
+| range_full_mismatch (own) | at most 1022 | 992 to 997 | five samples at typical | transfer, extracted |
 | dac_bit5_excess (own) | within 0.25 LSB | -0.03 to +0.01 LSB | all four corners | dac_weights, extracted |
 | dac_bit9_excess (own) | within 0.5 LSB | +0.29 to +0.32 LSB | all four corners | dac_weights, extracted |
 | carry_missing (own) | 0 codes | 0 | all four corners | carry, extracted |
-| carry_widest (own) | at most 1.5 LSB | 0.50 to 1.375 LSB | all four corners | carry, extracted |
-| carry_narrowest (own) | at least 0.5 LSB | 0.4375 to 1.0625 LSB, unmet at fast_hot (code 511), not yet attempted | all four corners | carry, extracted |
-| threshold_spread (own) | at most 0.25 LSB | 0.28 to 0.40 LSB, unmet after three attempts | all four corners | transfer (threshold sweeps), extracted |
+| carry_widest (own) | at most 1.5 LSB | 0.50 to 1.3125 LSB | all four corners | carry, extracted |
+| carry_narrowest (own) | at least 0.5 LSB | 0.375 to 1.125 LSB, unmet at fast_hot (code 511), not yet attempted | all four corners | carry, extracted |
+| threshold_spread (own) | at most 0.25 LSB | 0.20 to 0.22 LSB | all four corners | transfer (threshold sweeps), extracted |
 | threshold_reversals (own) | 0 | 0 | all four corners | transfer (threshold sweeps), extracted |
-| plate_shift (own) | within 0.5 LSB | -0.71 to +0.03 LSB, unmet at fast_hot | all four corners | levels, extracted |
+| plate_shift (own) | within 0.5 LSB | -0.69 to +0.03 LSB, unmet at fast_hot | all four corners | levels, extracted |
 | comparator_history (own) | at most 0.1 LSB | 0.01 LSB (the search's step) | all four corners | comparator_history |
-| comparator_decision (own) | at most 250 ns | 230 ns | slow_cold | comparator |
-| comparator_decision_floating (own) | at most 250 ns | 3.1 to 22 ns, unmet at slow_cold (no decision in 312 ns) after one attempt | all four corners | comparator |
+| comparator_decision (own) | at most 250 ns | 229 ns | slow_cold | comparator |
+| comparator_decision_floating (own) | at most 250 ns | 3.1 to 196 ns | all four corners | comparator |
 | comparator_cin_change (own) | at most 0.6 fF | 0.20 to 0.32 fF | all four corners | comparator |
-| comparator_cin_change_evaluating (own) | at most 0.6 fF | 0.87 to 11.6 fF, unmet after two attempts | all four corners | comparator |
+| comparator_cin_change_evaluating (own) | at most 0.6 fF | 0.90 to 11.2 fF, unmet after two attempts | all four corners | comparator |
 | flow_routing | 0 violations | 0 | routed logic | flow, stock OpenROAD flow |
 | slack_slow | at least 0 ns | 0.470 ns (hold; setup 3.67 ns, on the path from gate_off to the DAC bits) | slow Liberty, 1.08 V, 125 C | flow, routed netlist with the flow's SPEF |
 | slack_fast | at least 0 ns | 0.195 ns (hold; setup 4.43 ns) | fast Liberty, 1.32 V, -40 C | flow, routed netlist with the flow's SPEF |
 | kit_rule_wide_metal (own) | 0 violations | 0 of 791 wide lines (127 in the array, 664 in the logic) | drawn array and routed logic | kit_rules |
 | kit_rule_latchup (own) | 0 violations | 0 of 986 N+ areas, all in the routed logic | drawn array and routed logic | kit_rules |
 
-A zero difference reads 22 to 30 and 0.40 V reads 980 to 996 over the corners and samples, so both
-ends keep more than 4.5 sigma of the comparator's offset (4.79 LSB over 200 samples at typical,
+A zero difference reads 22 to 26 and 0.40 V reads 985 to 1000 over the corners and samples, so both
+ends keep about 4.5 sigma of the comparator's offset (4.80 LSB over 200 samples at typical,
 doc/comparator_offset.rst) clear of codes 0 and 1023. From a 0.70 V reset level a zero difference
-reads 24, except at slow_cold, where it reads 30: there the held kick slows the comparator
-past its evaluation at that common mode (row comparator_decision_floating). The crossings of the ranges are in
-doc/crossings.rst.
+reads 23 to 24, and the transfer error over the whole input range is at most 1.79 LSB
+(transfer_high_reset), because the comparator's cancellation caps take back the kick that would
+otherwise raise its common mode past where the PMOS pair decides at slow_cold. The crossings of the
+ranges are in doc/crossings.rst.
 
 The logic's rows come from `make`, which takes sar_control through the kit's stock OpenROAD flow
 (flow/run_flow.sh, a 140 um die around a 100 um core, filled with sg13g2_fill cells only), and
@@ -89,29 +91,29 @@ from the flow bench, which reads the routed result in build/flow and runs OpenST
 each Liberty corner with a 5% derate. Both corners use the one SPEF that the flow extracts with
 its own OpenRCX rules, so no corner of the wiring is applied.
 
-The clean-clone run of commit 865ceda took 2495 s (42 minutes) of wall time and 14651 CPU-seconds
-(244 CPU-minutes) on the 8-core machine, against the 25 minutes and 150 CPU-minutes allowed and the
-120 aimed at, so run_cost stays pending. The machine's speed moves that figure by up to 1.7 times:
-the comparator_history bench, whose circuit did not change and whose runs are 6% shorter, took 1339
-CPU-seconds in this run against 893 in the run of f760c28 on an idle machine (194 CPU-minutes in
-all) and 1087 in the run of fe64954 (253 CPU-minutes). Scaled by that bench, this run would take
-about 153 CPU-minutes on the idle machine of f760c28; that is an estimate, not a measurement. The
-time of each bench's runs, from its run folders, and the column clocks it simulates are:
+The clean-clone run of commit 2fb4c14 took 1758 s (29 minutes) of wall time and 9551 CPU-seconds
+(159 CPU-minutes) for `make test` on the 8-core machine, against the 25 minutes and 150 CPU-minutes
+allowed and the 120 aimed at, so run_cost stays pending. The 200-sample offset record and `make
+crossings` ran beside it for part of that time, and its transfer run at slow_hot lost its timestep
+and was rerun at reltol=1e-5 (design notes, Run time), so an idle machine with no rerun would take
+less; no such run was made. The time of each bench's runs, from its run folders, and the column
+clocks it simulates are:
 
 | Bench | Runs | Simulated clocks a run (625 ns each) | Run seconds | Longest run (s) |
 |---|---|---|---|---|
-| transfer | 9 | 19.2 in power-down for the level replica, then 312.5 (8.5 of start-up and 19 frames); at each corner the model's block benches and 3 threshold runs of 27 clocks on one column copy | 6274 | 947 |
-| carry | 4 | 19.2 in power-down, then at most 280.5 (8.5 and 2 + 15 frames) in one held run | 1838 | 516 |
-| comparator_history | 4 | 12 runs of 7.66 clocks on 8 comparators | 1339 | 360 |
-| model | 6 | block benches and 3 threshold runs of 11 clocks on one column copy | 971 | 256 |
-| levels | 4 | 19.2 in power-down, then 136.5 (8.5 and 8 frames) | 938 | 256 |
-| wake | 4 | 19.2 in power-down, then 59.2 (release, two frames 32 clocks apart) | 304 | 87 |
-| comparator | 4 | short cells of one comparator | 214 | 60 |
-| power | 1 | 19.2 in power-down, then 72.5 (8.5 and 4 frames) | 126 | 126 |
-| dac_cap, dac_weights, flow, kit_rules, logic, standby | 13 | no frames | 45 | 11 |
-| all benches of signoff/kusan_column.toml | 49 | | 12050 | |
+| transfer | 9 | 19.2 in power-down for the level replica, then 312.5 (8.5 of start-up and 19 frames); at each corner the model's block benches and 3 threshold runs of 27 clocks on one column copy | 5413 | 1045 (slow_hot, with its rerun) |
+| carry | 4 | 19.2 in power-down, then at most 280.5 (8.5 and 2 + 15 frames) in one held run | 1068 | 289 |
+| transfer_high_reset | 4 | 19.2 in power-down, then 264.5 (8.5 and 16 frames) | 1047 | 277 |
+| model | 6 | block benches and 3 threshold runs of 11 clocks on one column copy | 827 | 191 |
+| comparator_history | 4 | 12 runs of 7.66 clocks on 8 comparators | 760 | 202 |
+| levels | 4 | 19.2 in power-down, then 136.5 (8.5 and 8 frames) | 693 | 190 |
+| wake | 4 | 19.2 in power-down, then 59.2 (release, two frames 32 clocks apart) | 226 | 60 |
+| comparator | 4 | short cells of one comparator | 122 | 33 |
+| power | 1 | 19.2 in power-down, then 72.5 (8.5 and 4 frames) | 98 | 98 |
+| dac_cap, dac_weights, flow, kit_rules, logic, standby | 13 | no frames | 38 | 9 |
+| all benches of signoff/kusan_column.toml | 53 | | 10293 | |
 
-The planted faults' reruns (737 s of wall time) and the build come on top of these. The column has
+The planted faults' reruns (353 s of wall time) and the build come on top of these. The column has
 212 transistors, 51 fewer than in the run of fe64954, since the pedestal hold moved from the
 bottom-plate switch cells into sar_control and the two sides share one gate detector. The
 whole-column decks hold power-down while the level replica ramps and take a 10 ns maximum step,
@@ -142,7 +144,13 @@ a side samples, its bottom plates sit at the pedestal code p = 24 (bits 4 and 3 
 SAR register starts every frame from the same code, so the comparator sees
 (VR - VS) - 2 a VREF (k - p) / 1024, where a is the DAC's share of its top-node capacitance. A zero
 difference therefore reads about 24, clear of the bottom code by 4.5 sigma of the comparator's offset,
-and vrefp = 0.232 V puts 0.40 V about 30 codes below the top.
+and vrefp = 0.236 V puts 0.40 V at least 23 codes below the top.
+
+The comparator is a PMOS-input StrongARM latch, strobed in the low half of each trial clock. The top
+plates float during the trials, so the charge that the input pair takes from them as its tail rises
+would stay there until reset and raise their common mode, which from a 0.70 V reset level starves
+the pair at slow_cold. A 16 fF capacitor from each input to the comparator's inverted strobe takes
+that charge back as the strobe rises.
 
 sar_control drives the DAC bits apart from its code port. They show the pedestal while N tracks and
 until gate_detector, a small cell on N's sampling gate, reports the gate below about 0.3 V (gate_off,
@@ -161,8 +169,8 @@ frame requested on the eighth edge, 5.0 us after release in the worst phase, con
 After a frame with no start pending, valid stays high with the code until the next clock 0 or pd.
 
 kusan/model.py converts frames as the circuit's equations: each half's kT/C, bit weights and
-attenuation, the comparator's threshold and noise, injection and hold leakage of the sampling
-switches, and the settling of the signal sample and the bottom plates, all from block benches that
+attenuation, the comparator's threshold, noise and input current, injection and hold leakage of
+the sampling switches, and the settling of the signal sample and the bottom plates, all from block benches that
 the model bench simulates at the corner and mismatch sample it runs at. Its 4096-point coherent sine
 gives ENOB through kusan/spectrum.py, and a slow ramp gives DNL and INL over every code. At each
 corner the transfer bench runs the model's block benches after its own frames, converts the same 16
@@ -191,7 +199,7 @@ bits that are ever x or z before a start.
 | vdd, vss | supply | 1.08 to 1.32 V, analog and logic |
 | col | analog | column line from the pixel source follower |
 | ibias | analog in | 250 nA from the chip's bias generator, open in power-down |
-| vrefp, vrefn | analog in | DAC references, vrefp = 0.232 V and vrefn a quiet 0 V, each from a bank network that gives one column about 1 kOhm into 1 pF; 0.40 V then spans about 960 codes above the pedestal of 24 |
+| vrefp, vrefn | analog in | DAC references, vrefp = 0.236 V and vrefn a quiet 0 V, each from a bank network that gives one column about 1 kOhm into 1 pF; 0.40 V then spans about 965 codes above the pedestal of 24 |
 | clk | in | 1.6 MHz |
 | start | in | frame request, sampled on the rising edge |
 | pd | in | power-down, asynchronous, active high |
