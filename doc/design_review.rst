@@ -94,7 +94,8 @@ the design notes.
    * - 12
      - At fast_hot, logic leakage from the typical Liberty is about 4.6 times too low.
      - low
-     - The standby command takes the slow 125 C Liberty at hot corners as an upper bound, and says so.
+     - The slow 125 C Liberty is taken at hot corners and understates fast_hot, so powerdown_current_hot
+       fails there.
      - standby at fast_hot (stretch row)
    * - 13
      - The levels bench compared one pair of whole codes. A true shift of 1.3 LSB reads 1 for an input

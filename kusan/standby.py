@@ -12,7 +12,8 @@ PARTS = ("vdd_na", "vrefp_na", "vrefn_na", "ibias_na")
 
 
 def leakage_view(temperature):
-    """The kit has no hot fast view, so hot corners take the slow 125 C Liberty as an upper bound."""
+    """The kit has no hot fast view, so hot corners take the slow 125 C Liberty, which
+    understates the leakage at fast_hot."""
     return "slow_125c" if temperature > 27.0 else "typical"
 
 
@@ -38,6 +39,8 @@ def main():
     print(f"logic leakage from {logic_power.ROUTED_NETLIST} (routed by the stock flow, clock tree, "
           f"port and hold buffers, sg13g2_fill cells with no leakage in Liberty), "
           f"Liberty {logic_power.LIBERTY[view][0]}")
+    if view == "slow_125c":
+        print(f"logic leakage: {' '.join(leakage_view.__doc__.split())}")
     for name, value in zip(PARTS, parts):
         print(f"{name} = {value:.4g}")
     print(f"logic_na = {logic_na:.4g}")

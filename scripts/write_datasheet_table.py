@@ -39,6 +39,9 @@ SOURCE = {
 }
 # rows whose bench simulates more than their figure reads
 ROW_SOURCE = {"model_agreement": "model against schematic leaves with the extracted array, in the transfer run"}
+# what a row's figure does not show, after the figure
+ROW_NOTE = {"powerdown_current_hot": "fails at fast_hot. The logic leaks far more at ff, 1.32 V, 105 C "
+                                   "than the slow 125 C Liberty used for this figure gives."}
 
 
 def load_rows():
@@ -111,6 +114,8 @@ def main(argv):
             low = min(value for _, value in values[row["name"]])
             high = max(value for _, value in values[row["name"]])
             figure += f" ({low:.4g} to {high:.4g})"
+        if row["name"] in ROW_NOTE:
+            figure += f", {ROW_NOTE[row['name']]}"
         lines += [
             f"   * - {row['name']}",
             f"     - {limit_text(row)}",

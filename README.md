@@ -46,7 +46,7 @@ its worst figure, the curves and the model.
 | wake | at most 2 LSB | 0 LSB | all four corners | wake, extracted |
 | active_power | at most 12 uW | 9.37 uW | typical | power, extracted |
 | powerdown_current | at most 50 nA | 33.4 nA (logic 27.7 nA) | typical | standby, extracted, logic from the routed and filled netlist |
-| powerdown_current_hot (stretch) | at most 500 nA | 453.1 nA (vrefp and vrefn 150 nA, logic 132.4 nA) | fast_hot | standby, extracted, logic from the routed and filled netlist |
+| powerdown_current_hot (stretch) | at most 500 nA | 453.1 nA (vrefp and vrefn 150 nA, logic 132.4 nA), fails at fast_hot. The logic leaks far more at ff, 1.32 V, 105 C than the slow 125 C Liberty used for this figure gives. | fast_hot | standby, extracted, logic from the routed and filled netlist |
 | enob_slow | at least 8.3 bit | 8.85 to 9.07 bit | five samples at slow_hot | model |
 | enob_typical (stretch) | at least 9 bit | 9.16 bit | typical | model |
 | model_agreement | at most 1 LSB RMS | 0.00 to 0.61 LSB | all four corners | transfer, model against transistors with the extracted array |
